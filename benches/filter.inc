@@ -1,0 +1,20 @@
+* Brivel under test
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ibias 0 ibias dc 50u
+
+* tuning voltage through the pin's source resistance
+Vvc vcs 0 dc 1.35
+Rvc vcs vc 1k
+
+* input source resistance
+Rsp sp inp 100
+Rsn sn inn 100
+
+* slicer load
+Clp outp 0 200f
+Cln outn 0 200f
+
+.include ../circuits/brivel.spice
+Xdut vdd 0 inp inn outp outn vc ibias brivel

@@ -1,0 +1,13 @@
+* Brivel biquad B2, fp 1.719 and qp 0.53
+
+.include brivel_amp.spice
+.include brivel_sk.spice
+
+.subckt brivel_bq2 vdd vss ip in op on vc vbn vbnc vbp vbpc va
+
+* amplifier, unity gain
+Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
+
+* network, C1 2.57 pF and C2 2.69 pF
+Xnet ip in zp zn op on vc va vss brivel_sk c1=35.71 c2=36.54
+.ends brivel_bq2

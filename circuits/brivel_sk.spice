@@ -1,0 +1,34 @@
+* Brivel Sallen-and-Key network
+
+* Transposed into the current domain: the section input current and C1 meet
+* at the amplifier input X, Z drives node B with C2, R2 joins B to A, and R1
+* carries the output current from A into the next X.
+.subckt brivel_sk xp xn zp zn op on vc va vss c1=40 c2=30
+
+* C1, A back to X
+* bottom plate on the low-impedance X side
+XC1p ap xp sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}
+XC1n an xn sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}
+
+* C2 at Z
+XC2p zp vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
+XC2n zn vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
+
+* R2, Z to A
+* lvt triode devices gated by vc; W/L=20 gives 650 ohm near the 40 MHz setting
+XR2p zp vc ap vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+XR2n zn vc an vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+
+* R1, A to the next section's X
+XR1p ap vc op vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+XR1n an vc on vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
+
+* Z paths to va
+* 20 kohm holds Z near va when vc turns the triode devices off
+XRzp zp va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+XRzn zn va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+
+* estimated wire loads
+Cwap ap vss 15f
+Cwan an vss 15f
+.ends brivel_sk
