@@ -71,6 +71,12 @@ def solve_first_order(wp, r1, rin, gz, cb):
     return (1 / (r1 + rin) + gz) / wp - cb
 
 
+def unity_gain_qp_bound(r1, r2, rin):
+    # at K = 1 the Rin C1 term caps qp for any capacitors
+    r1_total = r1 + rin
+    return 0.5 * math.sqrt(1 + (r1_total * r2 / (r1_total + r2)) / rin)
+
+
 def side_um(c):
     return math.sqrt(c / MIM_F_PER_UM2) - MIM_EDGE_UM
 
@@ -86,7 +92,13 @@ def main():
     parser.add_argument("--cx", type=float, default=0.35e-12)
     parser.add_argument("--ca", type=float, default=0.2e-12)
     parser.add_argument("--cb", type=float, default=0.25e-12)
+    parser.add_argument("--bound", action="store_true", help="print the unity-gain qp bound against R")
     args = parser.parse_args()
+
+    if args.bound:
+        for r in [330, 500, 650, 900, 1200, 1600, 2000, 2500]:
+            print("R=%5.0f ohm  Rin/R=%.3f  qp at K=1 at most %.3f" % (r, args.rin / r, unity_gain_qp_bound(r, r, args.rin)))
+        return
 
     wc = 2 * math.pi * args.edge_mhz * 1e6
     amp_pole = 2 * math.pi * args.amp_pole_mhz * 1e6
