@@ -1,0 +1,64 @@
+# Brivel make targets
+
+CONFIG ?= signoff/brivel.toml
+PYTHON ?= python3
+OP_JOBS ?= 3
+PLOTS := build/plots
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+# keep matplotlib's cache out of HOME
+export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
+
+.PHONY: all plots test check op
+
+all: plots
+
+# Use python3 when it has matplotlib, else a venv under build/ with it installed.
+$(PLOTS)/python:
+	@mkdir -p $(PLOTS)
+	@if $(PYTHON) -c "import matplotlib" 2>/dev/null; then \
+		echo "plots: $(PYTHON) has matplotlib"; \
+		command -v $(PYTHON) > $@; \
+	else \
+		echo "plots: installing matplotlib into build/venv"; \
+		$(PYTHON) -m venv --system-site-packages build/venv; \
+		build/venv/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib; \
+		echo build/venv/bin/python > $@; \
+	fi
+
+plots: $(PLOTS)/python
+	@echo "plots: tuned response at tt"
+	signoff sim $(CONFIG) gd40 --corner tt --out $(PLOTS)/gd40 -j 1
+	@echo "plots: PRBS7 eye at tt"
+	signoff sim $(CONFIG) func --corner tt --out $(PLOTS)/func -j 1
+	$$(cat $(PLOTS)/python) scripts/plot.py \
+		--response $(PLOTS)/gd40/spec/gd40/tt/response.txt \
+		--eye $(PLOTS)/func/spec/func/tt/eye.txt \
+		--period 10e-9 --skip 300e-9 --out $(PLOTS)
+
+test:
+	$(PYTHON) tests/run.py
+
+# Every signoff/*.toml but the included limits files is a configuration.
+check: test
+	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' || true); \
+	if [ -z "$$configs" ]; then echo "check: no configuration in signoff/" >&2; exit 1; fi; \
+	for config in $$configs; do \
+		echo "check: signoff run $$config"; \
+		signoff run $$config; \
+	done
+	@echo
+	@echo "Pending items (signoff/pending)"
+	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
+
+op:
+	@mkdir -p build/op doc
+	@corners=$$($(PYTHON) scripts/op_table.py --corners); \
+	echo "op: corners $$corners, $(OP_JOBS) at a time"; \
+	signoff sim $(CONFIG) op --corner $$corners -j $(OP_JOBS) --out build/op/signoff; \
+	for corner in $${corners//,/ }; do \
+		cp build/op/signoff/spec/op/$$corner/run.log build/op/$$corner.log; \
+	done
+	$(PYTHON) scripts/op_table.py --logs build/op --config $(CONFIG) --output doc/op_table.md

@@ -1,0 +1,28 @@
+Brivel PRBS7 through the whole filter at the 40 MHz setting
+.param vdd=1.8
+
+.include prbs7.inc
+.include filter.inc
+
+.control
+save outp outn
+let target = 40e6
+.include trim.inc
+
+if trim_found
+  * run 300 ns of settling and two whole patterns
+  tran 0.05n 2.85u 0 0.1n
+  let eye_out = v(outp) - v(outn)
+  let eye_peak = vecmax(abs(eye_out))
+  echo "eye_peak_v = $&eye_peak"
+
+  * write the differential output for the eye script
+  * The raw record repeats time points at the source's corners, so it is put on a
+  * uniform 50 ps grid first.
+  linearize eye_out
+  set wr_singlescale
+  set wr_vecnames
+  wrdata eye.txt eye_out
+end
+.endc
+.end

@@ -1,0 +1,15 @@
+Brivel distortion at the 50 MHz setting
+.param vdd=1.8
+
+Vsp sp 0 dc 0.45 ac 0.5 sin(0.45 0.1 5meg)
+Vsn sn 0 dc 0.45 ac 0.5 180 sin(0.45 -0.1 5meg)
+.include filter.inc
+
+.control
+save outp outn xdut.xs1.zp xdut.xs1.zn xdut.xb1.zp xdut.xb1.zn xdut.xb2.zp xdut.xb2.zn
++ xdut.xb3.zp xdut.xb3.zn xdut.xb1.xnet.ap xdut.xb1.xnet.an xdut.xb2.xnet.ap
++ xdut.xb2.xnet.an xdut.xb3.xnet.ap xdut.xb3.xnet.an
+let target = 50e6
+.include thd.inc
+.endc
+.end
