@@ -21,18 +21,24 @@ Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va brivel_bq1
 Vsensep op xp 0
 Vsensen on xn 0
 
-* next section's input, with its Z held near va
+* next section's input
+* Its Z outputs end on a copy of va, because a resistor to va itself carries their DC
+* imbalance into va and moves the operating point of B1.
 Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
-Rzp zp va 1k
-Rzn zn va 1k
+Ehold hold 0 va 0 1
+Rzp zp hold 1k
+Rzn zn hold 1k
 
 .control
 save vsensep#branch vsensen#branch
 
-* bisect vc for fp at 2.053 times 40 MHz
+* bisect vc for fp at 89.3 MHz
 * fp is where the current transfer, taken against its 1 kHz value, crosses -90 degrees.
+* The capacitors are fitted on the whole filter, where B1 alone reads fp = 2.232 times
+* the edge and qp = 0.98 at the tt 40 MHz setting, not the table's 2.053 and 1.13,
+* because it also takes up the loading of its neighbours.
 setplot const
-let fp_target = 2.053 * 40e6
+let fp_target = 89.3e6
 let fp_low = 0.9
 let fp_high = @vdd[dc]
 let fp_error = 1
