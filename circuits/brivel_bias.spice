@@ -24,7 +24,7 @@ XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * output then keeps about 1.4 Vdsat, and its cascode keeps room above the NMOS mirror gate.
 XMn2 vbpc vbn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.4 as=2.4 pd=16.6 ps=16.6
 XR2 s2 vss vss sky130_fd_pr__res_high_po w=0.573 l=4
-XMp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.36 as=0.36 pd=3 ps=3
+XMp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
 XCbpc vbpc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * signal common mode va

@@ -9,6 +9,6 @@
 * the raised gain lets qp reach 1.13 against the input resistance
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=54
 
-* network, C1 2.50 pF and C2 0.90 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=35.24 c2=21.03
+* network, C1 2.39 pF and C2 1.14 pF
+Xnet ip in zp zn op on vc va vss brivel_sk c1=34.40 c2=23.69
 .ends brivel_bq1

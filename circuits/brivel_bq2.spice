@@ -8,6 +8,6 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.55 pF and C2 2.25 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=27.68 c2=33.38
+* network, C1 1.71 pF and C2 2.78 pF
+Xnet ip in zp zn op on vc va vss brivel_sk c1=29.13 c2=37.15
 .ends brivel_bq2

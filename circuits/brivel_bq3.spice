@@ -8,6 +8,6 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.73 pF and C2 0.93 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=29.23 c2=21.46
+* network, C1 1.80 pF and C2 1.19 pF
+Xnet ip in zp zn op on vc va vss brivel_sk c1=29.88 c2=24.20
 .ends brivel_bq3

@@ -7,9 +7,9 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* pole capacitor at Z, 2.00 pF
-XCp zp vss sky130_fd_pr__cap_mim_m3_1 w=31.51 l=31.51
-XCn zn vss sky130_fd_pr__cap_mim_m3_1 w=31.51 l=31.51
+* pole capacitor at Z, 2.43 pF
+XCp zp vss sky130_fd_pr__cap_mim_m3_1 w=34.70 l=34.70
+XCn zn vss sky130_fd_pr__cap_mim_m3_1 w=34.70 l=34.70
 
 * R1 into B1's X
 * same lvt triode unit as the biquads
