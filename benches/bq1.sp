@@ -32,13 +32,13 @@ Rzn zn hold 1k
 .control
 save vsensep#branch vsensen#branch
 
-* bisect vc for fp at 89.3 MHz
+* bisect vc for fp at 89.8 MHz
 * fp is where the current transfer, taken against its 1 kHz value, crosses -90 degrees.
-* The capacitors are fitted on the whole filter, where B1 alone reads fp = 2.232 times
-* the edge and qp = 0.98 at the tt 40 MHz setting, not the table's 2.053 and 1.13,
+* The capacitors are fitted on the whole filter, where B1 alone reads fp = 2.245 times
+* the edge and qp = 1.05 at the tt 40 MHz setting, not the table's 2.053 and 1.13,
 * because it also takes up the loading of its neighbours.
 setplot const
-let fp_target = 89.3e6
+let fp_target = 89.8e6
 let fp_low = 0.9
 let fp_high = @vdd[dc]
 let fp_error = 1

@@ -76,7 +76,7 @@ foreach tag vc09 vcdd
       let margin = vds_excess
     end
   end
-  foreach dev xmp1 xmp2 xmp3 xmp4
+  foreach dev xmp1 xmp2 xmp4
     let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if vds_excess < margin
       let margin = vds_excess

@@ -12,11 +12,12 @@ XRin sin vss vss sky130_fd_pr__res_high_po w=0.573 l=4
 XRfl ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=21
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* PMOS reference diode, one unit
-* same density as the amplifier diodes (W=70 L=0.35 at 0.5 mA)
-XMn1 vbp vbn s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.4 as=2.4 pd=16.6 ps=16.6
-XR1 s1 vss vss sky130_fd_pr__res_high_po w=0.573 l=4
-XMp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.1 as=2.1 pd=14.6 ps=14.6
+* PMOS reference diode, 200 uA
+* va and every X follow this branch, so it is four sink units and long PMOS devices
+* to keep the mismatch of va down; the edge moves about 2% for each 5 mV of va.
+XMn1 vbp vbn s1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.8 as=6.4 pd=38 ps=51
+XR1 s1 vss vss sky130_fd_pr__res_high_po w=2.29 l=4
+XMp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.4 nf=8 ad=16.8 as=18.9 pd=120 ps=135
 XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * PMOS cascode bias
@@ -28,15 +29,17 @@ XMp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2
 XCbpc vbpc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * signal common mode va
-* about 300 uA into 1.42 kohm; the low impedance absorbs the DC currents of the Z paths
-XMp3 va vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.2 as=4.6 pd=31 ps=34
-XRva va vss vss sky130_fd_pr__res_high_po w=1.41 l=4.96
+* a poly divider from vdd, because every mirror in a current-times-resistor va put
+* its mismatch straight into the triode overdrive; 150 ohm seen from va absorbs the
+* level shifter's 200 uA and the DC currents of the Z paths
+XRvu vdd va vss sky130_fd_pr__res_high_po w=6 l=10.29
+XRvd va vss vss sky130_fd_pr__res_high_po w=6 l=2.26
 XCva va vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * level shifter, vbnc = va + VGS
-* the common-gate devices run at this density (W=10 L=0.25 at 50 uA), so every X sits at va
-XMp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.1 as=2.1 pd=14.6 ps=14.6
-XMls vbnc vbnc va vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=3 as=3 pd=20.6 ps=20.6
+* the common-gate devices run at this density (W=40 L=0.25 at 200 uA), so every X sits at va
+XMp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.4 nf=8 ad=16.8 as=18.9 pd=120 ps=135
+XMls vbnc vbnc va vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6 as=8 pd=46 ps=61
 XCbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * estimated wire loads
