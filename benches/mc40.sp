@@ -9,9 +9,9 @@ Vsn sn 0 dc 0.45 ac 0.5 180
 save outp outn
 
 * hold vc at the tt 40 MHz setting
-* 1.3021 V is trim_vc_v of the gd40 bench at tt on the schematic of commit a74624c, and must
+* 1.2709 V is trim_vc_v of the gd40 bench at tt on the schematic of commit f644252, and must
 * follow it when the circuits change.
-alter @vvc[dc] = 1.3021
+alter @vvc[dc] = 1.2709
 ac dec 100 1k 1g
 .include edge.inc
 if edge_cross > 0

@@ -11,7 +11,7 @@ save vdd#branch ibias
 * idle at the tt 40 MHz setting of mc40
 * A failed operating point would silently start the transient elsewhere, so the
 * current is averaged well after the start.
-alter @vvc[dc] = 1.3021
+alter @vvc[dc] = 1.2709
 tran 1n 400n 0 1n
 let idle_current = -1 * i(vdd)
 let idle_bias = v(ibias)
