@@ -15,7 +15,7 @@ XC2p zp vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
 XC2n zn vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
 
 * R2, Z to A
-* lvt triode devices gated by vc; W/L=20 gives 650 ohm near the 40 MHz setting
+* lvt triode devices gated by vc; W/L=20 gives about 800 ohm at the tt 40 MHz setting
 XR2p zp vc ap vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 XR2n zn vc an vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2
 

@@ -91,10 +91,18 @@ tt, near moderate inversion, and the third harmonic grows section by section
 -26.6 dB against the specification's -40 dB. The even harmonics cancel to
 below -118 dB, so the two halves are symmetric. Raising K to unity in every
 amplifier during the cascode fix raised the signal in the later networks by
-about 6 dB and made this worse. This is not fixed yet. The levers are the
-signal current, which SNR needs, the triode W/L with the capacitors scaled to
-match, which shrinks the swing across each device at the cost of Rin/R, and
-splitting each triode resistor into two devices in series.
+about 6 dB and made this worse. This is not fixed yet.
+
+Splitting each triode resistor into two devices in series, to halve the Vds of
+each, was tried once. At equal gate area (two W = 20, L = 0.5 devices) thd25
+stayed at -27.6 dB at tt. At four times the gate area (two W = 40, L = 1
+devices) it reached -36.1 dB, but only because the added channel capacitance
+moved the 40 MHz setting up to vc = 1.42 V, and with the capacitors 20%
+smaller ss_hot still reached only 46 MHz at the top of the range. The swing
+across each device (signal current times R) and the overdrive at the 25 MHz
+setting both have to change, so the remaining levers are the signal current,
+which SNR needs, and a lower R with larger capacitors, which needs a lower
+amplifier Rin to keep the fastest sections in shape.
 
 Noise
 -----
