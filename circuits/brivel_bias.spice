@@ -13,8 +13,8 @@ XRfl ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=21
 XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * PMOS reference diode, 200 uA
-* va and every X follow this branch, so it is four sink units and long PMOS devices
-* to keep the mismatch of va down; the edge moves about 2% for each 5 mV of va.
+* every X follows this branch through the level shifter, so it is four sink units and
+* long PMOS devices for low mismatch; the edge moves about 2% for each 5 mV at X.
 XMn1 vbp vbn s1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.8 as=6.4 pd=38 ps=51
 XR1 s1 vss vss sky130_fd_pr__res_high_po w=2.29 l=4
 XMp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.4 nf=8 ad=16.8 as=18.9 pd=120 ps=135
