@@ -36,16 +36,18 @@ a cost with no row at stake.
      - blocks thd_25
      - The V-I converter sets the peak signal current to about 26 uA per
        side (3.6 kohm res_high_po at 100 mV peak, K = 0.8).
-     - thd25 at ff_cold, which prints the peak Z and A swings. The ratio
-       Vds/(Vov/n) of each triode device is not printed yet.
+     - thd25 at ff_cold, which prints the peak Z and A swings. It misses at
+       -20.7 dB and is on the pending list. The ratio Vds/(Vov/n) of each
+       triode device is not printed yet.
    * - R3
      - With the smaller signal current of R2 the plan's own SNR sum gave 37
        to 41 dB at the 50 MHz setting.
      - blocks snr_50
      - Degenerated sinks (res_high_po) in every amplifier, no current
        sources at Z, common-gate inputs at about 0.5 mA.
-     - snr50 at ss_hot. The listing of each device's .noise contribution is
-       not run yet.
+     - snr50 at ss_hot, which misses at 38.7 dB and is on the pending list.
+       The listing of each device's .noise contribution is not part of a
+       bench yet.
    * - R4
      - A 2% step row at vc = vdd fails from the amplifier's excess phase
        alone.
@@ -60,7 +62,9 @@ a cost with no row at stake.
      - blocks every row
      - Every PMOS in the signal path is pfet_01v8_lvt with L of 0.35 um, and
        va is about 0.45 V.
-     - devices at every corner, and ``make op`` (doc/op_table.md).
+     - ``make op`` (doc/op_table.md), whose smallest margin is 66 mV at
+       ff_hot. The devices bench runs by ``signoff sim`` only, since no row
+       uses it.
    * - R6
      - The output was the voltage across B3's triode pair, with HD3 near
        -40 dB and a gain that followed the tuning.
@@ -75,8 +79,9 @@ a cost with no row at stake.
      - minor
      - No sources at Z. The other half's PMOS output sources the current
        that the own NMOS output sinks.
-     - ``make op`` prints Z - va at every corner. The .noise listing is not
-       run yet.
+     - ``make op`` prints Z - va at every corner: within 16 mV at vc = vdd,
+       but 47 to 85 mV at vc = 0.9 V. The .noise listing is
+       not part of a bench yet.
    * - R8
      - At vc = 0.9 V the triode devices are off, and a small imbalance of
        the Z currents drives Z and A to a rail.
@@ -91,7 +96,8 @@ a cost with no row at stake.
      - risks thd and function
      - res_high_po loads and NMOS followers, output common mode 0.55 to
        0.9 V.
-     - ``make op`` prints the output common mode at every corner.
+     - ``make op`` prints the output common mode at every corner. It is
+       0.41 V at ss_cold, below the range, and stays on the pending list.
    * - S1
      - At unity gain B1 cannot reach qp = 1.13 once Rin is included. Its qp
        is at most 0.5 sqrt(1 + (R1' || R2)/Rin) with R1' = R1 + Rin, which is
