@@ -8,15 +8,21 @@ Vsn sn 0 dc 0.45 ac 0.5 180
 .control
 save outp outn
 
-* hold vc at the tt 40 MHz setting
-* 1.2709 V is trim_vc_v of the gd40 bench at tt on the schematic of commit f644252, and must
-* follow it when the circuits change.
-alter @vvc[dc] = 1.2709
+* hold the code and vc of the tt 40 MHz setting
+* Both are trim_code and trim_vc_v of the gd40 bench at tt. Each sample runs at them
+* untuned, and setting_error_pct, held at tt by a row of its own, shows when the
+* circuits have moved away from them.
+setplot const
+let code = 2
+.include code.inc
+alter @vvc[dc] = 1.5703
 ac dec 100 1k 1g
 .include edge.inc
 if edge_cross > 0
   let edge_mhz = edge_cross / 1e6
   echo "edge_mhz = $&edge_mhz"
+  let setting_error_pct = 100 * abs(edge_cross / 40e6 - 1)
+  echo "setting_error_pct = $&setting_error_pct"
 else
   echo "mc40: no -3 dB point from 1 kHz to 1 GHz"
 end

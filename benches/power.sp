@@ -1,17 +1,18 @@
 Brivel idle power
 .param vdd=1.8
 
-Vsp sp 0 dc 0.45
-Vsn sn 0 dc 0.45
+Vsp sp 0 dc 0.45 ac 0.5
+Vsn sn 0 dc 0.45 ac 0.5 180
 .include filter.inc
 
 .control
-save vdd#branch ibias
+save vdd#branch ibias outp outn
 
-* idle at the tt 40 MHz setting of mc40
+* idle at the 40 MHz setting
 * A failed operating point would silently start the transient elsewhere, so the
 * current is averaged well after the start.
-alter @vvc[dc] = 1.2709
+let target = 40e6
+.include trim.inc
 tran 1n 400n 0 1n
 let idle_current = -1 * i(vdd)
 let idle_bias = v(ibias)

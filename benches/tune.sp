@@ -12,42 +12,149 @@ save outp outn xdut.va xdut.xvi.xp xdut.xvi.xn xdut.i1p xdut.i1n xdut.i2p xdut.i
 + xdut.xb1.xnet.ap xdut.xb1.xnet.an xdut.xb2.xnet.ap xdut.xb2.xnet.an
 + xdut.xb3.xnet.ap xdut.xb3.xnet.an
 
-* lowest tuning voltage
+* operating point at both ends of vc, code 0
+setplot const
+let code = 0
+.include code.inc
 alter @vvc[dc] = 0.9
 set setting = low
 op
 .include nodes.inc
 destroy $curplot
-ac dec 100 1k 1g
-.include edge.inc
-if edge_ref < 1000
-  echo "gain_low_db = $&edge_ref"
-end
-if edge_cross > 0
-  let edge_low_mhz = edge_cross / 1e6
-  echo "edge_low_mhz = $&edge_low_mhz"
-else
-  echo "tune: no -3 dB point from 1 kHz to 1 GHz at vc = 0.9 V"
-end
-destroy $curplot
-
-* highest tuning voltage
 let vc_high = @vdd[dc]
 alter @vvc[dc] = $&vc_high
 set setting = high
 op
 .include nodes.inc
 destroy $curplot
-ac dec 100 1k 1g
-.include edge.inc
-if edge_ref < 1000
-  echo "gain_high_db = $&edge_ref"
-end
-if edge_cross > 0
-  let edge_high_mhz = edge_cross / 1e6
-  echo "edge_high_mhz = $&edge_high_mhz"
+
+* passband gain at the three settings
+setplot const
+let tune_gain_25 = 0
+let tune_gain_40 = 0
+let tune_gain_50 = 0
+let tune_found = 0
+let target = 25e6
+.include trim.inc
+let const.tune_found = trim_found
+let const.tune_gain_25 = trim_gain
+let target = 50e6
+.include trim.inc
+let const.tune_found = tune_found * trim_found
+let const.tune_gain_50 = trim_gain
+let target = 40e6
+.include trim.inc
+let const.tune_found = tune_found * trim_found
+let const.tune_gain_40 = trim_gain
+if tune_found
+  let gain_25_db = tune_gain_25
+  let gain_40_db = tune_gain_40
+  let gain_50_db = tune_gain_50
+  let gain_spread_db = abs(tune_gain_25 - tune_gain_40)
+  if abs(tune_gain_50 - tune_gain_40) > gain_spread_db
+    let gain_spread_db = abs(tune_gain_50 - tune_gain_40)
+  end
+  if abs(tune_gain_50 - tune_gain_25) > gain_spread_db
+    let gain_spread_db = abs(tune_gain_50 - tune_gain_25)
+  end
+  echo "gain_25_db = $&gain_25_db"
+  echo "gain_40_db = $&gain_40_db"
+  echo "gain_50_db = $&gain_50_db"
+  echo "gain_spread_db = $&gain_spread_db"
 else
-  echo "tune: no -3 dB point from 1 kHz to 1 GHz at vc = vdd"
+  echo "tune: a setting could not be trimmed, so the gain spread is not measured"
+end
+
+* range of every code
+* The lowest working edge is at the lowest vc whose gain at 1 kHz is within 3 dB of
+* the 40 MHz setting's. Below it the triode devices are off and the Z paths take the
+* signal, so the -3 dB point there is no edge. The gain at 1 kHz does not depend on
+* the code, so the floor is bisected once.
+setplot const
+let tune_floor = tune_gain_40 - 3
+let tune_lo = 0.9
+let tune_hi = @vdd[dc]
+let tune_step = 0
+while tune_step < 12
+  let tune_step = tune_step + 1
+  let tune_mid = (tune_lo + tune_hi) / 2
+  alter @vvc[dc] = $&tune_mid
+  ac lin 1 1k 1k
+  let tune_gain = db(v(outp) - v(outn))
+  if tune_gain >= tune_floor
+    let const.tune_hi = tune_mid
+  else
+    let const.tune_lo = tune_mid
+  end
+  destroy $curplot
+  setplot const
+end
+let vc_floor_v = tune_hi
+echo "vc_floor_v = $&vc_floor_v"
+
+* edges at the floor and at vc = vdd
+let tune_low_prev = 0
+let tune_overlap = 1000
+let tune_edge_low = 1e12
+let tune_edge_high = 0
+let tune_high = 0
+let tune_low = 0
+let code = 0
+while code < 8
+  .include code.inc
+  let vc_high = @vdd[dc]
+  alter @vvc[dc] = $&vc_high
+  ac dec 100 1k 1g
+  .include edge.inc
+  let const.tune_high = edge_cross
+  destroy $curplot
+  setplot const
+  alter @vvc[dc] = $&vc_floor_v
+  ac dec 100 1k 1g
+  .include edge.inc
+  let const.tune_low = edge_cross
+  destroy $curplot
+  setplot const
+
+  let low_mhz = tune_low / 1e6
+  let high_mhz = tune_high / 1e6
+  echo "code{$&code}_low_mhz = $&low_mhz"
+  echo "code{$&code}_high_mhz = $&high_mhz"
+  if tune_low > 0 & tune_high > 0
+    if tune_low < tune_edge_low
+      let tune_edge_low = tune_low
+    end
+    if code = 0
+      let tune_edge_high = tune_high
+    end
+
+    * overlap with the code below, as a share of this code's top
+    if code > 0
+      let overlap = 100 * (tune_high - tune_low_prev) / tune_high
+      echo "overlap{$&code}_pct = $&overlap"
+      if overlap < tune_overlap
+        let tune_overlap = overlap
+      end
+    end
+    let tune_low_prev = tune_low
+  else
+    echo "tune: code $&code has no working edge"
+    let tune_overlap = -1000
+  end
+  let code = code + 1
+end
+
+* tuning range over every code
+if tune_edge_low < 1e12
+  let edge_low_mhz = tune_edge_low / 1e6
+  echo "edge_low_mhz = $&edge_low_mhz"
+end
+if tune_edge_high > 0
+  let edge_high_mhz = tune_edge_high / 1e6
+  echo "edge_high_mhz = $&edge_high_mhz"
+end
+if tune_overlap > -1000
+  echo "overlap_min_pct = $&tune_overlap"
 end
 .endc
 .end

@@ -8,12 +8,12 @@
 .include brivel_bq3.spice
 .include brivel_buf.spice
 
-.subckt brivel vdd vss inp inn outp outn vc ibias
+.subckt brivel vdd vss inp inn outp outn vc ibias range0 range1 range2
 Xbias vdd vss ibias vbn vbnc vbp vbpc va brivel_bias
 Xvi vdd vss inp inn i1p i1n vbn vbnc vbp vbpc va brivel_vi
-Xs1 vdd vss i1p i1n i2p i2n vc vbn vbnc vbp vbpc va brivel_s1
-Xb1 vdd vss i2p i2n i3p i3n vc vbn vbnc vbp vbpc va brivel_bq1
-Xb2 vdd vss i3p i3n i4p i4n vc vbn vbnc vbp vbpc va brivel_bq2
-Xb3 vdd vss i4p i4n i5p i5n vc vbn vbnc vbp vbpc va brivel_bq3
+Xs1 vdd vss i1p i1n i2p i2n vc vbn vbnc vbp vbpc va range0 range1 range2 brivel_s1
+Xb1 vdd vss i2p i2n i3p i3n vc vbn vbnc vbp vbpc va range0 range1 range2 brivel_bq1
+Xb2 vdd vss i3p i3n i4p i4n vc vbn vbnc vbp vbpc va range0 range1 range2 brivel_bq2
+Xb3 vdd vss i4p i4n i5p i5n vc vbn vbnc vbp vbpc va range0 range1 range2 brivel_bq3
 Xbuf vdd vss i5p i5n outp outn vbn vbnc vbp vbpc va brivel_buf
 .ends brivel

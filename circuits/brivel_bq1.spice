@@ -2,13 +2,14 @@
 
 .include brivel_amp.spice
 .include brivel_sk.spice
+.include brivel_cbank.spice
 
-.subckt brivel_bq1 vdd vss ip in op on vc vbn vbnc vbp vbpc va
+.subckt brivel_bq1 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, K = 1.25
 * the raised gain lets qp reach 1.13 against the input resistance
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=54
 
-* network, C1 2.39 pF and C2 1.14 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=34.40 c2=23.69
+* network, C1 2.11 pF and C2 0.87 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=22.81 c2=14.61 w1=42.2 w2=10.9
 .ends brivel_bq1

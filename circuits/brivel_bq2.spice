@@ -2,12 +2,13 @@
 
 .include brivel_amp.spice
 .include brivel_sk.spice
+.include brivel_cbank.spice
 
-.subckt brivel_bq2 vdd vss ip in op on vc vbn vbnc vbp vbpc va
+.subckt brivel_bq2 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.71 pF and C2 2.78 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=29.13 c2=37.15
+* network, C1 1.22 pF and C2 2.61 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.29 c2=25.40 w1=24.3 w2=32.6
 .ends brivel_bq2

@@ -2,12 +2,13 @@
 
 .include brivel_amp.spice
 .include brivel_sk.spice
+.include brivel_cbank.spice
 
-.subckt brivel_bq3 vdd vss ip in op on vc vbn vbnc vbp vbpc va
+.subckt brivel_bq3 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.80 pF and C2 1.19 pF
-Xnet ip in zp zn op on vc va vss brivel_sk c1=29.88 c2=24.20
+* network, C1 1.13 pF and C2 0.90 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=16.67 c2=14.82 w1=22.6 w2=11.2
 .ends brivel_bq3

@@ -1,15 +1,16 @@
 * Brivel first-order section S1, fp 1.687
 
 .include brivel_amp.spice
+.include brivel_cbank.spice
 
-.subckt brivel_s1 vdd vss ip in op on vc vbn vbnc vbp vbpc va
+.subckt brivel_s1 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* pole capacitor at Z, 2.43 pF
-XCp zp vss sky130_fd_pr__cap_mim_m3_1 w=34.70 l=34.70
-XCn zn vss sky130_fd_pr__cap_mim_m3_1 w=34.70 l=34.70
+* pole capacitor banks at Z, 1.92 pF at code 0
+XCp zp vss range0 range1 range2 vss brivel_cbank side=21.75 wsw=24.0
+XCn zn vss range0 range1 range2 vss brivel_cbank side=21.75 wsw=24.0
 
 * R1 into B1's X
 * same lvt triode unit as the biquads

@@ -3,16 +3,16 @@
 * Transposed into the current domain: the section input current and C1 meet
 * at the amplifier input X, Z drives node B with C2, R2 joins B to A, and R1
 * carries the output current from A into the next X.
-.subckt brivel_sk xp xn zp zn op on vc va vss c1=40 c2=30
+.subckt brivel_sk xp xn zp zn op on vc va vss range0 range1 range2 c1=20 c2=15 w1=20 w2=10
 
-* C1, A back to X
-* bottom plate on the low-impedance X side
-XC1p ap xp sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}
-XC1n an xn sky130_fd_pr__cap_mim_m3_1 w={c1} l={c1}
+* C1 banks, A back to X
+* bottom plates and switches on the low-impedance X side
+XC1p ap xp range0 range1 range2 vss brivel_cbank side={c1} wsw={w1}
+XC1n an xn range0 range1 range2 vss brivel_cbank side={c1} wsw={w1}
 
-* C2 at Z
-XC2p zp vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
-XC2n zn vss sky130_fd_pr__cap_mim_m3_1 w={c2} l={c2}
+* C2 banks at Z
+XC2p zp vss range0 range1 range2 vss brivel_cbank side={c2} wsw={w2}
+XC2n zn vss range0 range1 range2 vss brivel_cbank side={c2} wsw={w2}
 
 * R2, Z to A
 * lvt triode devices gated by vc; W/L=20 gives about 800 ohm at the tt 40 MHz setting

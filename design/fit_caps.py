@@ -21,6 +21,8 @@ import numpy as np
 POLES = [(1.687, None), (2.053, 1.13), (1.719, 0.53), (1.825, 0.66)]
 NAMES = ["s1c", "b1c1", "b1c2", "b2c1", "b2c2", "b3c1", "b3c2"]
 CIRCUITS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits")
+X_SIDE_UM_PER_PF = 40.0
+GROUND_SIDE_UM_PER_PF = 25.0
 GRID = np.concatenate([np.linspace(0.05, 1.2, 24), np.linspace(1.3, 2.0, 6)])
 
 
@@ -41,43 +43,57 @@ def ideal(freq, edge):
 
 
 def read_sides():
-    sides = [float(re.search(r"cap_mim_m3_1 w=([\d.]+)", open(os.path.join(CIRCUITS, "brivel_s1.spice")).read()).group(1))]
+    text = open(os.path.join(CIRCUITS, "brivel_s1.spice")).read()
+    sides = [float(re.search(r"brivel_cbank side=([\d.]+)", text).group(1))]
     for cell in ["bq1", "bq2", "bq3"]:
         text = open(os.path.join(CIRCUITS, "brivel_%s.spice" % cell)).read()
         sides += [float(v) for v in re.search(r"c1=([\d.]+) c2=([\d.]+)", text).groups()]
     return sides
 
 
+def switch_width(side, per_pf):
+    # switch width in proportion to its unit, so every unit has the same time constant
+    return per_pf * capacitance(side) * 1e12
+
+
 def write_sides(sides):
     for k, cell in enumerate(["bq1", "bq2", "bq3"]):
         path = os.path.join(CIRCUITS, "brivel_%s.spice" % cell)
         c1, c2 = sides[1 + 2 * k], sides[2 + 2 * k]
-        text = re.sub(r"c1=[\d.]+ c2=[\d.]+", "c1=%.2f c2=%.2f" % (c1, c2), open(path).read())
+        text = re.sub(r"c1=[\d.]+ c2=[\d.]+ w1=[\d.]+ w2=[\d.]+", "c1=%.2f c2=%.2f w1=%.1f w2=%.1f" % (
+            c1, c2, switch_width(c1, X_SIDE_UM_PER_PF), switch_width(c2, GROUND_SIDE_UM_PER_PF)), open(path).read())
         text = re.sub(r"C1 [\d.]+ pF and C2 [\d.]+ pF", "C1 %.2f pF and C2 %.2f pF" % (
-            capacitance(c1) * 1e12, capacitance(c2) * 1e12), text)
+            2 * capacitance(c1) * 1e12, 2 * capacitance(c2) * 1e12), text)
         open(path, "w").write(text)
     path = os.path.join(CIRCUITS, "brivel_s1.spice")
-    text = re.sub(r"cap_mim_m3_1 w=[\d.]+ l=[\d.]+", "cap_mim_m3_1 w=%.2f l=%.2f" % (sides[0], sides[0]), open(path).read())
-    text = re.sub(r"[\d.]+ pF", "%.2f pF" % (capacitance(sides[0]) * 1e12), text, count=1)
+    text = re.sub(r"brivel_cbank side=[\d.]+ wsw=[\d.]+", "brivel_cbank side=%.2f wsw=%.1f" % (
+        sides[0], switch_width(sides[0], GROUND_SIDE_UM_PER_PF)), open(path).read())
+    text = re.sub(r"[\d.]+ pF at code 0", "%.2f pF at code 0" % (2 * capacitance(sides[0]) * 1e12), text, count=1)
     open(path, "w").write(text)
 
 
 def make_template(run_folder):
-    # turn the capacitor sizes of the inlined cells into parameters
+    # turn the unit sizes of the inlined cells into parameters, with the switches following
     cells = open(os.path.join(run_folder, "cells.spice")).read()
     for k, cell in enumerate(["brivel_bq1", "brivel_bq2", "brivel_bq3"]):
-        cells = re.sub(r"(\.subckt %s .*?brivel_sk )c1=[\d.]+ c2=[\d.]+" % cell,
-                       r"\1c1={%s} c2={%s}" % (NAMES[1 + 2 * k], NAMES[2 + 2 * k]), cells, flags=re.S)
-    cells = re.sub(r"(XC[pn] z[pn] vss sky130_fd_pr__cap_mim_m3_1) w=[\d.]+ l=[\d.]+", r"\1 w={s1c} l={s1c}", cells)
+        c1, c2 = NAMES[1 + 2 * k], NAMES[2 + 2 * k]
+        cells = re.sub(r"(\.subckt %s .*?brivel_sk )c1=[\d.]+ c2=[\d.]+ w1=[\d.]+ w2=[\d.]+" % cell,
+                       r"\1c1={%s} c2={%s} w1={%g*(%s+0.15)*(%s+0.15)} w2={%g*(%s+0.15)*(%s+0.15)}" % (
+                           c1, c2, X_SIDE_UM_PER_PF * 2e-3, c1, c1, GROUND_SIDE_UM_PER_PF * 2e-3, c2, c2),
+                       cells, flags=re.S)
+    cells = re.sub(r"(XC[pn] z[pn] vss range0 range1 range2 vss brivel_cbank) side=[\d.]+ wsw=[\d.]+",
+                   r"\1 side={s1c} wsw={%g*(s1c+0.15)*(s1c+0.15)}" % (GROUND_SIDE_UM_PER_PF * 2e-3), cells)
     head, body = open(os.path.join(run_folder, "run.sp")).read().split(".include cells.spice", 1)
     return head, cells, body.split(".control")[0]
 
 
-def simulate(template, sides, vc, folder):
+def simulate(template, sides, vc, code, folder):
     head, cells, body = template
     os.makedirs(folder, exist_ok=True)
     params = "".join(".param %s=%.4f\n" % (n, v) for n, v in zip(NAMES, sides))
-    control = (".control\nset num_threads=1\nalter @vvc[dc] = %g\nac dec 60 1meg 1g\n"
+    pins = "".join("let pin_level = %d * @vdd[dc]\nalter @vrange%d[dc] = $&pin_level\n" % ((code >> bit) & 1, bit)
+                   for bit in range(3))
+    control = (".control\nset num_threads=1\n" + pins + "alter @vvc[dc] = %g\nac dec 60 1meg 1g\n"
                "let out = v(outp) - v(outn)\nlet out_re = real(out)\nlet out_im = imag(out)\n"
                "set wr_singlescale\nwrdata response.txt out_re out_im\n.endc\n.end\n" % vc)
     open(os.path.join(folder, "run.sp"), "w").write(head + params + cells + body + control)
@@ -108,6 +124,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run_folder", help="signoff run folder of a whole-filter bench")
     parser.add_argument("--vc", type=float, required=True)
+    parser.add_argument("--code", type=int, required=True, choices=range(8))
     parser.add_argument("--iterations", type=int, default=2)
     parser.add_argument("--work", default="/tmp/brivel_fit")
     parser.add_argument("--write", action="store_true", help="write the fitted sizes into circuits/")
@@ -119,7 +136,7 @@ def main():
 
     def evaluate(point, tag):
         sides = [side_of(math.exp(v)) for v in point]
-        return residual(*simulate(template, sides, args.vc, os.path.join(args.work, tag)))
+        return residual(*simulate(template, sides, args.vc, args.code, os.path.join(args.work, tag)))
 
     # take Gauss-Newton steps, three simulations at a time
     for iteration in range(args.iterations):

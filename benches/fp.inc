@@ -1,0 +1,73 @@
+* Pole frequency and qp of B1 at one code
+
+* Needs code and fp_target (Hz) in plot const. Bisects vc for fp at fp_target and prints
+* vc_v, fp_mhz, qp and k_dc.
+* bisect vc for fp at fp_target
+* fp is where the current transfer, taken against its 1 kHz value, crosses -90 degrees.
+.include code.inc
+setplot const
+let fp_low = 0.9
+let fp_high = @vdd[dc]
+let fp_error = 1
+let fp_vc = 0
+let fp_found = 0
+let fp_step = 0
+let fp_hz = 0
+let fp_gain = 0
+let fp_dc = 0
+
+while fp_step < 14
+  let fp_step = fp_step + 1
+  let fp_mid = (fp_low + fp_high) / 2
+  alter @vvc[dc] = $&fp_mid
+  ac dec 100 1k 1g
+  let section_gain = i(vsensep) - i(vsensen)
+  let section_shape = section_gain / section_gain[0]
+  let section_phase = cph(section_shape)
+  let section_mag = mag(section_shape)
+  let fp_cross = 0
+  meas ac fp_cross when section_phase=-1.5707963 fall=1
+  if fp_cross > 0
+    echo "fp step $&fp_step: vc $&fp_mid V, fp $&fp_cross Hz"
+    if fp_cross < fp_target
+      let const.fp_low = fp_mid
+    else
+      let const.fp_high = fp_mid
+    end
+    let fp_miss = abs(fp_cross / fp_target - 1)
+    if fp_miss < fp_error
+      let fp_peak = 0
+      meas ac fp_peak find section_mag at=$&fp_cross
+      if fp_peak > 0
+        let const.fp_error = fp_miss
+        let const.fp_vc = fp_mid
+        let const.fp_hz = fp_cross
+        let const.fp_gain = fp_peak
+        let const.fp_dc = real(section_gain[0])
+      end
+    end
+  else
+    echo "fp step $&fp_step: vc $&fp_mid V, no -90 degree point below 1 GHz"
+    let const.fp_high = fp_mid
+  end
+  destroy $curplot
+  if fp_error < 0.001
+    break
+  end
+end
+
+* report the closest step
+* qp is the gain magnitude at fp over its 1 kHz value. It reads the section's own
+* peaking, so the Rin C1 zero and the amplifier's excess phase are included.
+if fp_error < 0.005
+  let fp_mhz = fp_hz / 1e6
+  let vc_v = fp_vc
+  let qp = fp_gain
+  let k_dc = fp_dc
+  echo "vc_v = $&vc_v"
+  echo "fp_mhz = $&fp_mhz"
+  echo "qp = $&qp"
+  echo "k_dc = $&k_dc"
+else
+  echo "bq1: no vc from 0.9 V to vdd puts fp at $&fp_target Hz"
+end
