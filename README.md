@@ -82,6 +82,6 @@ To simulate one bench at one corner while you work, run
 | benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
 | design/ | The section solver and the whole-filter capacitor fit |
-| scripts/ | The eye measurement, the operating-point table and the plots |
+| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table and the plots |
 | tests/ | Tests of the measurement scripts (cases/ holds their inputs) and the planted fault (faults/) |
 | doc/ | The design review table, the design failure notes and the operating-point table |
