@@ -5,42 +5,47 @@
 * input diode, 50 uA from the pin
 * a unit sink: W=8 with 2.9 kohm is one tenth of an amplifier's input sink
 XMin ibias ibias sin vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.4 as=2.4 pd=16.6 ps=16.6
-XRin sin vss vss sky130_fd_pr__res_high_po w=0.573 l=4
+XRin sin vss vss sky130_fd_pr__res_high_po w=0.69 l=4.82
 
 * filter the pin into vbn
 * 20 kohm and 2 pF keep bench and pin noise out of every sink
 XRfl ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=21
-XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCbna vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCbnb vbn vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * PMOS reference diode, 200 uA
 * every X follows this branch through the level shifter, so it is four sink units and
 * long PMOS devices for low mismatch; the edge moves about 2% for each 5 mV at X.
 XMn1 vbp vbn s1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=4.8 as=6.4 pd=38 ps=51
-XR1 s1 vss vss sky130_fd_pr__res_high_po w=2.29 l=4
+XR1 s1 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.98
 XMp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.4 nf=8 ad=16.8 as=18.9 pd=120 ps=135
-XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCbpa vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCbpb vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * PMOS cascode bias
 * one diode at a sixth of the unit density, so vbpc = vdd - VSG - about 0.3 V. Each
 * output then keeps about 1.4 Vdsat, and its cascode keeps room above the NMOS mirror gate.
 XMn2 vbpc vbn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.4 as=2.4 pd=16.6 ps=16.6
-XR2 s2 vss vss sky130_fd_pr__res_high_po w=0.573 l=4
+XR2 s2 vss vss sky130_fd_pr__res_high_po w=0.69 l=4.82
 XMp2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.3 as=0.3 pd=2.6 ps=2.6
-XCbpc vbpc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCbpca vbpc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCbpcb vbpc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * signal common mode va
 * a poly divider from vdd, because every mirror in a current-times-resistor va put
 * its mismatch straight into the triode overdrive; 150 ohm seen from va absorbs the
 * level shifter's 200 uA and the DC currents of the Z paths
-XRvu vdd va vss sky130_fd_pr__res_high_po w=6 l=10.29
-XRvd va vss vss sky130_fd_pr__res_high_po w=6 l=2.26
-XCva va vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRvu vdd va vss sky130_fd_pr__res_high_po w=5.73 l=9.83
+XRvd va vss vss sky130_fd_pr__res_high_po w=5.73 l=2.16
+XCvaa va vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCvab va vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * level shifter, vbnc = va + VGS
 * the common-gate devices run at this density (W=40 L=0.25 at 200 uA), so every X sits at va
 XMp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.4 nf=8 ad=16.8 as=18.9 pd=120 ps=135
 XMls vbnc vbnc va vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6 as=8 pd=46 ps=61
-XCbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCbnca vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCbncb vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * estimated wire loads
 Cwva va vss 50f

@@ -6,8 +6,8 @@
 
 * input resistors, 3.6 kohm
 * 100 mV peak a side gives 26 uA, and Rin stays under 3% of the resistor
-XRp inp xp vss sky130_fd_pr__res_high_po w=1.41 l=14.4
-XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=14.4
+XRp inp xp vss sky130_fd_pr__res_high_po w=1.41 l=11.44
+XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=11.44
 
 * amplifier, K = 0.8
 * takes back B1's raised gain so every network carries the same current

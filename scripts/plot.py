@@ -35,10 +35,13 @@ def plot_response(path, output):
     gain_axis.set_ylabel("gain (dB)")
     gain_axis.set_ylim(max(gain.min(), gain.max() - 80), gain.max() + 5)
     gain_axis.grid(True, which="both", alpha=0.3)
-    delay_axis.semilogx(frequency, delay)
+    # draw the delay only where the gain is above -60 dB, where its phase is still clean
+    shown = gain > gain.max() - 60
+    delay_axis.semilogx(frequency[shown], delay[shown])
     delay_axis.set_ylabel("group delay (ns)")
     delay_axis.set_xlabel("frequency (Hz)")
     delay_axis.set_ylim(0, 2 * delay[0])
+    delay_axis.set_xlim(frequency[0], frequency[-1])
     delay_axis.grid(True, which="both", alpha=0.3)
     figure.suptitle("Tuned response, 40 MHz setting, tt (schematic)")
     figure.savefig(output, dpi=120)
