@@ -11,7 +11,10 @@ SHELL := /bin/bash
 # keep matplotlib's cache out of HOME
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: all plots test check op
+MISMATCH_SAMPLES ?= 200
+MISMATCH_JOBS ?= 6
+
+.PHONY: all plots test check op mismatch
 
 all: plots
 
@@ -62,3 +65,11 @@ op:
 		cp build/op/signoff/spec/op/$$corner/run.log build/op/$$corner.log; \
 	done
 	$(PYTHON) scripts/op_table.py --logs build/op --config $(CONFIG) --output doc/op_table.md
+
+# Run the mismatch samples of mc40 and of the op bench at tt and summarise them.
+mismatch:
+	@mkdir -p build/mismatch doc
+	signoff sim $(CONFIG) mc40 --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/edge
+	signoff sim $(CONFIG) op --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/nodes
+	$(PYTHON) scripts/mismatch.py --edge build/mismatch/edge/spec/mc40 --nodes build/mismatch/nodes/spec/op \
+		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" --output doc/mismatch.md

@@ -1,13 +1,46 @@
 * Pole frequency and qp of B1 at one code
 
-* Needs code and fp_target (Hz) in plot const. Bisects vc for fp at fp_target and prints
-* vc_v, fp_mhz, qp and k_dc.
+* Needs code (or -1 for the rule) and fp_target (Hz) in plot const and fp_tag set (a prefix for the printed
+* names). Bisects vc for fp at fp_target and prints vc_v, fp_mhz, qp and k_dc.
+
+* pick the code when it is -1
+* The rule is the filter's: the largest code whose fp at vc = vdd - 0.1 V reaches the
+* target, or code 0 with vc up to vdd.
+setplot const
+let fp_high = @vdd[dc]
+if code < 0
+  let code = 7
+  while code > 0
+    .include code.inc
+    let fp_top = @vdd[dc] - 0.1
+    alter @vvc[dc] = $&fp_top
+    ac dec 100 1k 1g
+    let section_phase = cph((i(vsensep) - i(vsensen)) / (i(vsensep)[0] - i(vsensen)[0]))
+    let fp_cross = 0
+    meas ac fp_cross when section_phase=-1.5707963 fall=1
+    let const.fp_reach = 0
+    if fp_cross = 0
+      let const.fp_reach = 1
+    end
+    if fp_cross >= fp_target
+      let const.fp_reach = 1
+    end
+    destroy $curplot
+    setplot const
+    if fp_reach
+      let fp_high = fp_top
+      break
+    end
+    let code = code - 1
+  end
+end
+echo "{$fp_tag}code = $&code"
+
 * bisect vc for fp at fp_target
 * fp is where the current transfer, taken against its 1 kHz value, crosses -90 degrees.
 .include code.inc
 setplot const
 let fp_low = 0.9
-let fp_high = @vdd[dc]
 let fp_error = 1
 let fp_vc = 0
 let fp_found = 0
@@ -64,10 +97,10 @@ if fp_error < 0.005
   let vc_v = fp_vc
   let qp = fp_gain
   let k_dc = fp_dc
-  echo "vc_v = $&vc_v"
-  echo "fp_mhz = $&fp_mhz"
-  echo "qp = $&qp"
-  echo "k_dc = $&k_dc"
+  echo "{$fp_tag}vc_v = $&vc_v"
+  echo "{$fp_tag}fp_mhz = $&fp_mhz"
+  echo "{$fp_tag}qp = $&qp"
+  echo "{$fp_tag}k_dc = $&k_dc"
 else
   echo "bq1: no vc from 0.9 V to vdd puts fp at $&fp_target Hz"
 end

@@ -19,7 +19,13 @@ let trim_step = 0
 let trim_reach = 0
 
 * find the largest code that reaches the target
+* A deck that sets trim_code_fixed takes that code and vc up to vdd instead.
 let code = 7
+if $?trim_code_fixed
+  let const.trim_code = $trim_code_fixed
+  let const.trim_limit = @vdd[dc]
+  let code = -1
+end
 while code >= 0
   .include code.inc
   let trim_top = @vdd[dc] - 0.1
