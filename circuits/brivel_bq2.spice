@@ -9,6 +9,6 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.22 pF and C2 2.61 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.29 c2=25.40 w1=24.3 w2=32.6
+* network, C1 1.27 pF and C2 2.49 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.65 c2=24.81 w1=25.3 w2=31.2
 .ends brivel_bq2
