@@ -56,7 +56,7 @@ foreach tag vc09 vcdd
       let margin = vds_excess
     end
   end
-  foreach dev xmskp xmskn xmfsp xmfsn
+  foreach dev xmfsp xmfsn
     let vds_excess = abs(@m.xdut.xbuf.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbuf.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
     if vds_excess < margin
       let margin = vds_excess

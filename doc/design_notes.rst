@@ -85,47 +85,155 @@ va follow vdd by 0.22 V/V, which the tuning takes up.
 Distortion at the 25 MHz setting
 --------------------------------
 
-At the 25 MHz setting the triode devices run at about 0.16 V of overdrive at
-tt, near moderate inversion, and the third harmonic grows section by section
-(S1 -67 dB, after B1 -45 dB, after B2 -33 dB, after B3 -28 dB). thd25 reads
--26.6 dB against the specification's -40 dB. The even harmonics cancel to
-below -118 dB, so the two halves are symmetric. Raising K to unity in every
-amplifier during the cascode fix raised the signal in the later networks by
-about 6 dB and made this worse. This is not fixed yet.
+With one set of capacitors the triode devices ran at about 0.16 V of overdrive at
+the 25 MHz setting at tt and 0.125 V at ff_cold, near moderate inversion, and the
+third harmonic grew section by section (S1 -67 dB, after B1 -45 dB, after B2
+-33 dB, after B3 -28 dB). thd25 read -20.7 dB at ff_cold and -28.3 dB at tt
+against the specification's -40 dB. Three changes were made in turn. Every
+figure below is thd25 from the thd25 bench on the schematic netlists.
 
-Splitting each triode resistor into two devices in series, to halve the Vds of
-each, was tried once. At equal gate area (two W = 20, L = 0.5 devices) thd25
-stayed at -27.6 dB at tt. At four times the gate area (two W = 40, L = 1
-devices) it reached -36.1 dB, but only because the added channel capacitance
-moved the 40 MHz setting up to vc = 1.42 V, and with the capacitors 20%
-smaller ss_hot still reached only 46 MHz at the top of the range. The swing
-across each device (signal current times R) and the overdrive at the 25 MHz
-setting both have to change, so the remaining levers are the signal current,
-which SNR needs, and a lower R with larger capacitors, which needs a lower
-amplifier Rin to keep the fastest sections in shape.
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - First cut, one set of capacitors, 3.6 kohm V-I resistors
+     - -28.3
+     - 
+     - -35.9
+     - 
+     - -20.7
+   * - 1. Two triode devices in series at four times the gate area
+     - -36.1
+     - 
+     - 
+     - 
+     - 
+   * - 2. Range code, 3.6 kohm V-I resistors, first buffer
+     - -49.5
+     - 
+     - -47.1 (worst)
+     - 
+     - -51.8 (best)
+   * - 2. Range code, 2.86 kohm V-I resistors, first buffer
+     - -46.4
+     - -47.2
+     - -42.9
+     - -44.5
+     - -44.6
+   * - 3. Buffer input at 0.3 mA, 1.8 kohm V-I resistors
+     - -49.5
+     - -53.2
+     - -47.8
+     - -49.1
+     - -48.0
+
+The series devices (1) were tried at tt alone, because the added channel
+capacitance cost the top of the range at ss_hot (46 MHz). Blank cells were not
+run. Row 2 at 3.6 kohm comes from one ``signoff run`` whose table kept the worst
+and best corners only.
+
+The range code (2) raised the overdrive at every setting to 0.41 V or more and
+met the row at every corner by itself. It also showed where the rest of the
+distortion was made: B3's node A swung 52 to 67 mV against 20 to 35 mV in the
+other networks, because B3's R1 pair ends on the buffer's common-gate input, whose
+input resistance was near 500 ohm at 0.1 mA. Lowering the buffer's load fourfold
+alone (output swing down fourfold) gained 3.4 dB at ss_hot, and the input at four
+times the current gained 8 dB more. The buffer (3) now runs its inputs at 0.3 mA
+and the filter at a passband gain near 0 dB, which left room to double the
+signal current for SNR.
 
 Noise
 -----
 
-The .noise listing of the 50 MHz setting (tt, before the NMOS mirrors were
-widened) put 45% of the output noise in flicker noise, most of it in the NMOS
-signal mirrors at L = 0.25. The wider mirrors raised snr50 from 35.6 to
-39.2 dB. The remaining 2.8 dB is not found yet.
+Before the range code snr50 read 38.7 dB at ss_hot and the amplifiers made 97 to
+98% of the output noise, 40% of it flicker, most of that in the NMOS signal
+mirrors. The noise sources were left as they were. The signal current was raised
+instead, by 6 dB with 1.8 kohm V-I resistors, once the range code and the buffer
+had freed the linearity. snr50 now reads 43.8 dB at ss_hot and snr25 45.8 dB at
+ss_cold (``signoff run signoff/brivel.toml``). The noise bench gives the shares
+by group and by block.
 
 Passband gain follows the tuning
 --------------------------------
 
 Each Z has a 20 kohm path to va, which holds the operating point when the
 triode devices are off at vc = 0.9 V. The same path takes a share of the
-current that is larger when the triode devices are high in resistance, so
-the passband gain is lower at the 25 MHz setting than at 50 MHz. A larger
-resistor needs the DC imbalance of the Z currents (now about 3 uA, Z 60 to
-90 mV above va at vc = 0.9 V) to shrink first. This is not fixed yet.
+current that grows with the triode resistance, so with one set of capacitors the
+gain at the 25 MHz setting was up to 3.7 dB lower than at 50 MHz. With the range
+code each setting runs near the top of vc, where the triode resistance is low,
+and the gain over the 25, 40 and 50 MHz settings now differs by 1.06 dB at most
+(ss_hot), which the project row gain_spread holds to 2 dB.
 
 Output common mode at the slow corners
 --------------------------------------
 
-The buffer's output common mode is 0.41 to 0.45 V at ss_cold and ss_hot,
-below the 0.55 V that the port table gives, and 0.85 V at ff_hot and
-ff_cold. The load drop and the follower's VGS both move with the corner,
-and the spread is wider than the window. This is not fixed yet.
+The first buffer loaded its 0.1 mA common-gate inputs with 5 kohm to vdd and
+drove NMOS followers of 20 um. Its output common mode was 0.41 V at ss_cold and
+0.84 V at ff_hot, wider than the 0.55 to 0.9 V window, because vdd, the load drop
+and the follower VGS all moved with the corner. Each input current is now va
+over a res_high_po resistor, so the load drop is a ratio of vdd, and the
+followers are 60 um wide, which lowers VGS and its spread. The op bench gives
+0.567 V at ss_cold and 0.885 V at ff_hot at vc = vdd, and the project rows
+output_cm and output_cm_vc09 hold the window at every corner. The margin at ff_hot
+is thin (15 mV).
+
+Range switches load node A
+--------------------------
+
+An open switch leaves its junction and overlap capacitance in series with its
+unit, on node A for C1 and on Z for C2. At code 0 every switch is open, so B1's
+qp fell as the switches grew, while small switches lowered qp at code 7 through
+their on-resistance. B1 alone was run at tt at code 0 (fp 120 MHz), code 1
+(100 MHz) and code 7 (40 MHz), before the refit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch width per pF of unit
+     - qp, code 0
+     - qp, code 1
+     - qp, code 7
+   * - Ideal switches (bench only)
+     - 1.051
+     - 1.043
+     - 0.991
+   * - 10 and 6 um (X side and ground side)
+     - 1.031
+     - 0.972
+     - 0.926
+   * - 20 and 12.5 um
+     - 1.012
+     - 0.993
+     - 0.968
+   * - 40 and 25 um (kept)
+     - 0.978
+     - 0.987
+     - 0.994
+   * - 80 and 50 um
+     - 0.926
+     - 0.960
+     - 1.019
+
+The 40 and 25 um switches give the smallest spread over the codes, so they were
+kept, and the capacitors were refitted on the whole filter at the code of the tt
+40 MHz setting. The top of the range at ss_hot then fell from 59.6 to 51.8 MHz,
+and the base capacitors were scaled down to bring it back to 59.9 MHz. The
+project rows group_delay_code0 and group_delay_code7 hold the fit at both ends
+of the code.
+
+B1 alone after the refit
+------------------------
+
+The project row bq1_qp held B1 alone within 8% of its fitted qp of 1.05 at the fp
+of the tt 40 MHz setting. The refit with the 0.3 mA buffer input moved B1's own
+qp at that point (code 2, 104 MHz) to 0.953, and the corners spread it from 0.876
+(ss_cold) to 1.005 (ff_hot), because the higher overdrive of the range code puts
+the triode resistance closer to Rin, where B1's qp follows K and the amplifier's
+phase more steeply. The whole filter is not affected (group delay 3.2% at most,
+step overshoot 3.0% at most), but the row is missed and stays on the pending list
+with its planted fault. This is not fixed yet.

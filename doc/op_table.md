@@ -9,48 +9,48 @@ A vds margin is the smallest Vds - Vdsat over the saturated devices of a block, 
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | vc_v_vc09 | V | setting | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| vi_vds_margin_v_vc09 | mV | at least 50 mV | 113.3 | 150.7 | 68.5 | **65.6** | 111.4 |
-| s1_vds_margin_v_vc09 | mV | at least 50 mV | 122.3 | 154.4 | 81.6 | **78.5** | 123.1 |
-| b1_vds_margin_v_vc09 | mV | at least 50 mV | 127.0 | 153.8 | 88.8 | **83.9** | 128.6 |
-| b2_vds_margin_v_vc09 | mV | at least 50 mV | 119.7 | 153.8 | 79.9 | **76.2** | 120.7 |
-| b3_vds_margin_v_vc09 | mV | at least 50 mV | 119.7 | 153.8 | 79.9 | **76.1** | 120.7 |
-| buf_vds_margin_v_vc09 | mV | at least 50 mV | 175.0 | 136.1 | **93.3** | 190.6 | 243.8 |
-| bias_vds_margin_v_vc09 | mV | at least 50 mV | 369.9 | 203.1 | **190.4** | 228.8 | 423.5 |
-| va_v_vc09 | V | 0.40 to 0.50 V | 0.454 | 0.437 | 0.435 | 0.472 | **0.475** |
-| s1_z_offset_v_vc09 | mV | within 20 mV | 60.1 | **72.6** | 62.1 | 46.5 | 55.6 |
-| b1_z_offset_v_vc09 | mV | within 20 mV | 71.3 | **84.9** | 75.5 | 56.9 | 65.4 |
-| b2_z_offset_v_vc09 | mV | within 20 mV | 62.2 | **74.0** | 68.2 | 49.8 | 56.5 |
-| b3_z_offset_v_vc09 | mV | within 20 mV | 62.3 | **74.1** | 68.4 | 50.0 | 56.6 |
-| b1_a_offset_v_vc09 | mV | smallest | 19.4 | 11.8 | 21.5 | **26.2** | 19.0 |
-| b2_a_offset_v_vc09 | mV | smallest | 18.6 | 11.5 | 20.6 | **24.5** | 18.3 |
-| b3_a_offset_v_vc09 | mV | smallest | 20.7 | 14.7 | 21.5 | **25.8** | 22.4 |
-| vi_x_offset_v_vc09 | mV | smallest | 1.0 | -4.1 | 0.1 | **7.8** | 2.9 |
-| s1_x_offset_v_vc09 | mV | smallest | 1.7 | -4.0 | 0.4 | **9.5** | 4.3 |
-| b1_x_offset_v_vc09 | mV | smallest | 1.2 | -4.6 | -0.2 | **9.1** | 3.8 |
-| b2_x_offset_v_vc09 | mV | smallest | 1.2 | -4.6 | -0.3 | **9.0** | 3.8 |
-| b3_x_offset_v_vc09 | mV | smallest | 1.2 | -4.6 | -0.3 | **9.0** | 3.8 |
-| buf_x_offset_v_vc09 | mV | smallest | 3.6 | -1.3 | 0.7 | **10.8** | 8.3 |
-| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.614 | **0.414** | 0.427 | 0.837 | 0.826 |
+| vi_vds_margin_v_vc09 | mV | at least 50 mV | 118.5 | 157.4 | 73.3 | **68.0** | 113.9 |
+| s1_vds_margin_v_vc09 | mV | at least 50 mV | 129.1 | 163.1 | **80.0** | 86.2 | 130.0 |
+| b1_vds_margin_v_vc09 | mV | at least 50 mV | 133.2 | 165.5 | **79.2** | 91.1 | 135.1 |
+| b2_vds_margin_v_vc09 | mV | at least 50 mV | 126.5 | 160.6 | **78.2** | 83.9 | 127.7 |
+| b3_vds_margin_v_vc09 | mV | at least 50 mV | 126.5 | 160.6 | **78.2** | 83.9 | 127.7 |
+| buf_vds_margin_v_vc09 | mV | at least 50 mV | 427.6 | 283.4 | **274.7** | 591.3 | 599.2 |
+| bias_vds_margin_v_vc09 | mV | at least 50 mV | 364.9 | 209.7 | **197.1** | 228.9 | 423.5 |
+| va_v_vc09 | V | 0.40 to 0.50 V | 0.459 | 0.441 | 0.439 | 0.476 | **0.479** |
+| s1_z_offset_v_vc09 | mV | within 20 mV | 59.9 | **72.1** | 63.4 | 46.8 | 54.7 |
+| b1_z_offset_v_vc09 | mV | within 20 mV | 73.6 | **87.5** | 79.9 | 59.2 | 66.8 |
+| b2_z_offset_v_vc09 | mV | within 20 mV | 61.7 | **73.4** | 68.9 | 49.6 | 55.6 |
+| b3_z_offset_v_vc09 | mV | within 20 mV | 61.7 | **73.6** | 70.2 | 48.3 | 55.4 |
+| b1_a_offset_v_vc09 | mV | smallest | 20.9 | 13.2 | 23.2 | **27.9** | 20.4 |
+| b2_a_offset_v_vc09 | mV | smallest | 19.8 | 12.8 | 22.0 | **25.6** | 19.5 |
+| b3_a_offset_v_vc09 | mV | smallest | 19.6 | 20.8 | **30.0** | 16.7 | 11.1 |
+| vi_x_offset_v_vc09 | mV | smallest | 2.1 | -2.6 | 1.7 | **8.2** | 3.3 |
+| s1_x_offset_v_vc09 | mV | smallest | 3.2 | -2.6 | 2.0 | **11.2** | 5.7 |
+| b1_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.7** | 5.2 |
+| b2_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.7** | 5.2 |
+| b3_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.6** | 5.2 |
+| buf_x_offset_v_vc09 | mV | smallest | 2.5 | 5.2 | **10.7** | -0.9 | -4.0 |
+| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.706 | **0.557** | 0.603 | 0.879 | 0.834 |
 | vc_v_vcdd | V | setting | 1.800 | 1.710 | 1.710 | 1.890 | 1.890 |
-| vi_vds_margin_v_vcdd | mV | at least 50 mV | 113.8 | 150.3 | 68.7 | **66.0** | 111.8 |
-| s1_vds_margin_v_vcdd | mV | at least 50 mV | 122.4 | 150.3 | 81.6 | **78.6** | 123.1 |
-| b1_vds_margin_v_vcdd | mV | at least 50 mV | 130.0 | 150.4 | 90.7 | **86.4** | 131.3 |
-| b2_vds_margin_v_vcdd | mV | at least 50 mV | 123.7 | 150.6 | 82.4 | **79.5** | 124.2 |
-| b3_vds_margin_v_vcdd | mV | at least 50 mV | 122.8 | 150.4 | 81.8 | **78.7** | 123.4 |
-| buf_vds_margin_v_vcdd | mV | at least 50 mV | 175.1 | 157.2 | **103.2** | 191.3 | 243.9 |
-| bias_vds_margin_v_vcdd | mV | at least 50 mV | 373.4 | 203.1 | **190.4** | 228.8 | 423.5 |
-| va_v_vcdd | V | 0.40 to 0.50 V | 0.451 | 0.432 | 0.432 | 0.470 | **0.472** |
-| s1_z_offset_v_vcdd | mV | within 20 mV | 3.4 | -2.2 | 3.0 | **11.0** | 5.4 |
-| b1_z_offset_v_vcdd | mV | within 20 mV | 5.9 | 0.3 | 6.6 | **13.3** | 7.2 |
-| b2_z_offset_v_vcdd | mV | within 20 mV | 4.8 | -0.8 | 5.2 | **12.3** | 6.3 |
-| b3_z_offset_v_vcdd | mV | within 20 mV | 9.6 | 5.2 | 9.2 | **15.9** | 12.8 |
-| b1_a_offset_v_vcdd | mV | smallest | 4.0 | -1.6 | 3.7 | **11.6** | 5.9 |
-| b2_a_offset_v_vcdd | mV | smallest | 3.4 | -2.3 | 2.9 | **10.9** | 5.4 |
-| b3_a_offset_v_vcdd | mV | smallest | 8.3 | 3.8 | 7.0 | **14.7** | 12.0 |
-| vi_x_offset_v_vcdd | mV | smallest | 1.2 | -3.9 | 0.3 | **8.0** | 3.0 |
-| s1_x_offset_v_vcdd | mV | smallest | 1.8 | -3.9 | 0.5 | **9.6** | 4.3 |
-| b1_x_offset_v_vcdd | mV | smallest | 1.9 | -3.7 | 0.6 | **9.6** | 4.4 |
-| b2_x_offset_v_vcdd | mV | smallest | 2.1 | -3.5 | 0.8 | **9.8** | 4.6 |
-| b3_x_offset_v_vcdd | mV | smallest | 1.9 | -3.8 | 0.6 | **9.6** | 4.4 |
-| buf_x_offset_v_vcdd | mV | smallest | 6.9 | 2.4 | 4.8 | **13.5** | 11.1 |
-| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.637 | **0.444** | 0.455 | 0.852 | 0.843 |
+| vi_vds_margin_v_vcdd | mV | at least 50 mV | 119.3 | 158.3 | 73.8 | **68.7** | 114.7 |
+| s1_vds_margin_v_vcdd | mV | at least 50 mV | 129.1 | 161.9 | **79.9** | 86.3 | 130.0 |
+| b1_vds_margin_v_vcdd | mV | at least 50 mV | 136.2 | 162.0 | **81.2** | 93.5 | 137.7 |
+| b2_vds_margin_v_vcdd | mV | at least 50 mV | 130.5 | 162.2 | **80.8** | 87.3 | 131.1 |
+| b3_vds_margin_v_vcdd | mV | at least 50 mV | 129.5 | 162.0 | **80.2** | 86.3 | 130.2 |
+| buf_vds_margin_v_vcdd | mV | at least 50 mV | 436.1 | 293.7 | **283.8** | 597.7 | 606.9 |
+| bias_vds_margin_v_vcdd | mV | at least 50 mV | 368.5 | 209.7 | **197.1** | 228.9 | 423.5 |
+| va_v_vcdd | V | 0.40 to 0.50 V | 0.456 | 0.437 | 0.436 | 0.474 | **0.476** |
+| s1_z_offset_v_vcdd | mV | within 20 mV | 4.9 | -0.9 | 4.5 | **12.5** | 6.8 |
+| b1_z_offset_v_vcdd | mV | within 20 mV | 7.4 | 1.7 | 8.2 | **14.9** | 8.5 |
+| b2_z_offset_v_vcdd | mV | within 20 mV | 6.2 | 0.5 | 6.6 | **13.7** | 7.6 |
+| b3_z_offset_v_vcdd | mV | within 20 mV | 6.6 | 9.3 | **16.1** | 3.5 | -0.6 |
+| b1_a_offset_v_vcdd | mV | smallest | 5.5 | -0.2 | 5.3 | **13.2** | 7.3 |
+| b2_a_offset_v_vcdd | mV | smallest | 4.8 | -0.9 | 4.4 | **12.5** | 6.7 |
+| b3_a_offset_v_vcdd | mV | smallest | 5.2 | 8.0 | **14.2** | 1.9 | -1.7 |
+| vi_x_offset_v_vcdd | mV | smallest | 2.3 | -2.3 | 2.0 | **8.4** | 3.5 |
+| s1_x_offset_v_vcdd | mV | smallest | 3.3 | -2.5 | 2.1 | **11.2** | 5.8 |
+| b1_x_offset_v_vcdd | mV | smallest | 3.4 | -2.3 | 2.2 | **11.2** | 5.8 |
+| b2_x_offset_v_vcdd | mV | smallest | 3.6 | -2.1 | 2.4 | **11.4** | 6.0 |
+| b3_x_offset_v_vcdd | mV | smallest | 3.4 | -2.4 | 2.2 | **11.2** | 5.8 |
+| buf_x_offset_v_vcdd | mV | smallest | 3.9 | 6.7 | **12.3** | 0.4 | -2.8 |
+| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.715 | 0.567 | 0.612 | **0.885** | 0.842 |
