@@ -10,7 +10,8 @@ signal is differential throughout.
 
 ```
                  vc (0.9 V to vdd, gates of every triode device)
-                  |
+                  |        range0 range1 range2 (capacitor banks of S1 to B3)
+                  |          |
  inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outp
        +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->| buf |---+
  inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outn
@@ -18,43 +19,71 @@ signal is differential throughout.
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
 ```
 
-The V-I converter drives the input through res_high_po resistors into its own
-current amplifier. S1 is the real pole, B1 to B3 are the biquads (normalised
+The V-I converter drives the input through 1.8 kohm res_high_po resistors into its
+own current amplifier. S1 is the real pole, B1 to B3 are the biquads (normalised
 pole frequency and qp against the edge), and the buffer ends B3 on a
-common-gate input, converts the current on res_high_po loads and drives the
-slicer's 200 fF through NMOS source followers.
+common-gate input held at va, converts the current on res_high_po loads and drives
+the slicer's 200 fF through NMOS source followers.
+
+## Pins
+
+| Pin | Range | Use |
+|---|---|---|
+| vdd, vss | 1.71 to 1.89 V | supply |
+| inp, inn | 400 mVppd differential, common mode 0.35 to 0.55 V | input |
+| outp, outn | common mode 0.55 to 0.9 V | output, 200 fF to ground on each side |
+| vc | 0.9 V to vdd | tuning within a range code, gates only |
+| ibias | 50 uA into the pin | bias current |
+| range0, range1, range2 | 0 V or vdd, static | capacitor range code |
+
+Every network capacitor is a bank of nine equal MIM units: two always in, and one,
+two and four behind range0, range1 and range2, so the capacitance is C0 (1 + code
+/ 2) with code = range0 + 2 range1 + 4 range2, from 1 to 4.5 times the base. Each
+switched unit has its own NMOS switch, at X for C1 and at ground for C2, driven
+straight from its pin.
+
+You pick the code, and vc tunes within it. The benches use one rule for every
+setting: the largest code whose edge at vc = vdd - 0.1 V reaches the target edge,
+or code 0 with vc up to vdd, searched from code 7 down, then a bisection of vc.
+Adjacent codes overlap by more than 40% at every corner, so every edge from 25 to
+50 MHz is reached, and a tuning loop can step the code with hysteresis. Like vc,
+the code follows temperature in use.
 
 ## Results
 
 The figures below come from `signoff run signoff/brivel.toml` (the CI run), on
 the schematic netlists of every block with estimated wire loads. No block is
 drawn yet, so no figure comes from an extracted layout. Each row gives the worst
-value over the five corners and where it occurs.
+value over the five corners, where it occurs and the code that the rule used there.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| edge_low (edge at vc = 0.9 V) | at most 25 MHz | 1.49 MHz | ff_hot | met |
-| edge_high (edge at vc = vdd) | at least 50 MHz | 59.6 MHz | ss_hot | met |
-| edge_high_60 (stretch) | at least 60 MHz | 59.6 MHz | ss_hot | missed |
-| group_delay, 40 MHz setting | at most 10% | 4.35% | ss_hot | met |
-| thd_25 | at most -40 dB | -20.7 dB | ff_cold | missed |
-| thd_50 | at most -40 dB | -40.2 dB | ff_cold | met |
-| snr_25 | at least 42 dB | 39.6 dB | ss_cold | missed |
-| snr_50 | at least 42 dB | 38.7 dB | ss_cold | missed |
-| atten_25 | at least 30 dB | 41.5 dB | ff_cold | met |
-| atten_50 | at least 30 dB | 51.9 dB | ff_cold | met |
-| edge_sigma, 30 mismatch samples | at most 0.03 | 0.037 | tt | missed |
-| power | at most 40 mW | 26.5 mW | tt | met |
-| function_tt (eye, 100 MBd PRBS7) | at least 60% | 70.4% | tt | met |
-| function | at least 60% | 69.1% | ff_cold | met |
-| stability (step overshoot at vc = vdd) | at most 10% | 6.7% | ff_hot | met |
-| model_edge, model_snr_48 | | | | no model yet |
-| bq1_qp (project row) | 0.97 to 1.13 | 0.976 | ss_cold | met |
-| stability_25 (project row) | at most 10% | 0.0003% | ss_hot | met |
+| Row | Limit | Worst | Where | Code | Status |
+|---|---|---|---|---|---|
+| edge_low (lowest working edge, every code) | at most 25 MHz | 12.3 MHz | ff_cold | 7 | met |
+| edge_high (edge at vc = vdd) | at least 50 MHz | 59.9 MHz | ss_hot | 0 | met |
+| edge_high_60 (stretch) | at least 60 MHz | 59.9 MHz | ss_hot | 0 | missed |
+| group_delay, 40 MHz setting | at most 10% | 3.2% | ss_hot | 0 | met |
+| thd_25 | at most -40 dB | -47.8 dB | ss_hot | 3 | met |
+| thd_50 | at most -40 dB | -48.5 dB | ff_hot | 1 | met |
+| snr_25 | at least 42 dB | 45.8 dB | ss_cold | 5 | met |
+| snr_50 | at least 42 dB | 43.8 dB | ss_hot | 0 | met |
+| atten_25 | at least 30 dB | 45.5 dB | ss_cold | 5 | met |
+| atten_50 | at least 30 dB | 46.1 dB | ss_cold | 1 | met |
+| edge_sigma, 30 mismatch samples | at most 0.03 | 0.0145 | tt | 2 | met |
+| power | at most 40 mW | 26.6 mW | tt | 2 | met |
+| function_tt (eye, 100 MBd PRBS7) | at least 60% | 72.1% | tt | 2 | met |
+| function | at least 60% | 70.7% | ff_cold | 5 | met |
+| stability (step overshoot at vc = vdd) | at most 10% | 3.0% | ff_cold | 0 | met |
+| model_edge, model_snr_48 | | | | | no model yet |
+| bq1_qp (project row) | 0.97 to 1.13 | 0.876 | ss_cold | 2 | missed |
+| stability_25 (project row) | at most 10% | 0.47% | ff_hot | | met |
+| output_cm (project row) | 0.55 to 0.9 V | 0.557 V at vc = 0.9 V | ss_cold | | met |
+| gain_spread (project row) | at most 2 dB | 1.06 dB | ss_hot | | met |
+| code_overlap (project row) | at least 15% | 42.7% | ff_hot | | met |
 
 Every open item, with its reason, is in signoff/pending, which CI prints at the
 end of its run. The operating point of every block at every corner is in
-doc/op_table.md.
+doc/op_table.md, the design point in doc/dynamic_range.rst, and the mismatch
+samples in doc/mismatch.md.
 
 ## Commands
 
@@ -70,6 +99,7 @@ list.
 | `make check` | The test command that CI runs: the measurement tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make test` | The measurement tests alone |
 | `make op` | The operating point at the five corners, written to doc/op_table.md |
+| `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 
 To simulate one bench at one corner while you work, run
 `signoff sim signoff/brivel.toml BENCH --corner tt`.
@@ -78,7 +108,7 @@ To simulate one bench at one corner while you work, run
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, as SPICE subcircuits: brivel_bias, brivel_amp, brivel_sk, brivel_vi, brivel_s1, brivel_bq1, brivel_bq2, brivel_bq3, brivel_buf and the top cell brivel |
+| circuits/ | One block a file, as SPICE subcircuits: brivel_bias, brivel_amp, brivel_sk, brivel_cbank (the switched capacitor bank), brivel_vi, brivel_s1, brivel_bq1, brivel_bq2, brivel_bq3, brivel_buf and the top cell brivel |
 | benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
 | design/ | The section solver and the whole-filter capacitor fit |
