@@ -9,6 +9,6 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.27 pF and C2 2.49 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.65 c2=24.81 w1=25.3 w2=31.2
+* network, C1 1.25 pF and C2 2.45 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.52 c2=24.62 w1=25.0 w2=30.7
 .ends brivel_bq2

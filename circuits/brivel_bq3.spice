@@ -9,6 +9,6 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* network, C1 1.14 pF and C2 0.97 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=16.76 c2=15.41 w1=22.9 w2=12.1
+* network, C1 1.13 pF and C2 0.95 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=16.63 c2=15.29 w1=22.5 w2=11.9
 .ends brivel_bq3

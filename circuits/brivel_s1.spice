@@ -8,9 +8,9 @@
 * amplifier, unity gain
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
 
-* pole capacitor banks at Z, 2.07 pF at code 0
-XCp zp vss range0 range1 range2 vss brivel_cbank side=22.58 wsw=25.8
-XCn zn vss range0 range1 range2 vss brivel_cbank side=22.58 wsw=25.8
+* pole capacitor banks at Z, 2.04 pF at code 0
+XCp zp vss range0 range1 range2 vss brivel_cbank side=22.41 wsw=25.4
+XCn zn vss range0 range1 range2 vss brivel_cbank side=22.41 wsw=25.4
 
 * R1 into B1's X
 * same lvt triode unit as the biquads
