@@ -29,7 +29,7 @@ Vsensen on xn 0
 * next section's input
 * Its Z outputs end on a copy of va, because a resistor to va itself carries their DC
 * imbalance into va and moves the operating point of B1.
-Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
+Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6
 Ehold hold 0 va 0 1
 Rzp zp hold 1k
 Rzn zn hold 1k

@@ -7,9 +7,10 @@
 .subckt brivel_bq1 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, K = 1.25
-* the raised gain lets qp reach 1.13 against the input resistance
-Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=54
+* the raised gain lets qp reach 1.13 against the input resistance; B2, B3 and the
+* buffer then carry 1.25 times the current of S1
+Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=45.8
 
-* network, C1 1.71 pF and C2 0.89 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=20.52 c2=14.78 w1=34.2 w2=11.1
+* network, C1 2.15 pF and C2 0.83 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=23.05 c2=14.29 w1=43.1 w2=10.4
 .ends brivel_bq1

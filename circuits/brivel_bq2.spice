@@ -7,8 +7,8 @@
 .subckt brivel_bq2 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, unity gain
-Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
+Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6
 
-* network, C1 1.25 pF and C2 2.45 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.52 c2=24.62 w1=25.0 w2=30.7
+* network, C1 1.24 pF and C2 2.15 pF
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.48 c2=23.01 w1=24.9 w2=26.8
 .ends brivel_bq2

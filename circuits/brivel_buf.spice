@@ -2,23 +2,23 @@
 
 .subckt brivel_buf vdd vss ip in outp outn vbn vbnc vbp vbpc va
 
-* common-gate inputs, 0.3 mA
-* same density as the amplifiers' inputs, so the input sits at va; Rin near 170 ohm
-* keeps B3's node A swing, the largest source of distortion at 500 ohm, down
-XMcgp dp vbnc ip vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=6 ad=9.00 as=9.90 pd=61.80 ps=69.96
-XMcgn dn vbnc in vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.25 nf=6 ad=9.00 as=9.90 pd=61.80 ps=69.96
+* common-gate inputs, 0.2 mA
+* same density as the amplifiers' inputs, so the input sits at va; Rin near 250 ohm
+* keeps B3's node A swing down, which at 500 ohm was the largest source of distortion
+XMcgp dp vbnc ip vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
+XMcgn dn vbnc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 
-* poly sinks, 1.5 kohm from va
+* poly sinks, 2.25 kohm from va
 * The current is va over a poly resistor, so it follows vdd and the resistor corner. The
 * load drop below then moves with vdd in proportion and not with the poly corner.
-XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=12.21
-XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=12.21
+XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=18.3
+XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=18.3
 
-* poly loads, 1.44 kohm
-* sets the passband gain near 0 dB with the 1.8 kohm V-I resistors, and the load node
+* poly loads, 2.16 kohm
+* sets the passband gain near 0 dB with the 1.2 kohm V-I resistors, and the load node
 * near 0.75 vdd
-XRlp vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=11.73
-XRln vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=11.73
+XRlp vdd dp vss sky130_fd_pr__res_high_po w=2.85 l=17.6
+XRln vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 
 * source followers into the 200 fF slicer load
 * wide lvt devices at low density keep VGS and its spread small, for the output window

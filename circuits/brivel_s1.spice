@@ -6,11 +6,11 @@
 .subckt brivel_s1 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
 
 * amplifier, unity gain
-Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
+Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6
 
-* pole capacitor banks at Z, 2.04 pF at code 0
-XCp zp vss range0 range1 range2 vss brivel_cbank side=22.41 wsw=25.4
-XCn zn vss range0 range1 range2 vss brivel_cbank side=22.41 wsw=25.4
+* pole capacitor banks at Z, 1.68 pF at code 0
+XCp zp vss range0 range1 range2 vss brivel_cbank side=20.34 wsw=21.0
+XCn zn vss range0 range1 range2 vss brivel_cbank side=20.34 wsw=21.0
 
 * R1 into B1's X
 * same lvt triode unit as the biquads
