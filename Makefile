@@ -3,6 +3,7 @@
 CONFIG ?= signoff/brivel.toml
 PYTHON ?= python3
 OP_JOBS ?= 3
+BUDGET_CORNERS ?= tt,ss_hot,ff_cold
 PLOTS := build/plots
 
 SHELL := /bin/bash
@@ -14,7 +15,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 6
 
-.PHONY: all plots test check op mismatch
+.PHONY: all plots test check op mismatch budget
 
 all: plots
 
@@ -73,3 +74,12 @@ mismatch:
 	signoff sim $(CONFIG) op --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/nodes
 	$(PYTHON) scripts/mismatch.py --edge build/mismatch/edge/spec/mc40 --nodes build/mismatch/nodes/spec/op \
 		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" --output doc/mismatch.md
+
+# Print the figures even when a row of gd40 or step is missed, then fail.
+budget:
+	@mkdir -p build/budget
+	@echo "budget: b1_terms, gd40 and step at $(BUDGET_CORNERS), two at a time"
+	@status=0; \
+	signoff sim $(CONFIG) b1_terms gd40 step --corner $(BUDGET_CORNERS) -j 2 --out build/budget || status=$$?; \
+	$(PYTHON) scripts/budget.py --runs build/budget/spec --corners $(BUDGET_CORNERS); \
+	exit $$status

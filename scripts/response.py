@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Section and filter figures from AC responses"""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+# A response must hold this many points.
+MIN_POINTS = 10
+
+
+class ResponseError(Exception):
+    pass
+
+
+def read_response(path):
+    """The vectors of an ngspice wrdata file (wr_singlescale, wr_vecnames, complex), by name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ResponseError(f"cannot read {path}: {error.strerror}")
+    except UnicodeDecodeError:
+        raise ResponseError(f"{path} is not text")
+    if not lines:
+        raise ResponseError(f"{path} is empty")
+
+    # header: frequency, then each name twice (real, imaginary)
+    header = lines[0]
+    names = header[1::2]
+    if header[0] != "frequency" or len(header) < 3 or len(header) % 2 == 0 or header[2::2] != names:
+        raise ResponseError(f"{path}: the first line is not a wrdata header of complex vectors")
+    if len(set(names)) != len(names):
+        raise ResponseError(f"{path}: a vector name appears twice")
+
+    # rows of numbers, frequency rising
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise ResponseError(f"{path}: line {number} has {len(words)} columns, not {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise ResponseError(f"{path}: line {number} holds a word that is not a number")
+    if len(rows) < MIN_POINTS:
+        raise ResponseError(f"{path}: {len(rows)} points, fewer than {MIN_POINTS}")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ResponseError(f"{path}: a value is not finite")
+    frequency = table[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ResponseError(f"{path}: the frequency does not rise from above 0")
+    return {name: (frequency, table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k])
+            for k, name in enumerate(names)}
+
+
+def vector(vectors, name, path=""):
+    if name not in vectors:
+        raise ResponseError(f"{path}: no vector {name} (has {', '.join(vectors)})")
+    return vectors[name]
+
+
+def _shape(frequency, value):
+    if abs(value[0]) == 0:
+        raise ResponseError("the response is 0 at its first point")
+    shape = value / value[0]
+    return np.log(frequency), np.unwrap(np.angle(shape)), np.abs(shape)
+
+
+def _crossing(log_f, curve, level):
+    # first fall of the curve through the level, interpolated in log frequency
+    below = np.nonzero(curve <= level)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
+    k = below[0]
+    share = (level - curve[k - 1]) / (curve[k] - curve[k - 1])
+    return k, share, log_f[k - 1] + share * (log_f[k] - log_f[k - 1])
+
+
+def pole(frequency, value):
+    """fp (Hz) and qp of a low-pass section: fp where the phase, taken against the first
+    point, first falls through -90 degrees, and qp the gain there over the first point's."""
+    log_f, phase, magnitude = _shape(frequency, value)
+    found = _crossing(log_f, phase, -math.pi / 2)
+    if found is None:
+        raise ResponseError("the phase does not fall through -90 degrees inside the sweep")
+    k, share, log_fp = found
+    return math.exp(log_fp), magnitude[k - 1] + share * (magnitude[k] - magnitude[k - 1])
+
+
+def edge(frequency, value):
+    """The -3 dB edge (Hz) against the first point."""
+    log_f, _, magnitude = _shape(frequency, value)
+    found = _crossing(log_f, 20 * np.log10(np.maximum(magnitude, 1e-300)), -20 * math.log10(math.sqrt(2)))
+    if found is None:
+        raise ResponseError("the gain does not fall by 3 dB inside the sweep")
+    return math.exp(found[2])
+
+
+def _at(frequency, values, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ResponseError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return np.interp(math.log(at), np.log(frequency), values)
+
+
+def lag_deg(frequency, value, at):
+    """Phase lag in degrees at a frequency, against the first point."""
+    _, phase, _ = _shape(frequency, value)
+    return -math.degrees(_at(frequency, phase, at))
+
+
+def real_at(frequency, value, at):
+    return _at(frequency, value.real, at)
+
+
+def capacitance_at(frequency, admittance, at):
+    """The capacitance that the imaginary part of an admittance shows at a frequency."""
+    return _at(frequency, admittance.imag / (2 * math.pi * frequency), at)
+
+
+def delay_deviation(frequency, value, stop):
+    """Largest deviation of the group delay from its value at the first point, up to
+    stop (Hz), over that first value."""
+    if stop > frequency[-1] or stop <= frequency[1]:
+        raise ResponseError(f"the group delay stop {stop:g} Hz lies outside the sweep")
+    _, phase, _ = _shape(frequency, value)
+    delay = -np.gradient(phase, 2 * math.pi * frequency)
+    if delay[0] <= 0:
+        raise ResponseError("the group delay at the first point is not positive")
+    inside = frequency <= stop
+    return float(np.max(np.abs(delay[inside] - delay[0])) / delay[0])
+
+
+def overshoot(frequency, value, dc, rise):
+    """Step overshoot over the final value, from a response on the uniform grid
+    k * df (k = 1 to N) and its DC value, for a step with a linear rise (s)."""
+    step = frequency[0]
+    if step <= 0 or np.any(np.abs(np.diff(frequency) - step) > 1e-6 * step):
+        raise ResponseError("the step response needs the frequencies 1, 2, 3 ... times the first")
+    if abs(dc) == 0:
+        raise ResponseError("the DC value is 0")
+
+    # ramped input, then the impulse response summed into the step
+    spectrum = np.concatenate([[dc], value]) * np.concatenate([[1.0], np.sinc(frequency * rise)])
+    response = np.cumsum(np.fft.irfft(spectrum, 2 * len(value)))
+    shape = (response / dc).real
+    return float(np.max(shape) - 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("response", help="wrdata file of the section's current gain")
+    parser.add_argument("--vector", default="gain", help="vector name, default gain")
+    options = parser.parse_args(argv)
+    try:
+        frequency, value = vector(read_response(options.response), options.vector, options.response)
+        fp, qp = pole(frequency, value)
+    except ResponseError as error:
+        print(f"response: error: {error}", file=sys.stderr)
+        return 2
+    print(f"fp_mhz = {fp / 1e6:.6g}")
+    print(f"qp = {qp:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
