@@ -31,8 +31,8 @@ a cost with no row at stake.
      - The capacitors are sized so that ss_hot reaches at least 52 MHz at
        vc = 1.71 V. The 60 MHz row stays a stretch row.
      - tune at every corner (``signoff run``). B1 fp and qp against vc at
-       ss_hot and ff_cold: the bq1 bench runs at one setting a corner only,
-       so the sweep against vc is not run yet.
+       ss_hot and ff_cold: the b1_terms bench (``make budget``), whose
+       figures are in the error budget.
    * - R2
      - At the 25 MHz setting at ff_cold the triode devices have 0.10 to
        0.14 V of overdrive, and Z swings by I (R1 + R2), so the planned

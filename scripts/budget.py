@@ -129,9 +129,9 @@ def report(runs):
                 drifts = {term: runs.drift(corner, point, code, term, quantity) for term in TERMS}
                 total = runs.error(corner, point, quantity)
                 rest = 100 * ((1 + total / 100) / math.prod(1 + value / 100 for value in drifts.values()) - 1)
-                drifts["match"] = runs.b1(corner, f"{point}_match_{quantity}_pct")
                 rows.append([corner, point, quantity] + [f"{value:+.2f}" for value in drifts.values()]
-                            + [f"{rest:+.2f}", f"{total:+.2f}"])
+                            + [f"{runs.b1(corner, f'{point}_match_{quantity}_pct'):.4f}", f"{rest:+.2f}", f"{total:+.2f}"])
+                drifts["match"] = runs.b1(corner, f"{point}_match_{quantity}_pct")
                 if point == TOP:
                     for term, value in drifts.items():
                         if abs(value) > abs(largest.get(corner, ("", 0.0, ""))[1]):

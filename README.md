@@ -100,6 +100,7 @@ list.
 | `make test` | The measurement tests alone |
 | `make op` | The operating point at the five corners, written to doc/op_table.md |
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
+| `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
 
 To simulate one bench at one corner while you work, run
 `signoff sim signoff/brivel.toml BENCH --corner tt`.
@@ -112,6 +113,6 @@ To simulate one bench at one corner while you work, run
 | benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
 | design/ | The section solver and the whole-filter capacitor fit |
-| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table and the plots |
+| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the plots, and the B1 error terms with the budget tables |
 | tests/ | Tests of the measurement scripts (cases/ holds their inputs) and the planted fault (faults/) |
-| doc/ | The design review table, the design failure notes and the operating-point table |
+| doc/ | The design review table, the design failure notes, the operating-point table and the error budget |
