@@ -20,7 +20,7 @@ TOP = os.path.join(ROOT, "circuits", "brivel.spice")
 VC_POINTS = (1.2, 1.4, 1.6)
 CODES = (0, 7)
 SETTING_HZ = 40e6
-SECTION_SWEEP = "ac dec 200 1k 1g"
+SECTION_SWEEP = "ac dec 200 1k 10g"
 FILTER_SWEEP = "ac dec 100 1k 1g"
 DELAY_SWEEP = "ac dec 200 100k 1g"
 # uniform grid for the step response, k times 0.5 MHz
