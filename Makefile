@@ -15,7 +15,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 6
 
-.PHONY: all plots test check op mismatch budget
+.PHONY: all plots test check op mismatch budget crossings
 
 all: plots
 
@@ -83,3 +83,7 @@ budget:
 	signoff sim $(CONFIG) b1_terms gd40 step --corner $(BUDGET_CORNERS) -j 2 --out build/budget || status=$$?; \
 	$(PYTHON) scripts/budget.py --runs build/budget/spec --corners $(BUDGET_CORNERS); \
 	exit $$status
+
+# Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py --output doc/crossings.md

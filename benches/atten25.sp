@@ -1,8 +1,8 @@
 Brivel stopband at the 25 MHz setting
 .param vdd=1.8
 
-Vsp sp 0 dc 0.45 ac 0.5
-Vsn sn 0 dc 0.45 ac 0.5 180
+Vsp sp 0 dc {vicm} ac 0.5
+Vsn sn 0 dc {vicm} ac 0.5 180
 .include filter.inc
 
 .control

@@ -2,8 +2,8 @@ Brivel operating point at both ends of the tuning range
 .param vdd=1.8
 
 * inputs at the signal common mode
-Vsp sp 0 dc 0.45
-Vsn sn 0 dc 0.45
+Vsp sp 0 dc {vicm}
+Vsn sn 0 dc {vicm}
 .include filter.inc
 
 .control

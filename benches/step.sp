@@ -1,8 +1,8 @@
 Brivel step response at the highest tuning voltage
 .param vdd=1.8
 
-Vsp sp 0 dc 0.45 pulse(0.4 0.5 20n 0.625n 0.625n 1 2)
-Vsn sn 0 dc 0.45 pulse(0.5 0.4 20n 0.625n 0.625n 1 2)
+Vsp sp 0 dc {vicm} pulse({vicm-0.05} {vicm+0.05} 20n 0.625n 0.625n 1 2)
+Vsn sn 0 dc {vicm} pulse({vicm+0.05} {vicm-0.05} 20n 0.625n 0.625n 1 2)
 .include filter.inc
 
 .control

@@ -1,8 +1,8 @@
 Brivel distortion at the 50 MHz setting
 .param vdd=1.8
 
-Vsp sp 0 dc 0.45 ac 0.5 sin(0.45 0.1 5meg)
-Vsn sn 0 dc 0.45 ac 0.5 180 sin(0.45 -0.1 5meg)
+Vsp sp 0 dc {vicm} ac 0.5 sin({vicm} 0.1 5meg)
+Vsn sn 0 dc {vicm} ac 0.5 180 sin({vicm} -0.1 5meg)
 .include filter.inc
 
 .control

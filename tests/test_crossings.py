@@ -1,0 +1,266 @@
+"""Crossings page"""
+
+import contextlib
+import io
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "crossings")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import crossings
+
+CROSSINGS = ["ss_hv", "ss_rclow_lv", "ss_rclow_hv"]
+BLOCKS = ["vi", "s1", "b1", "b2", "b3", "buf", "bias"]
+END = "Note: Simulation executed from .control section"
+TRIM_FAILED = "trim: no vc from 0.9 V to vdd gives an edge of 2.5e+07 Hz"
+
+
+def op_figures(**changes):
+    figures = {}
+    for end in ("vc09", "vcdd"):
+        figures.update({f"{block}_vds_margin_v_{end}": 0.1 for block in BLOCKS})
+        figures.update({f"va_v_{end}": 0.45, f"out_cm_v_{end}": 0.7})
+    figures.update(changes)
+    return figures
+
+
+def code_figures(setting, cold, top, hot):
+    names = ["code_cold", "vc_cold_v", "edge_hot_mhz", "shift_pct", "code_adjacent",
+             "adjacent_top_mhz", "code_hot", "vc_hot_v", "code_step"]
+    values = [cold, 1.6, 0.75 * setting, -25.0, cold - 1, top, hot, 1.59, hot - cold]
+    return {f"c{setting}_{name}": value for name, value in zip(names, values)}
+
+
+# Each crossing's figures. None leaves a figure out, as a failed trim search does.
+RUNS = {
+    "op": {
+        "ss_hv": op_figures(b1_vds_margin_v_vc09=0.040, s1_vds_margin_v_vc09=0.060,
+                            buf_vds_margin_v_vcdd=0.070),
+        "ss_rclow_lv": op_figures(s1_vds_margin_v_vc09=0.045, b1_vds_margin_v_vc09=0.055,
+                                  va_v_vc09=0.39, out_cm_v_vcdd=0.55),
+        "ss_rclow_hv": op_figures(out_cm_v_vc09=0.91),
+    },
+    "tune": {
+        "ss_hv": {"edge_low_mhz": 20, "edge_high_mhz": 55, "overlap_min_pct": 18, "gain_spread_db": 1},
+        "ss_rclow_lv": {"edge_low_mhz": 25.1, "edge_high_mhz": 70, "overlap_min_pct": 18,
+                        "gain_spread_db": 1},
+        "ss_rclow_hv": {"edge_low_mhz": 10, "edge_high_mhz": 49.9, "overlap_min_pct": 18,
+                        "gain_spread_db": 1},
+    },
+    "thd25": {
+        "ss_hv": {"trim_code": 5, "trim_vc_v": 1.6, "thd_db": -45},
+        "ss_rclow_lv": {"trim_code": None, "trim_vc_v": None, "thd_db": None},
+        "ss_rclow_hv": {"trim_code": 6, "trim_vc_v": 1.7, "thd_db": -39.5},
+    },
+    "thd50": {corner: {"trim_code": 1, "trim_vc_v": 1.5, "thd_db": -50} for corner in CROSSINGS},
+    "gd40": {
+        "ss_hv": {"trim_code": 2, "trim_vc_v": 1.5, "gd_dev_pct": 10.5},
+        "ss_rclow_lv": {"trim_code": 2, "trim_vc_v": 1.5, "gd_dev_pct": 3},
+        "ss_rclow_hv": {"trim_code": 2, "trim_vc_v": 1.5, "gd_dev_pct": 3},
+    },
+    "bq1": {
+        "ss_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 1.2},
+        "ss_rclow_lv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 0.96},
+        "ss_rclow_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 1.05},
+    },
+    "power": {corner: {"idd_ma": 14, "power_mw": 25} for corner in CROSSINGS},
+    "codetemp": {
+        "ss_cold": code_figures(25, 5, 21.7, 3) | code_figures(50, 1, 57.5, 0),
+        "ff_cold": code_figures(25, 7, 26.2, 6) | code_figures(50, 3, 52.0, 3),
+    },
+}
+
+
+def write_runs(folder):
+    for bench, corners in RUNS.items():
+        summary = []
+        for corner, figures in corners.items():
+            path = os.path.join(folder, bench, "spec", bench, corner)
+            os.makedirs(path)
+            lines = ["Circuit: * run", "trim_code = 3"] * (bench == "tune")
+            lines += [f"{name} = {value:.6g}" for name, value in figures.items() if value is not None]
+            if None in figures.values():
+                lines.append(TRIM_FAILED)
+            lines.append(END)
+            with open(os.path.join(path, "run.log"), "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            summary.append(f"{bench} {corner}: edge_ref=4.9, trim_code=2")
+        with open(os.path.join(folder, f"{bench}.txt"), "w") as handle:
+            handle.write("\n".join(summary + ["Not a sign-off."]) + "\n")
+
+
+def run_main(folder):
+    printed, errors = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(errors):
+        code = crossings.main(["--root", folder, "--config", "crossings.toml", "--runs", "runs",
+                               "--output", "doc/crossings.md", "--no-run"])
+    return code, printed.getvalue(), errors.getvalue()
+
+
+def tables(text):
+    """Each section's table rows, keyed by heading and then by first cell."""
+    found, heading = {}, None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            heading = line.lstrip("#").strip()
+        elif line.startswith("| ") and heading:
+            cells = [part.strip() for part in line.strip().strip("|").split("|")]
+            found.setdefault(heading, {}).setdefault(cells[0], []).append(cells[1:])
+    return found
+
+
+class Fixture(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        for name in ("crossings.toml", "limits.toml"):
+            shutil.copy(os.path.join(CASES, name), self.folder)
+        self.runs = os.path.join(self.folder, "runs")
+        write_runs(self.runs)
+        self.output = os.path.join(self.folder, "doc", "crossings.md")
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+
+class KnownPage(Fixture):
+
+    def setUp(self):
+        super().setUp()
+        print("crossings: writing the page from hand-made runs")
+        code, self.printed, errors = run_main(self.folder)
+        self.assertEqual(code, 0, errors)
+        with open(self.output) as handle:
+            self.text = handle.read()
+        self.tables = tables(self.text)
+
+    def test_first_line_names_the_generator(self):
+        self.assertIn("make crossings", self.text.splitlines()[0])
+
+    def test_crossing_table_from_the_configuration(self):
+        rows = self.tables["Crossings"]
+        self.assertEqual(rows["ss_rclow_hv"][0], ["ss", "1.89", "85", "low", "0.35"])
+        self.assertEqual(rows["ss_hv"][0], ["ss", "1.89", "85", "high", "0.45"])
+
+    def test_least_margin_and_its_block(self):
+        rows = self.tables["Operating point (op)"]
+        self.assertEqual(rows["ss_hv"][0][:4], ["**40.0**", "b1", "70.0", "buf"])
+        self.assertEqual(rows["ss_rclow_lv"][0][:4], ["**45.0**", "s1", "100.0", "vi"])
+
+    def test_levels_against_both_limits(self):
+        rows = self.tables["Operating point (op)"]
+        self.assertEqual(rows["ss_rclow_lv"][0][4:], ["**0.390**", "0.700", "0.450", "0.550"])
+        self.assertEqual(rows["ss_rclow_hv"][0][4:], ["0.450", "**0.910**", "0.450", "0.700"])
+
+    def test_row_limits_both_ways(self):
+        tune = self.tables["Tuning range (tune)"]
+        self.assertEqual(tune["Limit"][0][:2], ["at most 25", "at least 50"])
+        self.assertEqual(tune["ss_rclow_lv"][0][:2], ["**25.1**", "70.0"])
+        self.assertEqual(tune["ss_rclow_hv"][0][:2], ["10.0", "**49.9**"])
+        bq1 = self.tables["B1 alone (bq1)"]
+        self.assertEqual(bq1["Limit"][0][2], "0.97 to 1.13")
+        self.assertEqual(bq1["ss_hv"][0][2], "**1.200**")
+        self.assertEqual(bq1["ss_rclow_lv"][0][2], "**0.960**")
+        self.assertEqual(bq1["ss_rclow_hv"][0][2], "1.050")
+
+    def test_stretch_row_ignored(self):
+        self.assertEqual(self.tables["Tuning range (tune)"]["ss_hv"][0][1], "55.0")
+
+    def test_unreached_setting_is_a_miss(self):
+        rows = self.tables["Distortion at the 25 MHz setting (thd25)"]
+        self.assertEqual(rows["ss_rclow_lv"][0], ["none", "none", "**none**"])
+        self.assertEqual(rows["ss_rclow_hv"][0][2], "**-39.5**")
+        misses = self.tables["Misses"]["thd25"]
+        self.assertIn(["thd_db (thd_25)", "ss_rclow_lv",
+                       "none (trim: no vc from 0.9 V to vdd gives an edge of 2.5e+07 Hz)",
+                       "at most -40"], misses)
+
+    def test_worst_end_of_each_figure(self):
+        rows = self.tables["Worst ends of the passive crossings"]
+        self.assertEqual(rows["Least Vds - Vdsat, vc = 0.9 V"][0], ["1.71 V, -20 C (45.0 mV (s1))"])
+        self.assertEqual(rows["tune edge_low_mhz"][0], ["1.71 V, -20 C (25.1)"])
+        self.assertEqual(rows["tune edge_high_mhz"][0], ["1.89 V, 85 C (49.9)"])
+        self.assertEqual(rows["thd25 thd_db"][0], ["1.71 V, -20 C (none)"])
+        self.assertEqual(rows["Output common mode, vc = 0.9 V"][0], ["1.89 V, 85 C (0.910 V)"])
+
+    def test_code_coverage(self):
+        rows = self.tables["Range code picked cold and run hot"]
+        self.assertEqual(rows["ss_cold"][0][0], "25")
+        self.assertEqual(rows["ss_cold"][0][-1], "**no**")
+        self.assertEqual(rows["ss_cold"][0][-4], "**21.7**")
+        self.assertEqual(rows["ss_cold"][1][-1], "yes")
+        self.assertEqual([row[-1] for row in rows["ff_cold"]], ["yes", "yes"])
+
+    def test_every_miss_listed(self):
+        misses = self.tables["Misses"]
+        counts = {bench: len(rows) for bench, rows in misses.items() if bench not in ("Bench", "---")}
+        self.assertEqual(counts, {"op": 4, "tune": 2, "thd25": 2, "gd40": 1, "bq1": 2, "codetemp": 1})
+        self.assertIn("with 12 misses", self.printed)
+
+    def test_commands_name_every_crossing(self):
+        self.assertIn("`signoff sim crossings.toml op --corner ss_hv,ss_rclow_lv,ss_rclow_hv "
+                      "-j 2 --out runs/op`", self.text)
+        self.assertIn("`signoff sim crossings.toml codetemp --corner ss_cold,ff_cold -j 2 "
+                      "--out runs/codetemp`", self.text)
+
+
+class BadRuns(Fixture):
+
+    def log(self, bench, corner):
+        return os.path.join(self.runs, bench, "spec", bench, corner, "run.log")
+
+    def edit(self, path, old, new):
+        with open(path) as handle:
+            text = handle.read()
+        self.assertIn(old, text)
+        with open(path, "w") as handle:
+            handle.write(text.replace(old, new))
+
+    def assert_fails(self, words):
+        code, _, errors = run_main(self.folder)
+        self.assertNotEqual(code, 0)
+        self.assertIn(words, errors)
+        self.assertFalse(os.path.exists(self.output))
+
+    def test_missing_log(self):
+        print("crossings: a run without its log")
+        os.remove(self.log("gd40", "ss_rclow_hv"))
+        self.assert_fails("cannot read")
+
+    def test_garbled_number(self):
+        self.edit(self.log("bq1", "ss_hv"), "qp = 1.2", "qp = 1.2.0")
+        self.assert_fails("not a number")
+
+    def test_log_cut_short(self):
+        self.edit(self.log("tune", "ss_hv"), END, "")
+        self.assert_fails("ends before the bench did")
+
+    def test_figure_absent_without_reason(self):
+        self.edit(self.log("power", "ss_hv"), "power_mw = 25\n", "")
+        self.assert_fails("holds no power_mw")
+
+    def test_figure_printed_twice(self):
+        self.edit(self.log("thd50", "ss_hv"), "thd_db = -50", "thd_db = -50\nthd_db = -51")
+        self.assert_fails("printed twice")
+
+    def test_ngspice_error_in_log(self):
+        self.edit(self.log("op", "ss_hv"), END, "Error: no such vector va\n" + END)
+        self.assert_fails("no such vector")
+
+    def test_failed_run_in_summary(self):
+        path = os.path.join(self.runs, "codetemp.txt")
+        self.edit(path, "codetemp ff_cold: edge_ref=4.9, trim_code=2",
+                  "codetemp ff_cold: ngspice: Timestep too small; see run.log")
+        self.assert_fails("codetemp at ff_cold failed")
+
+    def test_missing_summary(self):
+        os.remove(os.path.join(self.runs, "tune.txt"))
+        self.assert_fails("tune.txt")
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)

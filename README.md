@@ -101,6 +101,7 @@ list.
 | `make op` | The operating point at the five corners, written to doc/op_table.md |
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
+| `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
 
 To simulate one bench at one corner while you work, run
 `signoff sim signoff/brivel.toml BENCH --corner tt`.
@@ -111,8 +112,10 @@ To simulate one bench at one corner while you work, run
 |---|---|
 | circuits/ | One block a file, as SPICE subcircuits: brivel_bias, brivel_amp, brivel_sk, brivel_cbank (the switched capacitor bank), brivel_vi, brivel_s1, brivel_bq1, brivel_bq2, brivel_bq3, brivel_buf and the top cell brivel |
 | benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
+| benches/ramp.sp | The supply ramp of the whole filter with a 5 MHz tone, a code change and a vc step, for the startup row |
+| benches/crossings/ | The crossings configuration, which includes signoff/brivel.toml, and the bench that picks the code cold and runs it hot |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
 | design/ | The section solver and the whole-filter capacitor fit |
-| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the plots, and the B1 error terms with the budget tables |
-| tests/ | Tests of the measurement scripts (cases/ holds their inputs) and the planted fault (faults/) |
-| doc/ | The design review table, the design failure notes, the operating-point table and the error budget |
+| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the mismatch summary, the B1 error terms with the budget tables, the crossings page and the plots |
+| tests/ | Tests of the measurement scripts and of the ramp bench's tone fragment (cases/ holds their inputs), and the planted fault (faults/) |
+| doc/ | The design review table, the design failure notes, the dynamic range, the operating-point table, the mismatch samples, the error budget and the crossings |
