@@ -13,7 +13,7 @@ save vsensep#branch vsensen#branch
 setplot const
 let code = -1
 let fp_reach = 0
-let fp_target = 104e6
+let fp_target = 100e6
 set fp_tag = ""
 .include fp.inc
 .endc

@@ -15,7 +15,7 @@ save outp outn
 setplot const
 let code = 2
 .include code.inc
-alter @vvc[dc] = 1.5500
+alter @vvc[dc] = 1.5359
 ac dec 100 1k 1g
 .include edge.inc
 if edge_cross > 0

@@ -131,6 +131,13 @@ figure below is thd25 from the thd25 bench on the schematic netlists.
      - -47.8
      - -49.1
      - -48.0
+   * - 3. The same with unity-gain amplifiers, 1.2 kohm V-I resistors and the
+       buffer input at 0.2 mA (present design)
+     - -52.2
+     - -53.1
+     - -48.3
+     - -50.4
+     - -48.5
 
 The series devices (1) were tried at tt alone, because the added channel
 capacitance cost the top of the range at ss_hot (46 MHz). Blank cells were not
@@ -143,9 +150,10 @@ distortion was made: B3's node A swung 52 to 67 mV against 20 to 35 mV in the
 other networks, because B3's R1 pair ends on the buffer's common-gate input, whose
 input resistance was near 500 ohm at 0.1 mA. Lowering the buffer's load fourfold
 alone (output swing down fourfold) gained 3.4 dB at ss_hot, and the input at four
-times the current gained 8 dB more. The buffer (3) now runs its inputs at 0.3 mA
-and the filter at a passband gain near 0 dB, which left room to double the
-signal current for SNR.
+times the current gained 8 dB more. The buffer (3) runs its inputs at 0.2 mA and the filter at a passband gain
+near 0 dB, and the signal current is three times that of the first cut. The
+last row comes from ``signoff run signoff/brivel.toml`` on the present
+circuits.
 
 Noise
 -----
@@ -153,10 +161,30 @@ Noise
 Before the range code snr50 read 38.7 dB at ss_hot and the amplifiers made 97 to
 98% of the output noise, 40% of it flicker, most of that in the NMOS signal
 mirrors. The noise sources were left as they were. The signal current was raised
-instead, by 6 dB with 1.8 kohm V-I resistors, once the range code and the buffer
-had freed the linearity. snr50 now reads 43.8 dB at ss_hot and snr25 45.8 dB at
-ss_cold (``signoff run signoff/brivel.toml``). The noise bench gives the shares
-by group and by block.
+instead, to three times that of the first cut, once the range code and the buffer
+had freed the linearity. snr50 now reads 45.0 dB at ss_hot and snr25 46.9 dB at
+ss_cold (``signoff run signoff/brivel.toml``). The noise bench gives the shares by
+group and by block. Longer NMOS mirrors and a quieter V-I amplifier were not
+needed for the rows and were not built.
+
+Amplifier gain above unity
+--------------------------
+
+The amplifier comments gave K = 1 at wo = 43, but the amp bench, which holds Z
+at va, read K = 1.17 at tt, so every section of the first cut had a DC current
+gain near 1.13 with its Z path, and B3 carried about 1.6 times the current of S1.
+The diode runs at its own VSG while the cascoded outputs run about 0.4 V lower,
+and channel-length modulation at L = 0.35 um cuts the area ratio. The outputs
+are now 36.6 um wide for unity gain (0.985 at tt, 0.95 to 1.01 over the
+corners) and 45.8 um in B1 for 1.25. Every network then carries nearly the same
+current, and thd25 and snr50 at the worst corners moved from -47.8 and 43.8 dB to
+-48.3 and 45.0 dB with the signal current raised by 3.5 dB.
+
+A low-voltage cascode in the diode branch, which holds the diode at the outputs'
+Vsd, was tried as well. It made K the area ratio within 1% over temperature
+(1.23 to 1.29 over the corners at wo = 33.75), but it took every amplifier's
+Vds - Vdsat margin below zero at ff_hot with the present vbpc, so it was not
+kept.
 
 Passband gain follows the tuning
 --------------------------------
@@ -166,8 +194,8 @@ triode devices are off at vc = 0.9 V. The same path takes a share of the
 current that grows with the triode resistance, so with one set of capacitors the
 gain at the 25 MHz setting was up to 3.7 dB lower than at 50 MHz. With the range
 code each setting runs near the top of vc, where the triode resistance is low,
-and the gain over the 25, 40 and 50 MHz settings now differs by 1.06 dB at most
-(ss_hot), which the project row gain_spread holds to 2 dB.
+and the gain over the 25, 40 and 50 MHz settings now differs by 0.67 dB at most
+(ff_hot), which the project row gain_spread holds to 2 dB.
 
 Output common mode at the slow corners
 --------------------------------------
@@ -178,9 +206,10 @@ drove NMOS followers of 20 um. Its output common mode was 0.41 V at ss_cold and
 and the follower VGS all moved with the corner. Each input current is now va
 over a res_high_po resistor, so the load drop is a ratio of vdd, and the
 followers are 60 um wide, which lowers VGS and its spread. The op bench gives
-0.567 V at ss_cold and 0.885 V at ff_hot at vc = vdd, and the project rows
-output_cm and output_cm_vc09 hold the window at every corner. The margin at ff_hot
-is thin (15 mV).
+0.558 V at ss_cold at vc = 0.9 V and 0.888 V at ff_hot at vc = vdd, and the
+project rows output_cm and output_cm_vc09 hold the window at every corner. The
+margins are thin (8 and 12 mV), because the spread of the follower VGS and of
+vdd together nearly fill the window.
 
 Range switches load node A
 --------------------------
@@ -229,11 +258,16 @@ of the code.
 B1 alone after the refit
 ------------------------
 
-The project row bq1_qp held B1 alone within 8% of its fitted qp of 1.05 at the fp
-of the tt 40 MHz setting. The refit with the 0.3 mA buffer input moved B1's own
-qp at that point (code 2, 104 MHz) to 0.953, and the corners spread it from 0.876
-(ss_cold) to 1.005 (ff_hot), because the higher overdrive of the range code puts
-the triode resistance closer to Rin, where B1's qp follows K and the amplifier's
-phase more steeply. The whole filter is not affected (group delay 3.2% at most,
-step overshoot 3.0% at most), but the row is missed and stays on the pending list
-with its planted fault. This is not fixed yet.
+The project row bq1_qp held B1 alone, driven by an ideal current, within 8% of
+its fitted qp of 1.05 at the fp of the tt 40 MHz setting. The refits for the
+range code, the new buffer and the unity-gain amplifiers moved B1's own qp at
+that point (code 2, fp 100 MHz) to about 0.80, and the corners spread it from
+0.69 (ff_cold) to 0.85, so the row is missed and stays on the pending list with
+its planted fault. The whole filter is not affected: group delay reads 3.5% at
+most and step overshoot 2.9%. Two findings bear on it. The error budget shows
+that B1's qp rests heavily on the amplifier's roll-off and on the input
+resistance of both its own X and the next section's X, which the ideal current
+drive of the bq1 bench leaves out. And with B1's amplifier at unity gain (its
+planted fault) the whole filter reads 2.3% of group delay and 1.7% of step
+overshoot at worst (gd40 and step at the five corners), so the raised gain of B1
+is worth a second look before B1 is drawn. This is not fixed yet.
