@@ -4,10 +4,10 @@ Dynamic range
 Distortion in Brivel comes from the triode devices, whose resistance bends once
 the swing across them approaches their overdrive, and noise comes from the
 current amplifiers. The design point trades the two through the signal current,
-which the 1.8 kohm V-I resistors set to 56 uA peak a side at 400 mVppd (44 uA in
-every network after the V-I converter's K = 0.8). The range code keeps the
-overdrive high at every setting, so the signal current could be doubled over the
-first cut. Every figure below comes from the schematic netlists, from
+which the 1.2 kohm V-I resistors set to 83 uA peak a side at 400 mVppd. S1 and
+B1 carry that current, B2, B3 and the buffer 1.25 times it after B1's raised
+gain. The range code keeps the overdrive high at every setting, so the signal
+current could be tripled over the first cut. Every figure below comes from the schematic netlists, from
 ``signoff run signoff/brivel.toml`` unless another bench is named.
 
 Overdrive at each setting
@@ -26,37 +26,36 @@ the trim search picked in the thd25, gd40 and thd50 benches.
      - 40 MHz: code, vc, overdrive
      - 50 MHz: code, vc, overdrive
    * - tt
-     - 5, 1.586 V, 0.57 V
-     - 2, 1.561 V, 0.55 V
-     - 1, 1.545 V, 0.53 V
+     - 6, 1.672 V, 0.66 V
+     - 2, 1.536 V, 0.52 V
+     - 1, 1.525 V, 0.51 V
    * - ss_cold
-     - 5, 1.578 V, 0.50 V
-     - 2, 1.552 V, 0.48 V
-     - 1, 1.535 V, 0.46 V
+     - 5, 1.556 V, 0.48 V
+     - 2, 1.532 V, 0.46 V
+     - 1, 1.518 V, 0.44 V
    * - ss_hot
-     - 3, 1.598 V, 0.61 V
-     - 0, 1.397 V, 0.41 V
-     - 0, 1.535 V, 0.55 V
+     - 3, 1.568 V, 0.58 V
+     - 1, 1.602 V, 0.61 V
+     - 0, 1.519 V, 0.53 V
    * - ff_hot
-     - 6, 1.734 V, 0.79 V
-     - 2, 1.585 V, 0.64 V
-     - 1, 1.573 V, 0.63 V
+     - 6, 1.700 V, 0.75 V
+     - 3, 1.766 V, 0.82 V
+     - 1, 1.548 V, 0.60 V
    * - ff_cold
-     - 7, 1.526 V, 0.49 V
-     - 5, 1.733 V, 0.70 V
-     - 3, 1.647 V, 0.61 V
+     - 7, 1.498 V, 0.47 V
+     - 5, 1.714 V, 0.68 V
+     - 3, 1.630 V, 0.60 V
 
 With one set of capacitors the 25 MHz setting ran at 0.125 V at ff_cold. The
-lowest overdrive is now 0.41 V, at the 40 MHz setting at ss_hot, where code 0
-is the only code that reaches 40 MHz.
+lowest overdrive is now 0.44 V, at the 50 MHz setting at ss_cold.
 
 Swing against overdrive
 -----------------------
 
-The thd25 bench prints the peak swing of every Z and A. B1's Z swings by 37 to
-63 mV and B3's A by 29 to 47 mV, the largest in the filter, at every corner. Z
-swings by the signal current times R1 + R2, which stays well under the overdrive
-divided by n (about 1.2) at every setting above.
+The thd25 bench prints the peak swing of every Z and A. B1's Z swings by 40 to
+67 mV at the 25 MHz setting, the largest in the filter, and B3's A by 26 to
+40 mV. Z swings by the signal current times R1 + R2, which stays well under the
+overdrive divided by n (about 1.2) at every setting above.
 
 .. list-table::
    :header-rows: 1
@@ -67,39 +66,39 @@ divided by n (about 1.2) at every setting above.
      - B1 Z swing at 25 MHz (mV)
      - B3 A swing at 25 MHz (mV)
    * - tt
-     - -49.5
-     - -51.6
-     - 52.7
-     - 39.7
+     - -52.2
+     - -52.2
+     - 49.5
+     - 32.5
    * - ss_cold
-     - -53.2
-     - -55.4
-     - 37.2
-     - 29.3
+     - -53.1
+     - -55.3
+     - 40.2
+     - 26.2
    * - ss_hot
-     - -47.8
-     - -48.6
-     - 58.3
-     - 44.9
-   * - ff_hot
-     - -49.1
-     - -48.5
+     - -48.3
+     - -49.4
      - 63.3
-     - 47.4
+     - 39.2
+   * - ff_hot
+     - -50.4
+     - -49.9
+     - 67.2
+     - 40.3
    * - ff_cold
-     - -48.0
-     - -54.9
-     - 53.1
-     - 37.4
+     - -48.5
+     - -55.7
+     - 57.6
+     - 32.1
 
-Both rows keep more than 7.5 dB of margin to the specification's -40 dB.
+Both rows keep more than 8 dB of margin to the specification's -40 dB.
 
 Noise
 -----
 
 The noise bench (``signoff sim signoff/brivel.toml noise --corner tt``) shares
 the output noise among device groups from the .noise listing of every device.
-At tt and the 50 MHz setting the total is 717 uV and the shares of the noise
+At tt and the 50 MHz setting the total is 667 uV and the shares of the noise
 power are:
 
 .. list-table::
@@ -109,47 +108,49 @@ power are:
      - Thermal (%)
      - Flicker (%)
    * - NMOS signal mirrors
-     - 12.0
-     - 24.3
+     - 12.9
+     - 25.0
    * - Input sinks with their resistors
-     - 13.5
-     - 8.1
+     - 12.2
+     - 7.1
    * - PMOS diodes
-     - 11.8
-     - 3.7
+     - 10.8
+     - 3.3
    * - PMOS outputs
-     - 10.3
-     - 2.3
+     - 10.5
+     - 2.2
    * - Mirror degeneration
-     - 10.0
+     - 10.4
      - 0
    * - Output buffer
-     - 1.6
+     - 2.8
      - 0
    * - Triode devices
-     - 0.9
+     - 1.3
      - 0
-   * - V-I resistors, Z paths, cascodes, range switches, bias
+   * - V-I resistors, Z paths, inputs, cascodes, range switches, bias
      - 1.4
      - 0
 
-By block the V-I converter makes 26%, S1 26%, B1 20%, B2 12% and B3 14%. Flicker
-is 39% of the total. Before the range code the same bench gave 2281 uV at tt with
-the NMOS mirrors at 12.3% thermal and 25.7% flicker and flicker at 40% in all, so
-the shares barely moved. SNR rose because the signal did. snr50 reads 44.6 dB at
-tt and 43.8 dB at ss_hot, the worst corner, and snr25 45.8 dB at ss_cold.
+By block the V-I converter makes 17%, S1 18%, B1 19%, B2 17% and B3 26%. Flicker
+is 38% of the total. Before the range code the same bench gave 2281 uV at tt,
+with the NMOS mirrors at 12.3% thermal and 25.7% flicker and flicker at 40% in
+all, so the shares barely moved. SNR rose because the signal did. snr50 reads
+45.8 dB at tt and 45.0 dB at ss_hot, the worst corner, and snr25 46.9 dB at
+ss_cold.
 
 Current capacity and headroom
 -----------------------------
 
-Each amplifier half carries 0.5 mA in its input branch and about 0.4 mA in each
-output (0.5 mA in B1), against a peak signal current of 44 uA (55 uA in B1 with
-K = 1.25), so the modulation stays under 0.11. The buffer's inputs carry 0.3 mA
-against the same 44 uA. The op bench gives the smallest Vds - Vdsat of every
+Each amplifier half carries 0.5 mA in its input branch and about 0.34 mA in each
+output (0.42 mA in B1), against a peak signal current of 83 uA in S1 and B1 and
+104 uA after B1, so the modulation of the amplifiers' branches stays under 0.31.
+The buffer's inputs carry 0.2 mA against 104 uA, a modulation of 0.52, which is
+where the current capacity is closest. The thd rows above include it. The op bench gives the smallest Vds - Vdsat of every
 block at every corner in doc/op_table.md, which ``make op`` writes.
 
 Power
 -----
 
-The power bench reads 26.6 mW at tt at the 40 MHz setting, against the
-specification's 40 mW, 0.1 mW above the first cut.
+The power bench reads 25.1 mW at tt at the 40 MHz setting, against the
+specification's 40 mW, 1.4 mW below the first cut.
