@@ -40,7 +40,7 @@ a cost with no row at stake.
      - blocks thd_25
      - The V-I converter sets the peak signal current to about 26 uA per
        side (3.6 kohm res_high_po at 100 mV peak, K = 0.8).
-     - thd25 at every corner, which prints the peak Z and A swings: -47.8 dB
+     - thd25 at every corner, which prints the peak Z and A swings: -48.3 dB
        worst (ss_hot) with the range code. The ratio Vds/(Vov/n) of each
        triode device is not printed; doc/dynamic_range.rst compares the
        swings with the overdrive.
@@ -50,7 +50,7 @@ a cost with no row at stake.
      - blocks snr_50
      - Degenerated sinks (res_high_po) in every amplifier, no current
        sources at Z, common-gate inputs at about 0.5 mA.
-     - snr50 at ss_hot, 43.8 dB with the signal current of the range code.
+     - snr50 at ss_hot, 45.0 dB with the signal current of the range code.
        The noise bench shares the output noise among device groups.
    * - R4
      - A 2% step row at vc = vdd fails from the amplifier's excess phase
@@ -100,8 +100,8 @@ a cost with no row at stake.
      - risks thd and function
      - res_high_po loads and NMOS followers, output common mode 0.55 to
        0.9 V.
-     - The rows output_cm and output_cm_vc09 at every corner: 0.557 V
-       (ss_cold) to 0.885 V (ff_hot) since the buffer was redrawn.
+     - The rows output_cm and output_cm_vc09 at every corner: 0.558 V
+       (ss_cold) to 0.888 V (ff_hot) since the buffer was redrawn.
    * - S1
      - At unity gain B1 cannot reach qp = 1.13 once Rin is included. Its qp
        is at most 0.5 sqrt(1 + (R1' || R2)/Rin) with R1' = R1 + Rin, which is
@@ -119,61 +119,61 @@ a cost with no row at stake.
      - Halving R against a fixed Rin gains about 4.6 dB of thd25 at ff_cold, so one set of capacitors cannot close 24 dB.
      - blocks thd_25
      - The capacitor range code, which raises the overdrive at the 25 MHz setting.
-     - thd25 at every corner with the code rule: -47.8 dB worst (ss_hot).
+     - thd25 at every corner with the code rule: -48.3 dB worst (ss_hot).
    * - F2
      - Halving Rin needs 0.30 V of sink degeneration, which the sinks at ss_hot do not have.
      - risks snr and headroom
      - Rin was left as it was. The signal current rose instead.
-     - op at every corner (doc/op_table.md), smallest amplifier margin 68.7 mV at ff_hot.
+     - op at every corner (doc/op_table.md), written by ``make op``.
    * - F3
      - Larger mirrors and a quieter V-I amplifier reach about 40.5 dB of snr50 at ss_cold, short of 42 dB.
      - blocks snr_50
-     - The linearity freed by the range code and the buffer buys SNR through a doubled signal current (1.8 kohm V-I resistors). The noise levers were not needed.
-     - snr25 and snr50 at every corner: 43.8 dB worst (ss_hot); the noise bench.
+     - The linearity freed by the range code and the buffer buys SNR through a signal current three times that of the first cut (1.2 kohm V-I resistors). The noise levers were not needed.
+     - snr25 and snr50 at every corner: 45.0 dB worst (ss_hot); the noise bench.
    * - F4
      - 200 kohm Z paths turn the systematic Z imbalance into up to 0.85 V at Z.
      - risks edge_low and start-up
      - The 20 kohm Z paths stay. The range code keeps R low, so the paths shed less signal.
-     - gain_spread (1.06 dB worst) and ``make mismatch``, which runs the op bench with mismatch samples at vc = 0.9 V.
+     - gain_spread (0.67 dB worst) and ``make mismatch``, which runs the op bench with mismatch samples at vc = 0.9 V.
    * - F5
      - Wider inputs and twice longer mirrors add about 9 degrees of phase at the top pole of B1.
      - risks stability and group_delay
      - The amplifier was not changed.
-     - step at every corner, 3.0% worst (ff_cold).
+     - step at every corner, 2.9% worst (ff_cold).
    * - G1
      - A code rule with vc at most vdd - 0.1 V loses the 50 MHz setting at ss_hot.
      - blocks thd_50, snr_50 and atten_50 at ss_hot
-     - Code 0 may use vc up to vdd. The top of the range at ss_hot is 59.9 MHz with the open switches.
+     - Code 0 may use vc up to vdd. The top of the range at ss_hot is 60.7 MHz with the open switches.
      - tune at ss_hot; thd50, snr50 and atten50 run at code 0 there.
    * - G2
      - A largest code of 3 leaves the fast corners no room to raise the signal current.
      - blocks snr_50 or thd_25
      - Three bits, C = C0 (1 + code / 2), from 1 to 4.5 times.
-     - thd25 at ff_cold runs at code 7 and 0.49 V of overdrive.
+     - thd25 at ff_cold runs at code 7 and 0.47 V of overdrive.
    * - G3
      - Each corner picks its own code, so a code picked cold may not reach the setting hot.
      - risks the 25 MHz setting in use
-     - Adjacent codes overlap by 42% or more at every corner (row code_overlap), so a loop can step the code with hysteresis.
+     - Adjacent codes overlap by 36% or more at every corner (row code_overlap), so a loop can step the code with hysteresis.
      - tune at every corner; the crossing that picks the code cold and runs it hot, in ``make crossings``.
    * - G4
      - The open switches load node A and move the qp and fp of B1 between code 0 and code 7.
      - risks bq1_qp
      - Switch widths of 40 and 25 um per pF, chosen by running B1 at codes 0, 1 and 7 with four widths, and the capacitors refitted on the whole filter.
-     - group_delay_code0 (1.3%) and group_delay_code7 (5.1%) at tt; the bq1_codes bench.
+     - group_delay_code0 and group_delay_code7 at tt; the bq1_codes bench; the open and closed switch terms of ``make budget``.
    * - H1
      - Open switches at 60 and 40 um per pF leave about 14% of C1 on node A at code 0, so the qp of B1 would move by 17% from code 0 to code 7.
      - risks group_delay
      - The switches were built at 40 and 25 um per pF, where B1 alone moved by 1.6% from code 0 to code 7 before the refit.
-     - group_delay_code0 and group_delay_code7 at tt; gd40 at every corner, 3.2% worst.
+     - group_delay_code0 and group_delay_code7 at tt; gd40 at every corner, 3.5% worst.
    * - H2
      - At ss_cold the 50 MHz setting may fall to code 0 at low overdrive, and thd50 then binds there.
      - risks thd_50 and snr_50
-     - None needed. ss_cold runs the 50 MHz setting at code 1 and 0.46 V.
-     - thd50 at ss_cold, -55.4 dB.
+     - None needed. ss_cold runs the 50 MHz setting at code 1 and 0.44 V.
+     - thd50 at ss_cold, -55.3 dB.
    * - H3
      - A C1 of 4.3 pF would need units over 30 um a side.
      - minor
-     - Does not hold. The largest unit is 22.6 um a side (S1).
+     - Does not hold. The largest unit is 23.0 um a side (B1 C1).
      - the circuits; the layout of B1.
    * - H4
      - The model and the mismatch bench must know the code.

@@ -58,27 +58,28 @@ value over the five corners, where it occurs and the code that the rule used the
 
 | Row | Limit | Worst | Where | Code | Status |
 |---|---|---|---|---|---|
-| edge_low (lowest working edge, every code) | at most 25 MHz | 12.3 MHz | ff_cold | 7 | met |
-| edge_high (edge at vc = vdd) | at least 50 MHz | 59.9 MHz | ss_hot | 0 | met |
-| edge_high_60 (stretch) | at least 60 MHz | 59.9 MHz | ss_hot | 0 | missed |
-| group_delay, 40 MHz setting | at most 10% | 3.2% | ss_hot | 0 | met |
-| thd_25 | at most -40 dB | -47.8 dB | ss_hot | 3 | met |
-| thd_50 | at most -40 dB | -48.5 dB | ff_hot | 1 | met |
-| snr_25 | at least 42 dB | 45.8 dB | ss_cold | 5 | met |
-| snr_50 | at least 42 dB | 43.8 dB | ss_hot | 0 | met |
-| atten_25 | at least 30 dB | 45.5 dB | ss_cold | 5 | met |
-| atten_50 | at least 30 dB | 46.1 dB | ss_cold | 1 | met |
-| edge_sigma, 30 mismatch samples | at most 0.03 | 0.0145 | tt | 2 | met |
-| power | at most 40 mW | 26.6 mW | tt | 2 | met |
-| function_tt (eye, 100 MBd PRBS7) | at least 60% | 72.1% | tt | 2 | met |
-| function | at least 60% | 70.7% | ff_cold | 5 | met |
-| stability (step overshoot at vc = vdd) | at most 10% | 3.0% | ff_cold | 0 | met |
+| edge_low (lowest working edge, every code) | at most 25 MHz | 12.7 MHz | ff_cold | 7 | met |
+| edge_high (edge at vc = vdd) | at least 50 MHz | 60.7 MHz | ss_hot | 0 | met |
+| edge_high_60 (stretch) | at least 60 MHz | 60.7 MHz | ss_hot | 0 | met |
+| group_delay, 40 MHz setting | at most 10% | 3.5% | ff_cold | 5 | met |
+| thd_25 | at most -40 dB | -48.3 dB | ss_hot | 3 | met |
+| thd_50 | at most -40 dB | -49.4 dB | ss_hot | 0 | met |
+| snr_25 | at least 42 dB | 46.9 dB | ss_cold | 5 | met |
+| snr_50 | at least 42 dB | 45.0 dB | ss_hot | 0 | met |
+| atten_25 | at least 30 dB | 46.1 dB | ss_cold | 5 | met |
+| atten_50 | at least 30 dB | 47.1 dB | ss_cold | 1 | met |
+| edge_sigma, 30 mismatch samples | at most 0.03 | 0.0149 | tt | 2 | met |
+| power | at most 40 mW | 25.1 mW | tt | 2 | met |
+| function_tt (eye, 100 MBd PRBS7) | at least 60% | 71.5% | tt | 2 | met |
+| function | at least 60% | 70.0% | ff_cold | 5 | met |
+| stability (step overshoot at vc = vdd) | at most 10% | 2.9% | ff_cold | 0 | met |
 | model_edge, model_snr_48 | | | | | no model yet |
-| bq1_qp (project row) | 0.97 to 1.13 | 0.876 | ss_cold | 2 | missed |
-| stability_25 (project row) | at most 10% | 0.47% | ff_hot | | met |
-| output_cm (project row) | 0.55 to 0.9 V | 0.557 V at vc = 0.9 V | ss_cold | | met |
-| gain_spread (project row) | at most 2 dB | 1.06 dB | ss_hot | | met |
-| code_overlap (project row) | at least 15% | 42.7% | ff_hot | | met |
+| bq1_qp (project row) | 0.97 to 1.13 | 0.69 | ff_cold | 5 | missed |
+| stability_25 (project row) | at most 10% | 1.1% | ff_hot | 6 | met |
+| output_cm (project row) | 0.55 to 0.9 V | 0.558 V at vc = 0.9 V | ss_cold | | met |
+| gain_spread (project row) | at most 2 dB | 0.67 dB | ff_hot | | met |
+| code_overlap (project row) | at least 15% | 36.7% | ff_hot | | met |
+| startup (project row, supply ramp, code and vc steps) | at most 3% | see signoff/brivel.toml | | | run by CI |
 
 Every open item, with its reason, is in signoff/pending, which CI prints at the
 end of its run. The operating point of every block at every corner is in
