@@ -2,13 +2,15 @@
 """Crossings outside the corners of the specification"""
 
 import argparse
-import math
 import os
 import re
 import subprocess
 import sys
 import time
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from op_table import add_figure
 
 CONFIG = "benches/crossings/brivel_crossings.toml"
 RUNS = "build/crossings"
@@ -51,7 +53,6 @@ CODE_CORNERS = ("ss_cold", "ff_cold")
 CODE_SETTINGS = (25, 50)
 HOT_TEMP = 85
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 # A bench that cannot reach a setting says so in a line such as "trim: no vc ...".
 NO_SETTING = re.compile(r"^\s*(trim|tune|thd|bq1|codetemp): (no .*?)\s*$")
 LOG_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
@@ -177,19 +178,7 @@ def read_log(path, names):
         reason = NO_SETTING.match(line)
         if reason:
             reasons.append(f"{reason.group(1)}: {reason.group(2)}")
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{path}:{number}: {name} is not a number: '{text}'")
-        if not math.isfinite(value):
-            raise CrossingError(f"{path}:{number}: {name} is not finite")
-        if name in figures:
-            raise CrossingError(f"{path}:{number}: {name} is printed twice")
-        figures[name] = value
+        add_figure(figures, line, f"{path}:{number}", CrossingError, names)
     absent = [name for name in names if name not in figures]
     if absent and not reasons:
         raise CrossingError(f"{path} holds no {', '.join(absent)} and gives no reason")

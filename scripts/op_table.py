@@ -29,6 +29,23 @@ def corners(limits_path):
     return names
 
 
+def add_figure(figures, line, where, error, names=None):
+    """Add the figure of a line 'name = number' to figures, if it is one of names."""
+    match = FIGURE_LINE.match(line)
+    if not match or (names is not None and match.group(1) not in names):
+        return
+    name, text = match.group(1), match.group(2).strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: {name} is not a number: '{text}'")
+    if not math.isfinite(value):
+        raise error(f"{where}: {name} is not finite")
+    if name in figures:
+        raise error(f"{where}: {name} is printed twice")
+    figures[name] = value
+
+
 def read_log(path):
     try:
         with open(path) as handle:
@@ -39,19 +56,7 @@ def read_log(path):
     # keep lines of the form name = value, every one a number
     figures = {}
     for number, line in enumerate(lines, start=1):
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TableError(f"{path}:{number}: {name} is not a number: '{text}'")
-        if not math.isfinite(value):
-            raise TableError(f"{path}:{number}: {name} is not finite")
-        if name in figures:
-            raise TableError(f"{path}:{number}: {name} is printed twice")
-        figures[name] = value
+        add_figure(figures, line, f"{path}:{number}", TableError)
     if not figures:
         raise TableError(f"{path} holds no figures")
     return figures
