@@ -40,20 +40,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | Least Vds - Vdsat, vc = 0.9 V (mV) | Block | Least Vds - Vdsat, vc = vdd (mV) | Block | va, vc = 0.9 V (V) | Output common mode, vc = 0.9 V (V) | va, vc = vdd (V) | Output common mode, vc = vdd (V) |
 |---|---|---|---|---|---|---|---|---|
 | Limit | at least 50 |  | at least 50 |  | 0.40 to 0.50 | 0.55 to 0.90 | 0.40 to 0.50 | 0.55 to 0.90 |
-| ss_hv_cold | 165.4 | vi | 165.9 | vi | 0.483 | 0.593 | 0.480 | 0.615 |
-| ss_hv_hot | 129.9 | vi | 130.3 | vi | 0.481 | 0.603 | 0.479 | 0.622 |
-| ff_lv_hot | 63.5 | vi | 64.1 | vi | 0.434 | 0.685 | 0.431 | 0.704 |
-| ff_lv_cold | 110.6 | vi | 111.2 | vi | 0.436 | 0.670 | 0.433 | 0.692 |
-| ss_rclow_lv_cold | 159.1 | vi | 159.7 | vi | 0.435 | **0.542** | 0.432 | 0.560 |
-| ss_rclow_lv_hot | 100.2 | vi | 100.4 | vi | 0.433 | 0.558 | 0.430 | 0.575 |
-| ss_rclow_hv_cold | 165.9 | vi | 166.4 | vi | 0.478 | 0.707 | 0.475 | 0.721 |
-| ss_rclow_hv_hot | 130.7 | vi | 131.2 | vi | 0.475 | 0.722 | 0.473 | 0.734 |
-| ff_rchigh_lv_cold | 107.0 | vi | 107.7 | vi | 0.443 | 0.557 | 0.438 | 0.591 |
-| ff_rchigh_lv_hot | 58.6 | vi | 59.3 | vi | 0.441 | 0.568 | 0.437 | 0.600 |
-| ff_rchigh_hv_cold | 115.1 | vi | 115.6 | vi | 0.485 | 0.724 | 0.482 | 0.750 |
-| ff_rchigh_hv_hot | 69.4 | vi | 69.9 | vi | 0.483 | 0.731 | 0.480 | 0.755 |
-| tt_vicm035 | 103.1 | vi | 103.6 | vi | 0.459 | 0.628 | 0.456 | 0.649 |
-| tt_vicm055 | 126.5 | b3 | 128.9 | s1 | 0.459 | 0.628 | 0.456 | 0.649 |
+| ss_hv_cold | 162.6 | vi | 163.5 | vi | 0.483 | 0.691 | 0.480 | 0.700 |
+| ss_hv_hot | 126.0 | vi | 126.8 | vi | 0.481 | 0.738 | 0.479 | 0.746 |
+| ff_lv_hot | 63.2 | b3 | 66.1 | b3 | 0.433 | 0.746 | 0.431 | 0.754 |
+| ff_lv_cold | 109.5 | b3 | 112.3 | b3 | 0.436 | 0.700 | 0.433 | 0.711 |
+| ss_rclow_lv_cold | 157.5 | b3 | 159.9 | s1 | 0.435 | 0.573 | 0.431 | 0.583 |
+| ss_rclow_lv_hot | 101.4 | b3 | 102.6 | b3 | 0.432 | 0.622 | 0.430 | 0.630 |
+| ss_rclow_hv_cold | 163.0 | vi | 163.9 | vi | 0.477 | 0.705 | 0.475 | 0.714 |
+| ss_rclow_hv_hot | 126.7 | vi | 127.5 | vi | 0.475 | 0.755 | 0.473 | 0.762 |
+| ff_rchigh_lv_cold | 107.3 | b2 | 110.2 | vi | 0.442 | 0.686 | 0.438 | 0.699 |
+| ff_rchigh_lv_hot | 59.8 | b3 | 61.3 | vi | 0.441 | 0.729 | 0.437 | 0.741 |
+| ff_rchigh_hv_cold | 110.8 | vi | 111.7 | vi | 0.485 | 0.821 | 0.481 | 0.832 |
+| ff_rchigh_hv_hot | 63.7 | vi | 64.5 | vi | 0.483 | 0.864 | 0.480 | 0.873 |
+| tt_vicm035 | 87.6 | vi | 88.5 | vi | 0.458 | 0.708 | 0.455 | 0.718 |
+| tt_vicm055 | 122.6 | b3 | 124.8 | s1 | 0.458 | 0.708 | 0.455 | 0.718 |
 
 ## Tuning range (tune)
 
@@ -61,21 +61,21 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 
 | Crossing | edge_low_mhz | edge_high_mhz | overlap_min_pct | gain_spread_db |
 |---|---|---|---|---|
-| Limit | at most 25 | at least 50 |  |  |
-| ss_hv_cold | 7.8 | 83.7 | 53.7 | 0.31 |
-| ss_hv_hot | 7.5 | 64.1 | 42.7 | 0.58 |
-| ff_lv_hot | 10.9 | 74.5 | 31.2 | 0.05 |
-| ff_lv_cold | 12.3 | 100.4 | 42.1 | 0.33 |
-| ss_rclow_lv_cold | 11.1 | 92.2 | 44.3 | 0.11 |
-| ss_rclow_lv_hot | 9.4 | 69.4 | 38.5 | 0.70 |
-| ss_rclow_hv_cold | 11.8 | 100.7 | 46.5 | 0.28 |
-| ss_rclow_hv_hot | 10.6 | 77.3 | 38.2 | 0.38 |
-| ff_rchigh_lv_cold | 8.2 | 82.5 | 49.1 | 0.10 |
-| ff_rchigh_lv_hot | 7.8 | 60.9 | 34.5 | 0.34 |
-| ff_rchigh_hv_cold | 8.8 | 89.8 | 50.5 | 0.17 |
-| ff_rchigh_hv_hot | 7.7 | 67.8 | 42.9 | 0.71 |
-| tt_vicm035 | 9.3 | 80.8 | 44.7 | 0.07 |
-| tt_vicm055 | 9.3 | 80.8 | 44.7 | 0.07 |
+| Limit | at most 25 | at least 50 | at least 15 | at most 2 |
+| ss_hv_cold | 8.4 | 91.8 | 53.6 | 0.41 |
+| ss_hv_hot | 7.4 | 68.0 | 45.2 | 0.65 |
+| ff_lv_hot | 10.7 | 79.9 | 35.1 | 0.11 |
+| ff_lv_cold | 12.2 | 111.4 | 47.0 | 0.41 |
+| ss_rclow_lv_cold | 11.1 | 102.3 | 48.6 | 0.14 |
+| ss_rclow_lv_hot | 10.6 | 74.3 | 33.4 | 0.06 |
+| ss_rclow_hv_cold | 11.7 | 112.4 | 50.8 | 0.39 |
+| ss_rclow_hv_hot | 10.4 | 83.2 | 41.4 | 0.44 |
+| ff_rchigh_lv_cold | 8.2 | 90.2 | 53.1 | 0.39 |
+| ff_rchigh_lv_hot | 7.7 | 64.4 | 38.4 | 0.35 |
+| ff_rchigh_hv_cold | 8.7 | 98.9 | 54.7 | 0.12 |
+| ff_rchigh_hv_hot | 7.5 | 71.9 | 46.0 | 0.74 |
+| tt_vicm035 | 9.2 | 87.4 | 48.1 | 0.42 |
+| tt_vicm055 | 9.2 | 87.3 | 48.1 | 0.42 |
 
 ## Distortion at the 25 MHz setting (thd25)
 
@@ -84,20 +84,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 6 | 1.762 | -47.3 |
-| ss_hv_hot | 4 | 1.783 | -44.5 |
-| ff_lv_hot | 5 | 1.577 | -44.1 |
-| ff_lv_cold | 7 | 1.499 | -44.4 |
-| ss_rclow_lv_cold | 7 | 1.574 | -44.5 |
-| ss_rclow_lv_hot | 4 | 1.512 | -41.7 |
-| ss_rclow_hv_cold | 7 | 1.607 | -43.6 |
-| ss_rclow_hv_hot | 6 | 1.788 | -41.1 |
-| ff_rchigh_lv_cold | 5 | 1.524 | -48.6 |
-| ff_rchigh_lv_hot | 3 | 1.539 | -47.7 |
-| ff_rchigh_hv_cold | 6 | 1.668 | -47.5 |
-| ff_rchigh_hv_hot | 4 | 1.724 | -46.8 |
-| tt_vicm035 | 5 | 1.587 | -45.6 |
-| tt_vicm055 | 5 | 1.587 | -44.8 |
+| ss_hv_cold | 6 | 1.701 | -54.6 |
+| ss_hv_hot | 4 | 1.759 | -50.8 |
+| ff_lv_hot | 5 | 1.549 | -48.5 |
+| ff_lv_cold | 7 | 1.460 | -49.4 |
+| ss_rclow_lv_cold | 7 | 1.530 | -49.8 |
+| ss_rclow_lv_hot | 5 | 1.604 | -46.5 |
+| ss_rclow_hv_cold | 7 | 1.566 | -49.2 |
+| ss_rclow_hv_hot | 6 | 1.762 | -48.5 |
+| ff_rchigh_lv_cold | 6 | 1.591 | -55.2 |
+| ff_rchigh_lv_hot | 3 | 1.514 | -50.5 |
+| ff_rchigh_hv_cold | 7 | 1.741 | -56.1 |
+| ff_rchigh_hv_hot | 4 | 1.698 | -52.9 |
+| tt_vicm035 | 6 | 1.672 | -52.8 |
+| tt_vicm055 | 6 | 1.672 | -51.7 |
 
 ## Distortion at the 50 MHz setting (thd50)
 
@@ -106,20 +106,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 1 | 1.604 | -51.5 |
-| ss_hv_hot | 0 | 1.584 | -47.5 |
-| ff_lv_hot | 1 | 1.564 | -46.7 |
-| ff_lv_cold | 2 | 1.487 | -47.8 |
-| ss_rclow_lv_cold | 2 | 1.573 | -48.1 |
-| ss_rclow_lv_hot | 0 | 1.406 | -42.7 |
-| ss_rclow_hv_cold | 2 | 1.606 | -47.3 |
-| ss_rclow_hv_hot | 1 | 1.660 | -44.1 |
-| ff_rchigh_lv_cold | 1 | 1.489 | -52.4 |
-| ff_rchigh_lv_hot | 0 | 1.489 | -50.3 |
-| ff_rchigh_hv_cold | 2 | 1.780 | -51.5 |
-| ff_rchigh_hv_hot | 0 | 1.514 | -49.0 |
-| tt_vicm035 | 1 | 1.567 | -48.9 |
-| tt_vicm055 | 1 | 1.567 | -48.2 |
+| ss_hv_cold | 1 | 1.555 | -55.1 |
+| ss_hv_hot | 0 | 1.545 | -49.2 |
+| ff_lv_hot | 1 | 1.521 | -50.4 |
+| ff_lv_cold | 3 | 1.600 | -56.0 |
+| ss_rclow_lv_cold | 2 | 1.516 | -52.5 |
+| ss_rclow_lv_hot | 1 | 1.588 | -48.3 |
+| ss_rclow_hv_cold | 3 | 1.726 | -55.5 |
+| ss_rclow_hv_hot | 1 | 1.616 | -48.5 |
+| ff_rchigh_lv_cold | 1 | 1.446 | -55.3 |
+| ff_rchigh_lv_hot | 0 | 1.454 | -51.2 |
+| ff_rchigh_hv_cold | 2 | 1.689 | -59.1 |
+| ff_rchigh_hv_hot | 0 | 1.484 | -50.6 |
+| tt_vicm035 | 1 | 1.525 | -52.9 |
+| tt_vicm055 | 1 | 1.525 | -51.6 |
 
 ## Group delay at the 40 MHz setting (gd40)
 
@@ -128,20 +128,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | gd_dev_pct |
 |---|---|---|---|
 | Limit |  |  | at most 10 |
-| ss_hv_cold | 2 | 1.613 | 1.36 |
-| ss_hv_hot | 1 | 1.658 | 1.46 |
-| ff_lv_hot | 2 | 1.568 | 1.43 |
-| ff_lv_cold | 4 | 1.596 | 3.59 |
-| ss_rclow_lv_cold | 3 | 1.538 | 0.72 |
-| ss_rclow_lv_hot | 1 | 1.446 | 1.54 |
-| ss_rclow_hv_cold | 4 | 1.720 | 3.48 |
-| ss_rclow_hv_hot | 2 | 1.658 | 1.59 |
-| ff_rchigh_lv_cold | 2 | 1.502 | 1.50 |
-| ff_rchigh_lv_hot | 1 | 1.575 | 1.32 |
-| ff_rchigh_hv_cold | 3 | 1.729 | 5.37 |
-| ff_rchigh_hv_hot | 1 | 1.590 | 1.34 |
-| tt_vicm035 | 2 | 1.573 | 1.32 |
-| tt_vicm055 | 2 | 1.573 | 1.33 |
+| ss_hv_cold | 3 | 1.755 | 2.62 |
+| ss_hv_hot | 1 | 1.623 | 0.96 |
+| ff_lv_hot | 2 | 1.530 | 0.60 |
+| ff_lv_cold | 4 | 1.538 | 1.51 |
+| ss_rclow_lv_cold | 3 | 1.491 | 0.28 |
+| ss_rclow_lv_hot | 2 | 1.593 | 0.84 |
+| ss_rclow_hv_cold | 4 | 1.654 | 1.48 |
+| ss_rclow_hv_hot | 2 | 1.622 | 0.92 |
+| ff_rchigh_lv_cold | 2 | 1.462 | 0.38 |
+| ff_rchigh_lv_hot | 1 | 1.538 | 0.59 |
+| ff_rchigh_hv_cold | 3 | 1.660 | 2.82 |
+| ff_rchigh_hv_hot | 1 | 1.562 | 0.78 |
+| tt_vicm035 | 2 | 1.536 | 0.50 |
+| tt_vicm055 | 2 | 1.536 | 0.49 |
 
 ## B1 alone (bq1)
 
@@ -150,20 +150,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | vc_v | fp_mhz | qp |
 |---|---|---|---|
 | Limit |  |  | 0.97 to 1.13 |
-| ss_hv_cold | 1.505 | 89.7 | 1.046 |
-| ss_hv_hot | none | none | **none** |
-| ff_lv_hot | 1.515 | 89.8 | 1.111 |
-| ff_lv_cold | 1.296 | 89.8 | 1.062 |
-| ss_rclow_lv_cold | 1.343 | 89.8 | 1.025 |
-| ss_rclow_lv_hot | 1.593 | 89.8 | 1.118 |
-| ss_rclow_hv_cold | 1.395 | 89.7 | 1.064 |
-| ss_rclow_hv_hot | 1.646 | 89.7 | **1.176** |
-| ff_rchigh_lv_cold | 1.400 | 89.9 | 1.041 |
-| ff_rchigh_lv_hot | none | none | **none** |
-| ff_rchigh_hv_cold | 1.454 | 89.8 | 1.089 |
-| ff_rchigh_hv_hot | 1.844 | 89.9 | **1.131** |
-| tt_vicm035 | 1.505 | 89.7 | 1.106 |
-| tt_vicm055 | 1.505 | 89.7 | 1.106 |
+| ss_hv_cold | 1.787 | 100.0 | **0.638** |
+| ss_hv_hot | 1.693 | 100.1 | **0.844** |
+| ff_lv_hot | 1.561 | 100.0 | **0.801** |
+| ff_lv_cold | 1.574 | 99.9 | **0.676** |
+| ss_rclow_lv_cold | 1.539 | 100.0 | **0.697** |
+| ss_rclow_lv_hot | 1.453 | 99.9 | **0.841** |
+| ss_rclow_hv_cold | 1.700 | 100.0 | **0.677** |
+| ss_rclow_hv_hot | 1.703 | 100.0 | **0.842** |
+| ff_rchigh_lv_cold | 1.532 | 100.1 | **0.693** |
+| ff_rchigh_lv_hot | 1.552 | 99.9 | **0.799** |
+| ff_rchigh_hv_cold | 1.720 | 100.0 | **0.663** |
+| ff_rchigh_hv_hot | 1.611 | 100.0 | **0.839** |
+| tt_vicm035 | 1.697 | 99.9 | **0.745** |
+| tt_vicm055 | 1.697 | 99.9 | **0.745** |
 
 ## Power at the 40 MHz setting (power)
 
@@ -172,20 +172,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | idd_ma | power_mw |
 |---|---|---|
 | Limit |  | at most 40 |
-| ss_hv_cold | 13.63 | 25.8 |
-| ss_hv_hot | 14.37 | 27.2 |
-| ff_lv_hot | 15.27 | 26.2 |
-| ff_lv_cold | 14.51 | 24.9 |
-| ss_rclow_lv_cold | 13.89 | 23.8 |
-| ss_rclow_lv_hot | 14.60 | 25.0 |
-| ss_rclow_hv_cold | 14.36 | 27.2 |
-| ss_rclow_hv_hot | 15.08 | 28.5 |
-| ff_rchigh_lv_cold | 13.89 | 23.8 |
-| ff_rchigh_lv_hot | 14.64 | 25.1 |
-| ff_rchigh_hv_cold | 14.29 | 27.1 |
-| ff_rchigh_hv_hot | 15.08 | 28.5 |
-| tt_vicm035 | 14.50 | 26.1 |
-| tt_vicm055 | 14.26 | 25.7 |
+| ss_hv_cold | 13.25 | 25.1 |
+| ss_hv_hot | 13.85 | 26.2 |
+| ff_lv_hot | 14.69 | 25.2 |
+| ff_lv_cold | 14.06 | 24.1 |
+| ss_rclow_lv_cold | 13.51 | 23.2 |
+| ss_rclow_lv_hot | 14.09 | 24.1 |
+| ss_rclow_hv_cold | 14.08 | 26.7 |
+| ss_rclow_hv_hot | 14.66 | 27.8 |
+| ff_rchigh_lv_cold | 13.36 | 22.9 |
+| ff_rchigh_lv_hot | 13.98 | 24.0 |
+| ff_rchigh_hv_cold | 13.83 | 26.2 |
+| ff_rchigh_hv_hot | 14.48 | 27.4 |
+| tt_vicm035 | 14.14 | 25.5 |
+| tt_vicm055 | 13.66 | 24.6 |
 
 ## Worst ends of the passive crossings
 
@@ -193,19 +193,21 @@ For every figure with a limit, the table names the supply and temperature of the
 
 | Figure | ss, low passives | ff, high passives |
 |---|---|---|
-| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (100.2 mV (vi)) | 1.71 V, 85 C (58.6 mV (vi)) |
-| va, vc = 0.9 V | 1.89 V, -20 C (0.478 V) | 1.89 V, -20 C (0.485 V) |
-| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.542 V) | 1.71 V, -20 C (0.557 V) |
-| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (100.4 mV (vi)) | 1.71 V, 85 C (59.3 mV (vi)) |
-| va, vc = vdd | 1.89 V, -20 C (0.475 V) | 1.89 V, -20 C (0.482 V) |
-| Output common mode, vc = vdd | 1.71 V, -20 C (0.560 V) | 1.71 V, -20 C (0.591 V) |
-| tune edge_low_mhz | 1.89 V, -20 C (11.8) | 1.89 V, -20 C (8.8) |
-| tune edge_high_mhz | 1.71 V, 85 C (69.4) | 1.71 V, 85 C (60.9) |
-| thd25 thd_db | 1.89 V, 85 C (-41.1) | 1.89 V, 85 C (-46.8) |
-| thd50 thd_db | 1.71 V, 85 C (-42.7) | 1.89 V, 85 C (-49.0) |
-| gd40 gd_dev_pct | 1.89 V, -20 C (3.48) | 1.89 V, -20 C (5.37) |
-| bq1 qp | 1.89 V, 85 C (1.176) | 1.71 V, 85 C (none) |
-| power power_mw | 1.89 V, 85 C (28.5) | 1.89 V, 85 C (28.5) |
+| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (101.4 mV (b3)) | 1.71 V, 85 C (59.8 mV (b3)) |
+| va, vc = 0.9 V | 1.89 V, -20 C (0.477 V) | 1.89 V, -20 C (0.485 V) |
+| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.573 V) | 1.89 V, 85 C (0.864 V) |
+| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (102.6 mV (b3)) | 1.71 V, 85 C (61.3 mV (vi)) |
+| va, vc = vdd | 1.89 V, -20 C (0.475 V) | 1.89 V, -20 C (0.481 V) |
+| Output common mode, vc = vdd | 1.71 V, -20 C (0.583 V) | 1.89 V, 85 C (0.873 V) |
+| tune edge_low_mhz | 1.89 V, -20 C (11.7) | 1.89 V, -20 C (8.7) |
+| tune edge_high_mhz | 1.71 V, 85 C (74.3) | 1.71 V, 85 C (64.4) |
+| tune overlap_min_pct | 1.71 V, 85 C (33.4) | 1.71 V, 85 C (38.4) |
+| tune gain_spread_db | 1.89 V, 85 C (0.44) | 1.89 V, 85 C (0.74) |
+| thd25 thd_db | 1.71 V, 85 C (-46.5) | 1.71 V, 85 C (-50.5) |
+| thd50 thd_db | 1.71 V, 85 C (-48.3) | 1.89 V, 85 C (-50.6) |
+| gd40 gd_dev_pct | 1.89 V, -20 C (1.48) | 1.89 V, -20 C (2.82) |
+| bq1 qp | 1.89 V, -20 C (0.677) | 1.89 V, -20 C (0.663) |
+| power power_mw | 1.89 V, 85 C (27.8) | 1.89 V, 85 C (27.4) |
 
 ## Range code picked cold and run hot
 
@@ -215,10 +217,10 @@ In use the code, like vc, follows temperature. This bench picks the code and vc 
 
 | Corner | Setting (MHz) | Code cold | vc cold (V) | Edge hot (MHz) | Shift (%) | Adjacent code | Its top hot (MHz) | Code hot | vc hot (V) | Covered |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 25 | 5 | 1.600 | 18.7 | -25.2 | 4 | **21.7** | **3** | 1.593 | **no** |
-| ss_cold | 50 | 1 | 1.571 | 37.4 | -25.1 | 0 | 57.5 | 0 | 1.555 | yes |
-| ff_cold | 25 | 7 | 1.531 | 18.4 | -26.3 | 6 | 26.2 | 6 | 1.726 | yes |
-| ff_cold | 50 | 3 | 1.700 | 36.9 | -26.2 | 2 | **47.3** | **1** | 1.585 | **no** |
+| ss_cold | 25 | 5 | 1.556 | 18.2 | -27.2 | 4 | **22.2** | **3** | 1.568 | **no** |
+| ss_cold | 50 | 1 | 1.518 | 36.4 | -27.2 | 0 | 60.7 | 0 | 1.519 | yes |
+| ff_cold | 25 | 7 | 1.498 | 18.0 | -27.8 | 6 | 26.8 | 6 | 1.700 | yes |
+| ff_cold | 50 | 3 | 1.630 | 35.7 | -28.7 | 2 | **49.2** | **1** | 1.548 | **no** |
 
 ## Misses
 
@@ -226,10 +228,19 @@ No circuit was changed for these. Each stands until the circuits are revised and
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| op | output common mode, vc = 0.9 V | ss_rclow_lv_cold | 0.542 V | 0.55 to 0.90 V |
-| bq1 | qp (bq1_qp) | ss_hv_hot | none (bq1: no vc from 0.9 V to vdd puts fp at 8.98E+07 Hz) | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_rclow_hv_hot | 1.176 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_lv_hot | none (bq1: no vc from 0.9 V to vdd puts fp at 8.98E+07 Hz) | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_hv_hot | 1.131 | 0.97 to 1.13 |
-| codetemp | top of the adjacent code at 85 C, 25 MHz setting | ss_cold picked, run at 85 C | 21.7 MHz | at least 25 MHz |
-| codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 47.3 MHz | at least 50 MHz |
+| bq1 | qp (bq1_qp) | ss_hv_cold | 0.638 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ss_hv_hot | 0.844 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_lv_hot | 0.801 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_lv_cold | 0.676 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ss_rclow_lv_cold | 0.697 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ss_rclow_lv_hot | 0.841 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ss_rclow_hv_cold | 0.677 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ss_rclow_hv_hot | 0.842 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_rchigh_lv_cold | 0.693 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_rchigh_lv_hot | 0.799 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_rchigh_hv_cold | 0.663 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | ff_rchigh_hv_hot | 0.839 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | tt_vicm035 | 0.745 | 0.97 to 1.13 |
+| bq1 | qp (bq1_qp) | tt_vicm055 | 0.745 | 0.97 to 1.13 |
+| codetemp | top of the adjacent code at 85 C, 25 MHz setting | ss_cold picked, run at 85 C | 22.2 MHz | at least 25 MHz |
+| codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 49.2 MHz | at least 50 MHz |
