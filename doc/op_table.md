@@ -9,48 +9,48 @@ A vds margin is the smallest Vds - Vdsat over the saturated devices of a block, 
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | vc_v_vc09 | V | setting | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| vi_vds_margin_v_vc09 | mV | at least 50 mV | 118.5 | 157.4 | 73.3 | **68.0** | 113.9 |
-| s1_vds_margin_v_vc09 | mV | at least 50 mV | 129.1 | 163.1 | **80.0** | 86.2 | 130.0 |
-| b1_vds_margin_v_vc09 | mV | at least 50 mV | 133.2 | 165.5 | **79.2** | 91.1 | 135.1 |
-| b2_vds_margin_v_vc09 | mV | at least 50 mV | 126.5 | 160.6 | **78.2** | 83.9 | 127.7 |
-| b3_vds_margin_v_vc09 | mV | at least 50 mV | 126.5 | 160.6 | **78.2** | 83.9 | 127.7 |
-| buf_vds_margin_v_vc09 | mV | at least 50 mV | 427.6 | 283.4 | **274.7** | 591.3 | 599.2 |
-| bias_vds_margin_v_vc09 | mV | at least 50 mV | 364.9 | 209.7 | **197.1** | 228.9 | 423.5 |
-| va_v_vc09 | V | 0.40 to 0.50 V | 0.459 | 0.441 | 0.439 | 0.476 | **0.479** |
-| s1_z_offset_v_vc09 | mV | within 20 mV | 59.9 | **72.1** | 63.4 | 46.8 | 54.7 |
-| b1_z_offset_v_vc09 | mV | within 20 mV | 73.6 | **87.5** | 79.9 | 59.2 | 66.8 |
-| b2_z_offset_v_vc09 | mV | within 20 mV | 61.7 | **73.4** | 68.9 | 49.6 | 55.6 |
-| b3_z_offset_v_vc09 | mV | within 20 mV | 61.7 | **73.6** | 70.2 | 48.3 | 55.4 |
-| b1_a_offset_v_vc09 | mV | smallest | 20.9 | 13.2 | 23.2 | **27.9** | 20.4 |
-| b2_a_offset_v_vc09 | mV | smallest | 19.8 | 12.8 | 22.0 | **25.6** | 19.5 |
-| b3_a_offset_v_vc09 | mV | smallest | 19.6 | 20.8 | **30.0** | 16.7 | 11.1 |
-| vi_x_offset_v_vc09 | mV | smallest | 2.1 | -2.6 | 1.7 | **8.2** | 3.3 |
-| s1_x_offset_v_vc09 | mV | smallest | 3.2 | -2.6 | 2.0 | **11.2** | 5.7 |
-| b1_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.7** | 5.2 |
+| vi_vds_margin_v_vc09 | mV | at least 50 mV | 118.9 | 160.0 | 76.2 | **65.3** | 112.0 |
+| s1_vds_margin_v_vc09 | mV | at least 50 mV | 125.2 | 159.2 | **76.4** | 82.5 | 126.1 |
+| b1_vds_margin_v_vc09 | mV | at least 50 mV | 128.6 | 162.6 | **79.2** | 86.2 | 130.0 |
+| b2_vds_margin_v_vc09 | mV | at least 50 mV | 122.6 | 156.6 | **74.6** | 80.0 | 123.6 |
+| b3_vds_margin_v_vc09 | mV | at least 50 mV | 122.6 | 156.6 | **74.6** | 79.9 | 123.6 |
+| buf_vds_margin_v_vc09 | mV | at least 50 mV | 429.3 | 285.0 | **276.6** | 593.1 | 600.7 |
+| bias_vds_margin_v_vc09 | mV | at least 50 mV | 365.3 | 209.7 | **197.1** | 228.9 | 423.5 |
+| va_v_vc09 | V | 0.40 to 0.50 V | 0.458 | 0.441 | 0.439 | 0.476 | **0.479** |
+| s1_z_offset_v_vc09 | mV | within 20 mV | 53.9 | **65.9** | 57.8 | 41.5 | 48.9 |
+| b1_z_offset_v_vc09 | mV | within 20 mV | 64.9 | **77.2** | 71.6 | 52.1 | 58.6 |
+| b2_z_offset_v_vc09 | mV | within 20 mV | 55.8 | **67.2** | 63.6 | 44.3 | 49.7 |
+| b3_z_offset_v_vc09 | mV | within 20 mV | 55.8 | **67.3** | 64.7 | 42.7 | 49.6 |
+| b1_a_offset_v_vc09 | mV | smallest | 20.1 | 13.0 | 22.3 | **26.2** | 19.8 |
+| b2_a_offset_v_vc09 | mV | smallest | 19.1 | 12.6 | 21.2 | **24.1** | 18.8 |
+| b3_a_offset_v_vc09 | mV | smallest | 17.7 | 19.2 | **27.8** | 14.2 | 9.4 |
+| vi_x_offset_v_vc09 | mV | smallest | 1.9 | -2.4 | 2.0 | **7.4** | 2.7 |
+| s1_x_offset_v_vc09 | mV | smallest | 3.3 | -2.6 | 2.0 | **11.2** | 5.7 |
+| b1_x_offset_v_vc09 | mV | smallest | 2.7 | -3.1 | 1.4 | **10.7** | 5.2 |
 | b2_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.7** | 5.2 |
-| b3_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.6** | 5.2 |
-| buf_x_offset_v_vc09 | mV | smallest | 2.5 | 5.2 | **10.7** | -0.9 | -4.0 |
-| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.706 | **0.557** | 0.603 | 0.879 | 0.834 |
+| b3_x_offset_v_vc09 | mV | smallest | 2.7 | -3.2 | 1.3 | **10.7** | 5.2 |
+| buf_x_offset_v_vc09 | mV | smallest | 1.0 | 3.8 | **9.2** | -2.4 | -5.4 |
+| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.708 | **0.558** | 0.605 | 0.881 | 0.836 |
 | vc_v_vcdd | V | setting | 1.800 | 1.710 | 1.710 | 1.890 | 1.890 |
-| vi_vds_margin_v_vcdd | mV | at least 50 mV | 119.3 | 158.3 | 73.8 | **68.7** | 114.7 |
-| s1_vds_margin_v_vcdd | mV | at least 50 mV | 129.1 | 161.9 | **79.9** | 86.3 | 130.0 |
-| b1_vds_margin_v_vcdd | mV | at least 50 mV | 136.2 | 162.0 | **81.2** | 93.5 | 137.7 |
-| b2_vds_margin_v_vcdd | mV | at least 50 mV | 130.5 | 162.2 | **80.8** | 87.3 | 131.1 |
-| b3_vds_margin_v_vcdd | mV | at least 50 mV | 129.5 | 162.0 | **80.2** | 86.3 | 130.2 |
-| buf_vds_margin_v_vcdd | mV | at least 50 mV | 436.1 | 293.7 | **283.8** | 597.7 | 606.9 |
+| vi_vds_margin_v_vcdd | mV | at least 50 mV | 119.9 | 161.1 | 76.8 | **66.1** | 112.9 |
+| s1_vds_margin_v_vcdd | mV | at least 50 mV | 125.3 | 159.2 | **76.3** | 82.6 | 126.1 |
+| b1_vds_margin_v_vcdd | mV | at least 50 mV | 131.1 | 161.9 | **80.8** | 88.0 | 132.1 |
+| b2_vds_margin_v_vcdd | mV | at least 50 mV | 125.7 | 159.9 | **76.6** | 82.6 | 126.3 |
+| b3_vds_margin_v_vcdd | mV | at least 50 mV | 125.0 | 159.2 | **76.2** | 81.9 | 125.7 |
+| buf_vds_margin_v_vcdd | mV | at least 50 mV | 439.1 | 296.8 | **287.1** | 600.5 | 609.7 |
 | bias_vds_margin_v_vcdd | mV | at least 50 mV | 368.5 | 209.7 | **197.1** | 228.9 | 423.5 |
-| va_v_vcdd | V | 0.40 to 0.50 V | 0.456 | 0.437 | 0.436 | 0.474 | **0.476** |
-| s1_z_offset_v_vcdd | mV | within 20 mV | 4.9 | -0.9 | 4.5 | **12.5** | 6.8 |
-| b1_z_offset_v_vcdd | mV | within 20 mV | 7.4 | 1.7 | 8.2 | **14.9** | 8.5 |
-| b2_z_offset_v_vcdd | mV | within 20 mV | 6.2 | 0.5 | 6.6 | **13.7** | 7.6 |
-| b3_z_offset_v_vcdd | mV | within 20 mV | 6.6 | 9.3 | **16.1** | 3.5 | -0.6 |
-| b1_a_offset_v_vcdd | mV | smallest | 5.5 | -0.2 | 5.3 | **13.2** | 7.3 |
-| b2_a_offset_v_vcdd | mV | smallest | 4.8 | -0.9 | 4.4 | **12.5** | 6.7 |
-| b3_a_offset_v_vcdd | mV | smallest | 5.2 | 8.0 | **14.2** | 1.9 | -1.7 |
-| vi_x_offset_v_vcdd | mV | smallest | 2.3 | -2.3 | 2.0 | **8.4** | 3.5 |
-| s1_x_offset_v_vcdd | mV | smallest | 3.3 | -2.5 | 2.1 | **11.2** | 5.8 |
-| b1_x_offset_v_vcdd | mV | smallest | 3.4 | -2.3 | 2.2 | **11.2** | 5.8 |
-| b2_x_offset_v_vcdd | mV | smallest | 3.6 | -2.1 | 2.4 | **11.4** | 6.0 |
-| b3_x_offset_v_vcdd | mV | smallest | 3.4 | -2.4 | 2.2 | **11.2** | 5.8 |
-| buf_x_offset_v_vcdd | mV | smallest | 3.9 | 6.7 | **12.3** | 0.4 | -2.8 |
-| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.715 | 0.567 | 0.612 | **0.885** | 0.842 |
+| va_v_vcdd | V | 0.40 to 0.50 V | 0.455 | 0.437 | 0.436 | 0.474 | **0.476** |
+| s1_z_offset_v_vcdd | mV | within 20 mV | 4.5 | -1.2 | 4.1 | **12.2** | 6.5 |
+| b1_z_offset_v_vcdd | mV | within 20 mV | 6.5 | 0.8 | 7.0 | **14.0** | 7.9 |
+| b2_z_offset_v_vcdd | mV | within 20 mV | 5.6 | 0.0 | 5.9 | **13.1** | 7.3 |
+| b3_z_offset_v_vcdd | mV | within 20 mV | 5.0 | 7.8 | **14.4** | 1.7 | -2.1 |
+| b1_a_offset_v_vcdd | mV | smallest | 5.0 | -0.7 | 4.6 | **12.7** | 6.9 |
+| b2_a_offset_v_vcdd | mV | smallest | 4.5 | -1.2 | 4.0 | **12.1** | 6.5 |
+| b3_a_offset_v_vcdd | mV | smallest | 3.8 | 6.7 | **12.7** | 0.3 | -3.0 |
+| vi_x_offset_v_vcdd | mV | smallest | 2.2 | -2.0 | 2.3 | **7.7** | 2.9 |
+| s1_x_offset_v_vcdd | mV | smallest | 3.4 | -2.4 | 2.1 | **11.3** | 5.8 |
+| b1_x_offset_v_vcdd | mV | smallest | 3.3 | -2.4 | 2.1 | **11.1** | 5.7 |
+| b2_x_offset_v_vcdd | mV | smallest | 3.5 | -2.3 | 2.2 | **11.3** | 5.9 |
+| b3_x_offset_v_vcdd | mV | smallest | 3.3 | -2.4 | 2.1 | **11.1** | 5.7 |
+| buf_x_offset_v_vcdd | mV | smallest | 2.6 | 5.6 | **11.0** | -1.0 | -4.0 |
+| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.718 | 0.570 | 0.615 | **0.888** | 0.845 |
