@@ -11,16 +11,16 @@ The samples were made by `make mismatch MISMATCH_SAMPLES=200`.
 
 | Figure | Samples | Value |
 |---|---|---|
-| Edge mean | 200 | 39.943 MHz |
-| Edge sigma | 200 | 0.551 MHz |
+| Edge mean | 200 | 39.939 MHz |
+| Edge sigma | 200 | 0.552 MHz |
 | Edge sigma over mean | 200 | 1.38% (the specification's limit is 3%) |
-| Edge farthest from the mean | 200 | 41.437 MHz, sample 31 |
-| Smallest Vds - Vdsat, vc = 0.9 V | 200 | 88.7 mV (vi_vds_margin_v_vc09, sample 143) |
-| Largest Z - va, vc = 0.9 V | 200 | 379.2 mV (s1_z_offset_v_vc09, sample 87) |
-| Largest A - va, vc = 0.9 V | 200 | -104.1 mV (b1_a_offset_v_vc09, sample 33) |
-| Smallest Vds - Vdsat, vc = vdd | 200 | 89.7 mV (vi_vds_margin_v_vcdd, sample 143) |
-| Largest Z - va, vc = vdd | 200 | 41.1 mV (b3_z_offset_v_vcdd, sample 87) |
-| Largest A - va, vc = vdd | 200 | 27.1 mV (b3_a_offset_v_vcdd, sample 87) |
+| Edge farthest from the mean | 200 | 41.339 MHz, sample 37 |
+| Smallest Vds - Vdsat, vc = 0.9 V | 200 | 88.5 mV (b3_vds_margin_v_vc09, sample 143) |
+| Largest Z - va, vc = 0.9 V | 200 | 348.3 mV (s1_z_offset_v_vc09, sample 87) |
+| Largest A - va, vc = 0.9 V | 200 | -98.8 mV (b1_a_offset_v_vc09, sample 33) |
+| Smallest Vds - Vdsat, vc = vdd | 200 | 90.6 mV (vi_vds_margin_v_vcdd, sample 143) |
+| Largest Z - va, vc = vdd | 200 | 29.0 mV (b1_z_offset_v_vcdd, sample 186) |
+| Largest A - va, vc = vdd | 200 | 20.7 mV (b3_a_offset_v_vcdd, sample 60) |
 
 Every device of every sample keeps 50 mV of Vds - Vdsat, so every Z and A stays in the
-range in which the amplifiers work (smallest margin 88.7 mV, sample 143).
+range in which the amplifiers work (smallest margin 88.5 mV, sample 143).
