@@ -1,7 +1,9 @@
 * B1 copy under test with its bias and next input
 
 * Every deck of the b1_terms bench includes this file after the cells and after its own
-* copy of B1, the subcircuit budget_dut. Apart from that name it is the bq1 bench's setup.
+* copy of B1, the subcircuit budget_dut. The deck then places Xload, the amplifier of the
+* section that B1 drives in the top cell as the netlist sizes it. Apart from those two
+* it is the bq1 bench's setup.
 
 * supply, bias and tuning
 Vdd vdd 0 {vdd}
@@ -27,8 +29,7 @@ Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2 budget_dut
 Vsensep op xp 0
 Vsensen on xn 0
 
-* next section's input, its Z held on a copy of va
-Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=43
+* next section's input (Xload), its Z held on a copy of va
 Ehold hold 0 va 0 1
 Rzp zp hold 1k
 Rzn zn hold 1k

@@ -15,6 +15,9 @@ KIT_CAPACITOR = re.compile(r"sky130_fd_pr__cap_\w+", re.I)
 RANGE_PIN = re.compile(r"range(\d)", re.I)
 TOKEN = re.compile(r"(?:[^\s{]|\{[^}]*\})+")
 
+# nodes of b1_budget.inc for the load's ports
+LOAD_NODES = ("vdd", "vss", "xp", "xn", "zp", "zn", "vbn", "vbnc", "vbp", "vbpc", "va")
+
 # Each term is taken out by one copy. Switch copies differ from B1 only at some codes.
 TERMS = ("phase", "rin", "rin_next", "cout", "gout", "ron_c1", "ron_c2", "open_a", "open_z")
 MATCH = ("match_c1", "match_c2")
@@ -323,6 +326,42 @@ class B1:
         if stray := [node for node in one.nodes if node not in ports]:
             raise CopyError(f"the C2 bank reaches nodes other than its top, vss and the range pins: {stray}")
         return Subckt("budget_c2", ports, self.sk.params, [one.line()]).text()
+
+
+def next_amplifier(top, subckts):
+    """The amplifier at the input of the section that B1 drives in the top cell."""
+    cells = [one for one in map(instance, top.body) if one]
+    b1 = only([one for one in cells if one.cell.lower() == "brivel_bq1"], f"instances of brivel_bq1 in {top.name}")
+    ports = need(subckts, "brivel_bq1").ports
+    if "op" not in ports or "on" not in ports or len(ports) != len(b1.nodes):
+        raise CopyError("brivel_bq1 has no ports op and on, or its instance does not match them")
+    outputs = [dict(zip(ports, b1.nodes))[port] for port in ("op", "on")]
+
+    # the section whose ip and in are B1's outputs
+    following = []
+    for one in cells:
+        cell = subckts.get(one.cell.lower())
+        if cell and {"ip", "in"} <= set(cell.ports) and len(cell.ports) == len(one.nodes):
+            if [dict(zip(cell.ports, one.nodes))[port] for port in ("ip", "in")] == outputs:
+                following.append(cell)
+    section = only(following, f"sections driven by B1 in {top.name}")
+
+    # its amplifier, with X on the section input
+    amp_ports = need(subckts, "brivel_amp").ports
+    amps = []
+    for one in map(instance, section.body):
+        if one and one.cell.lower() == "brivel_amp" and len(one.nodes) == len(amp_ports):
+            if [dict(zip(amp_ports, one.nodes))[port] for port in ("xp", "xn")] == ["ip", "in"]:
+                amps.append(one)
+    return only(amps, f"amplifiers at the input of {section.name}")
+
+
+def load_line(amp, ports):
+    """The next section's amplifier as the load Xload of b1_budget.inc, whose nodes
+    carry the port names, with vss on ground."""
+    if unknown := [port for port in ports if port not in LOAD_NODES]:
+        raise CopyError(f"brivel_amp has ports that the budget benches do not drive: {unknown}")
+    return Instance("Xload", ["0" if port == "vss" else port for port in ports], amp.cell, amp.params).line()
 
 
 def filter_copy(top):

@@ -20,7 +20,7 @@ TOP = os.path.join(ROOT, "circuits", "brivel.spice")
 VC_POINTS = (1.2, 1.4, 1.6)
 CODES = (0, 7)
 SETTING_HZ = 40e6
-SECTION_SWEEP = "ac dec 200 1k 10g"
+SECTION_SWEEP = "ac dec 200 1k 1g"
 FILTER_SWEEP = "ac dec 100 1k 1g"
 DELAY_SWEEP = "ac dec 200 100k 1g"
 # uniform grid for the step response, k times 0.5 MHz
@@ -45,8 +45,8 @@ def head(paths, title, *lines):
     return [title, "", f".include {paths['header']}", f".include {paths['netlist']}", *lines]
 
 
-def section_deck(paths, name, copy, code, points, vdd, before):
-    lines = head(paths, f"B1 copy {name}", *copy, f".include {os.path.join(BENCHES, 'b1_budget.inc')}",
+def section_deck(paths, name, copy, next_input, code, points, vdd, before):
+    lines = head(paths, f"B1 copy {name}", *copy, f".include {os.path.join(BENCHES, 'b1_budget.inc')}", next_input,
                  ".control", "save vsensep#branch vsensen#branch", "set wr_singlescale", "set wr_vecnames")
     lines += code_lines(code, vdd)
     for point, vc in points:
@@ -211,9 +211,12 @@ def filter_figures(folder, term, setting):
 def measure(paths, vdd):
     folder = paths["dir"]
     with open(paths["netlist"]) as handle:
-        b1 = b1_copies.B1(b1_copies.read_subckts(handle.read()))
+        cells = b1_copies.read_subckts(handle.read())
+    b1 = b1_copies.B1(cells)
     with open(TOP) as handle:
-        top, b1_instance = b1_copies.filter_copy(b1_copies.need(b1_copies.read_subckts(handle.read()), "brivel"))
+        top_cell = b1_copies.need(b1_copies.read_subckts(handle.read()), "brivel")
+    top, b1_instance = b1_copies.filter_copy(top_cell)
+    next_input = b1_copies.load_line(b1_copies.next_amplifier(top_cell, cells), b1.amp_cell.ports)
     mismatch = kit_mismatch(paths["header"])
     grid_vc = [(f"v{round(vc * 10)}", vc) for vc in VC_POINTS if vc < vdd - 1e-9] + [("vdd", vdd)]
     grid = {code: [(f"c{code}_{name}", vc) for name, vc in grid_vc] for code in CODES}
@@ -248,7 +251,7 @@ def measure(paths, vdd):
             before = {point: cancel(term, "xdut", yz_f, yz, found["real", point][0])
                       for point, _ in chosen if term in ("cout", "gout")}
             name = f"{term}_c{code}"
-            run(folder, name, section_deck(paths, name, b1.copy(term, code, gains), code, chosen, vdd, before))
+            run(folder, name, section_deck(paths, name, b1.copy(term, code, gains), next_input, code, chosen, vdd, before))
             for point, _ in chosen:
                 found[term, point] = response.pole(*load(folder, f"{name}_{point}.txt", "gain"))
 

@@ -10,6 +10,17 @@ import numpy as np
 # A response must hold this many points.
 MIN_POINTS = 10
 
+# pole fit
+# A fit counts when its largest misfit against the first point's value stays under
+# FIT_ERROR, and two orders in turn must agree on the pair within FIT_AGREE. A pole
+# counts when its own term reaches POLE_SHARE of the first point's value, which leaves
+# out the near pole-zero pairs that a high order adds.
+FIT_ORDERS = range(2, 9)
+FIT_ERROR = 1e-3
+FIT_AGREE = 1e-3
+FIT_PASSES = 12
+POLE_SHARE = 1e-2
+
 
 class ResponseError(Exception):
     pass
@@ -79,15 +90,86 @@ def _crossing(log_f, curve, level):
     return k, share, log_f[k - 1] + share * (log_f[k] - log_f[k - 1])
 
 
+def _rational(s, shape, order):
+    """Numerator and denominator (rising powers, denominator 1 at s = 0) of the rational
+    function of one order that fits a response, and the largest misfit."""
+    powers = s[:, None] ** np.arange(order + 1)
+
+    # Each pass weighs the rows by the last denominator (Sanathanan and Koerner), so
+    # the linear problem converges on the true misfit.
+    weight = np.ones(len(s))
+    for _ in range(FIT_PASSES):
+        columns = np.hstack([-shape[:, None] * powers[:, 1:], powers]) * weight[:, None]
+        rows = np.vstack([columns.real, columns.imag])
+        target = np.concatenate([(shape * weight).real, (shape * weight).imag])
+        norm = np.linalg.norm(rows, axis=0)
+        norm[norm == 0] = 1
+        solution = np.linalg.lstsq(rows / norm, target, rcond=None)[0] / norm
+        denominator = np.concatenate([[1.0], solution[:order]])
+        numerator = solution[order:]
+        weight = 1 / np.maximum(np.abs(powers @ denominator), 1e-300)
+    misfit = np.max(np.abs(powers @ numerator / (powers @ denominator) - shape))
+    return numerator, denominator, misfit
+
+
+def _strong_poles(numerator, denominator, reach):
+    """Poles inside the sweep whose own term reaches POLE_SHARE of the first point."""
+    found = []
+    slope = np.polyder(denominator[::-1])
+    for root in np.roots(denominator[::-1]):
+        if abs(root) > reach:
+            continue
+        residue = np.polyval(numerator[::-1], root) / np.polyval(slope, root)
+        if abs(residue) > POLE_SHARE * max(abs(root.real), 1e-12 * abs(root)):
+            found.append(root)
+    return found
+
+
 def pole(frequency, value):
-    """fp (Hz) and qp of a low-pass section: fp where the phase, taken against the first
-    point, first falls through -90 degrees, and qp the gain there over the first point's."""
+    """fp (Hz) and qp of the lowest complex pole pair of a section's response.
+
+    Rational functions of rising order are fitted to the response against its first
+    point, and the pair is taken from the first two orders in turn that both fit within
+    FIT_ERROR and agree on it within FIT_AGREE."""
+    log_f, phase, _ = _shape(frequency, value)
+    shape = value / value[0]
+
+    # scale s to the steepest fall of the phase, near the pair
+    scale = frequency[np.argmin(np.gradient(phase, log_f))]
+    s = 1j * frequency / scale
+    reach = frequency[-1] / scale
+
+    previous = None
+    for order in FIT_ORDERS:
+        numerator, denominator, misfit = _rational(s, shape, order)
+        if misfit > FIT_ERROR:
+            previous = None
+            continue
+        poles = _strong_poles(numerator, denominator, reach)
+        right = [root for root in poles if root.real > 0]
+        pairs = sorted((root for root in poles if root.imag > 0 and root.real < 0), key=abs)
+        found = (abs(pairs[0]) * scale, abs(pairs[0]) / (-2 * pairs[0].real)) if pairs else None
+        if previous is not None:
+            if right and previous[1]:
+                where = ", ".join(f"{root.real * scale / 1e6:.4g}{root.imag * scale / 1e6:+.4g}j" for root in right)
+                raise ResponseError(f"the response has a pole in the right half plane at {where} MHz, so the section is unstable")
+            if found and previous[0] and not right and all(
+                    abs(new / old - 1) <= FIT_AGREE for new, old in zip(found, previous[0])):
+                return found
+        previous = (found, right)
+    raise ResponseError(f"no two fits of order {FIT_ORDERS[0]} to {FIT_ORDERS[-1]} agree on a complex pole pair "
+                        f"within {100 * FIT_AGREE:g}% and fit within {FIT_ERROR:g}")
+
+
+def crossing(frequency, value):
+    """Frequency (Hz) where the phase, taken against the first point, first falls through
+    -90 degrees, and the gain there over the first point's, as the bq1 bench reads them."""
     log_f, phase, magnitude = _shape(frequency, value)
     found = _crossing(log_f, phase, -math.pi / 2)
     if found is None:
         raise ResponseError("the phase does not fall through -90 degrees inside the sweep")
-    k, share, log_fp = found
-    return math.exp(log_fp), magnitude[k - 1] + share * (magnitude[k] - magnitude[k - 1])
+    k, share, log_at = found
+    return math.exp(log_at), magnitude[k - 1] + share * (magnitude[k] - magnitude[k - 1])
 
 
 def edge(frequency, value):
@@ -162,6 +244,15 @@ def main(argv=None):
         return 2
     print(f"fp_mhz = {fp / 1e6:.6g}")
     print(f"qp = {qp:.6g}")
+
+    # the bq1 bench's reading, for comparison
+    try:
+        at, gain = crossing(frequency, value)
+    except ResponseError as error:
+        print(f"response: no -90 degree reading, {error}")
+        return 0
+    print(f"cross_mhz = {at / 1e6:.6g}")
+    print(f"cross_gain = {gain:.6g}")
     return 0
 
 

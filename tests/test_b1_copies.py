@@ -136,6 +136,37 @@ class Copies(unittest.TestCase):
             b1_copies.filter_copy(top)
 
 
+class Load(unittest.TestCase):
+    def setUp(self):
+        self.cells = b1_copies.read_subckts(read("cells.spice"))
+        self.top = b1_copies.read_subckts(read("top.spice"))["brivel"]
+
+    def test_load_is_the_next_amplifier(self):
+        print("b1_copies: the load is the amplifier of the section that B1 drives, not B1's own")
+        amp = b1_copies.next_amplifier(self.top, self.cells)
+        line = b1_copies.load_line(amp, self.cells["brivel_amp"].ports)
+        self.assertEqual(line, "Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6")
+
+    def test_unconnected_next_section_fails(self):
+        print("b1_copies: a top cell where no section takes B1's output fails")
+        text = read("top.spice").replace("Xb2 vdd vss i3p i3n", "Xb2 vdd vss i9p i9n")
+        with self.assertRaises(CopyError):
+            b1_copies.next_amplifier(b1_copies.read_subckts(text)["brivel"], self.cells)
+
+    def test_bq1_bench_load_follows_the_circuits(self):
+        print("b1_copies: the bq1 bench loads B1 with the amplifier that the circuits put after it")
+        text = ""
+        for name in sorted(os.listdir(os.path.join(ROOT, "circuits"))):
+            with open(os.path.join(ROOT, "circuits", name)) as handle:
+                text += handle.read() + "\n"
+        cells = b1_copies.read_subckts(text)
+        amp = b1_copies.next_amplifier(cells["brivel"], cells)
+        with open(os.path.join(ROOT, "benches", "bq1.inc")) as handle:
+            bench = [b1_copies.instance(line) for line in handle if line.startswith("Xload ")]
+        self.assertEqual(len(bench), 1)
+        self.assertEqual((bench[0].cell, bench[0].params), (amp.cell, amp.params))
+
+
 class Deck(unittest.TestCase):
     def test_cancel_lines(self):
         print("b1_terms: Cout and Rout copies are set to minus the amplifier's own")
@@ -148,6 +179,16 @@ class Deck(unittest.TestCase):
         self.assertEqual(lines[0], "alter r.xdut.xb1.rbudget_zp = -14285.7")
         with self.assertRaises(b1_terms.BudgetError):
             b1_terms.cancel("gout", "xdut", frequency, -admittance, 1e8)
+
+    def test_section_deck_places_the_load(self):
+        print("b1_terms: a section deck places the load after b1_budget.inc and sweeps each point")
+        paths = {"header": "header.spice", "netlist": "cells.spice"}
+        load = "Xload vdd 0 xp xn zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6"
+        text = b1_terms.section_deck(paths, "real_c0", [".subckt budget_dut a", ".ends budget_dut"], load, 0,
+                                     [("c0_v12", 1.2), ("c0_vdd", 1.8)], 1.8, {})
+        lines = text.splitlines()
+        self.assertEqual(lines.index(load), [k for k, line in enumerate(lines) if "b1_budget.inc" in line][0] + 1)
+        self.assertEqual(len(re.findall(r"(?m)^wrdata real_c0_c0_(v12|vdd)\.txt gain$", text)), 2)
 
     def test_kit_mismatch(self):
         print("b1_terms: sw_mm_cmim comes from a file that the header includes, or the run fails")

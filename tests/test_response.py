@@ -47,22 +47,53 @@ class Pole(unittest.TestCase):
             self.assertAlmostEqual(found_fp / fp, 1, delta=1e-3)
             self.assertAlmostEqual(found_qp / qp, 1, delta=2e-3)
 
-    def test_lag_moves_the_crossing(self):
-        print("response: a lag ahead of a biquad moves fp to where the phases add up to -90 degrees")
+    def test_zeros_and_lags_leave_the_pair(self):
+        print("response: a lag, a right-half-plane zero or a second pair leaves the lowest pair's fp and qp")
+        cases = [biquad(LOG_SWEEP, 100e6, 1.0) / (1 + 1j * LOG_SWEEP / 600e6),
+                 biquad(LOG_SWEEP, 90e6, 1.0) * (1 - 1j * LOG_SWEEP / 400e6),
+                 biquad(LOG_SWEEP, 90e6, 1.0) * biquad(LOG_SWEEP, 300e6, 0.7)]
+        for value, (fp, qp) in zip(cases, [(100e6, 1.0), (90e6, 1.0), (90e6, 1.0)]):
+            found_fp, found_qp = response.pole(LOG_SWEEP, value)
+            self.assertAlmostEqual(found_fp / fp, 1, delta=1e-4)
+            self.assertAlmostEqual(found_qp / qp, 1, delta=1e-4)
+
+    def test_feedthrough_that_never_reaches_minus_90(self):
+        print("response: with B1's feedthrough the phase stays above -90 degrees, and the pair still comes back")
+        s = 2j * math.pi * LOG_SWEEP
+        pole = 2 * math.pi * 90e6
+        # 13% of the input passes at high frequency, as through B1's C1 and R1
+        value = (pole ** 2 + 0.4 * s * pole + 0.13 * s ** 2) / (s ** 2 + s * pole / 0.86 + pole ** 2)
+        with self.assertRaises(response.ResponseError):
+            response.crossing(LOG_SWEEP, value)
+        fp, qp = response.pole(LOG_SWEEP, value)
+        self.assertAlmostEqual(fp / 90e6, 1, delta=1e-4)
+        self.assertAlmostEqual(qp / 0.86, 1, delta=1e-4)
+
+    def test_crossing_moves_with_a_lag(self):
+        print("response: the -90 degree reading moves to where a lag and the pair add up to -90 degrees")
         def lagging(frequency):
             return biquad(frequency, 100e6, 1.0) / (1 + 1j * frequency / 600e6)
 
         dense = np.linspace(50e6, 100e6, 200001)
         expected = dense[np.argmin(np.abs(np.angle(lagging(dense)) + math.pi / 2))]
-        fp, qp = response.pole(LOG_SWEEP, lagging(LOG_SWEEP))
-        self.assertAlmostEqual(fp / expected, 1, delta=1e-3)
-        self.assertAlmostEqual(qp / abs(lagging(np.array([expected]))[0]), 1, delta=2e-3)
+        at, gain = response.crossing(LOG_SWEEP, lagging(LOG_SWEEP))
+        self.assertAlmostEqual(at / expected, 1, delta=1e-3)
+        self.assertAlmostEqual(gain / abs(lagging(np.array([expected]))[0]), 1, delta=2e-3)
 
-    def test_no_crossing_fails(self):
-        print("response: a first-order section has no -90 degree point and fails")
-        first = 1 / (1 + 1j * LOG_SWEEP / 50e6)
-        with self.assertRaises(response.ResponseError):
-            response.pole(LOG_SWEEP, first)
+    def test_untrustworthy_responses_fail(self):
+        print("response: an unstable pair, a first-order section and a noisy response fail")
+        s = 2j * math.pi * LOG_SWEEP
+        pole = 2 * math.pi * 90e6
+        noise = 1 + 0.01 * np.random.default_rng(7).standard_normal(len(LOG_SWEEP))
+        cases = {"unstable": pole ** 2 / (s ** 2 - s * pole + pole ** 2),
+                 "first order": 1 / (1 + 1j * LOG_SWEEP / 50e6),
+                 "noisy": biquad(LOG_SWEEP, 90e6, 1.0) * noise}
+        for case, value in cases.items():
+            with self.subTest(case=case):
+                with self.assertRaises(response.ResponseError) as caught:
+                    response.pole(LOG_SWEEP, value)
+                if case == "unstable":
+                    self.assertIn("right half plane", str(caught.exception))
 
     def test_lag_capacitance_and_resistance(self):
         print("response: phase lag of one pole, capacitance and resistance of an admittance")
@@ -145,7 +176,7 @@ class Files(unittest.TestCase):
             response.vector(response.read_response(path), "zx", path)
 
     def test_command_line(self):
-        print("response: the command prints fp and qp, and exits 2 on a broken file")
+        print("response: the command prints fp, qp and the -90 degree reading, and exits 2 on a broken file")
         path = write_response(self.folder, {"gain": biquad(LOG_SWEEP, 90e6, 1.1)})
         out = io.StringIO()
         with contextlib.redirect_stdout(out):
@@ -153,6 +184,7 @@ class Files(unittest.TestCase):
         figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
         self.assertAlmostEqual(float(figures["fp_mhz"]), 90, delta=0.1)
         self.assertAlmostEqual(float(figures["qp"]), 1.1, delta=0.003)
+        self.assertAlmostEqual(float(figures["cross_mhz"]), 90, delta=0.1)
         with contextlib.redirect_stderr(io.StringIO()):
             self.assertEqual(response.main([self.broken("frequency gain gain\n1 2\n")]), 2)
 

@@ -1,4 +1,4 @@
-* B1 and its children, as the netlist of the b1_terms bench holds them
+* B1, the section after it and their children, as the netlist of the b1_terms bench holds them
 
 .subckt brivel_amp vdd vss xp xn zp zn vbn vbnc vbp vbpc va wo=43
 XMcgp cdp vbnc xp vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.25 nf=10 ad=15 as=16.5 pd=103 ps=116.6
@@ -71,3 +71,8 @@ Cwan an vss 15f
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=54
 Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=22.81 c2=14.61 w1=42.2 w2=10.9
 .ends brivel_bq1
+
+.subckt brivel_bq2 vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2
+Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6
+Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=17.48 c2=23.01 w1=24.9 w2=26.8
+.ends brivel_bq2
