@@ -45,7 +45,7 @@ brivel_amp on them. When one of these changes, the bench stops with an error
 that names it.
 
 The tables in this document are the output of ``make budget`` at commit
-fea1c63.
+f4a0e90.
 
 How B1 is measured
 ------------------
