@@ -1,7 +1,8 @@
 * Pole frequency and qp of B1 at one code
 
 * Needs code (or -1 for the rule) and fp_target (Hz) in plot const and fp_tag set (a prefix for the printed
-* names). Bisects vc for fp at fp_target and prints vc_v, fp_mhz, qp and k_dc.
+* names). Bisects vc for fp at fp_target, prints vc_v, fp_mhz, cross_gain and k_dc, and
+* writes the response to section<tag>.txt.
 
 * pick the code when it is -1
 * The rule is the filter's: the largest code whose fp at vc = vdd - 0.1 V reaches the
@@ -90,17 +91,28 @@ while fp_step < 14
 end
 
 * report the closest step
-* qp is the gain magnitude at fp over its 1 kHz value. It reads the section's own
-* peaking, so the Rin C1 zero and the amplifier's excess phase are included.
+* cross_gain is the gain at the -90 degree point over the 1 kHz gain. The input current
+* that passes through C1 and R1 straight to the output bends the phase there, so
+* the pole pair itself is fitted by scripts/response.py from the response written
+* below, which prints pole_fp_mhz and pole_qp.
 if fp_error < 0.005
   let fp_mhz = fp_hz / 1e6
   let vc_v = fp_vc
-  let qp = fp_gain
+  let cross_gain = fp_gain
   let k_dc = fp_dc
   echo "{$fp_tag}vc_v = $&vc_v"
   echo "{$fp_tag}fp_mhz = $&fp_mhz"
-  echo "{$fp_tag}qp = $&qp"
+  echo "{$fp_tag}cross_gain = $&cross_gain"
   echo "{$fp_tag}k_dc = $&k_dc"
+
+  * write the section's response at the closest step
+  alter @vvc[dc] = $&fp_vc
+  ac dec 200 1k 1g
+  let gain = i(vsensep) - i(vsensen)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata section{$fp_tag}.txt gain
+  destroy $curplot
 else
   echo "bq1: no vc from 0.9 V to vdd puts fp at $&fp_target Hz"
 end

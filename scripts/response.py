@@ -3,6 +3,8 @@
 
 import argparse
 import math
+import re
+import os
 import sys
 
 import numpy as np
@@ -231,11 +233,43 @@ def overshoot(frequency, value, dc, rise):
     return float(np.max(shape) - 1)
 
 
+def sections(folder):
+    """Print the fitted pole pair of every section<tag>.txt that a bench wrote in folder."""
+    paths = sorted(name for name in os.listdir(folder) if re.fullmatch(r"section\w*\.txt", name))
+    if not paths:
+        raise ResponseError(f"{folder} holds no section response")
+    for name in paths:
+        tag = name[len("section"):-len(".txt")]
+        frequency, value = vector(read_response(os.path.join(folder, name)), "gain", name)
+        fp, qp = pole(frequency, value)
+        print(f"response: {name}")
+        print(f"{tag}pole_fp_mhz = {fp / 1e6:.6g}")
+        print(f"{tag}pole_qp = {qp:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("response", help="wrdata file of the section's current gain")
+    parser.add_argument("response", nargs="?", help="wrdata file of the section's current gain")
     parser.add_argument("--vector", default="gain", help="vector name, default gain")
+    parser.add_argument("--sections", action="store_true",
+                        help="fit every section<tag>.txt in $SIGNOFF_DIR, as a bench's post")
     options = parser.parse_args(argv)
+
+    # fit the responses of a bench run
+    if options.sections:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("response: error: SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        try:
+            sections(folder)
+        except (OSError, ResponseError) as error:
+            print(f"response: error: {error}", file=sys.stderr)
+            return 2
+        return 0
+    if options.response is None:
+        parser.error("give a response file or --sections")
+
     try:
         frequency, value = vector(read_response(options.response), options.vector, options.response)
         fp, qp = pole(frequency, value)

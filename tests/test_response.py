@@ -189,5 +189,51 @@ class Files(unittest.TestCase):
             self.assertEqual(response.main([self.broken("frequency gain gain\n1 2\n")]), 2)
 
 
+class Sections(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.saved = os.environ.get("SIGNOFF_DIR")
+        os.environ["SIGNOFF_DIR"] = self.folder
+
+    def tearDown(self):
+        if self.saved is None:
+            os.environ.pop("SIGNOFF_DIR", None)
+        else:
+            os.environ["SIGNOFF_DIR"] = self.saved
+
+    def run_sections(self):
+        out, errors = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(errors):
+            code = response.main(["--sections"])
+        figures = dict(line.split(" = ") for line in out.getvalue().splitlines() if " = " in line)
+        return code, {name: float(value) for name, value in figures.items()}
+
+    def test_every_section_by_its_tag(self):
+        print("response: a bench run's sections come back by tag, unequal qp in both files")
+        write_response(self.folder, {"gain": biquad(LOG_SWEEP, 100e6, 0.96, 1.3)}, "section.txt")
+        write_response(self.folder, {"gain": biquad(LOG_SWEEP, 31e6, 1.04, 1.3)}, "sectioncode7_.txt")
+        code, figures = self.run_sections()
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["pole_qp"], 0.96, delta=0.003)
+        self.assertAlmostEqual(figures["pole_fp_mhz"], 100, delta=0.1)
+        self.assertAlmostEqual(figures["code7_pole_qp"], 1.04, delta=0.003)
+        self.assertAlmostEqual(figures["code7_pole_fp_mhz"], 31, delta=0.05)
+
+    def test_no_section_fails(self):
+        print("response: a run folder without a section response fails")
+        self.assertEqual(self.run_sections()[0], 2)
+
+    def test_broken_section_fails(self):
+        print("response: a garbled section response fails")
+        with open(os.path.join(self.folder, "section.txt"), "w") as handle:
+            handle.write(" frequency gain gain\n 1e3 1.0 0.0\n 2e3 x 0.0\n")
+        self.assertEqual(self.run_sections()[0], 2)
+
+    def test_unset_folder_fails(self):
+        print("response: --sections without SIGNOFF_DIR fails")
+        os.environ.pop("SIGNOFF_DIR")
+        self.assertEqual(self.run_sections()[0], 2)
+
+
 if __name__ == "__main__":
     unittest.main()
