@@ -105,7 +105,14 @@ if fp_error < 0.005
   echo "{$fp_tag}cross_gain = $&cross_gain"
   echo "{$fp_tag}k_dc = $&k_dc"
 
-  * write the section's response at the closest step
+else
+  echo "bq1: no vc from 0.9 V to vdd puts fp at $&fp_target Hz"
+end
+
+* write the section's response at the closest step
+* A section whose phase turns back short of -90 degrees near the target is still
+* written at its closest step, so its pole pair is judged rather than lost.
+if fp_vc > 0
   alter @vvc[dc] = $&fp_vc
   ac dec 200 1k 1g
   let gain = i(vsensep) - i(vsensen)
@@ -113,6 +120,4 @@ if fp_error < 0.005
   set wr_vecnames
   wrdata section{$fp_tag}.txt gain
   destroy $curplot
-else
-  echo "bq1: no vc from 0.9 V to vdd puts fp at $&fp_target Hz"
 end
