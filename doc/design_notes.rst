@@ -259,15 +259,18 @@ B1 alone after the refit
 ------------------------
 
 The project row bq1_qp held B1 alone, driven by an ideal current, within 8% of
-its fitted qp of 1.05 at the fp of the tt 40 MHz setting. The refits for the
-range code, the new buffer and the unity-gain amplifiers moved B1's own qp at
-that point (code 2, fp 100 MHz) to about 0.80, and the corners spread it from
-0.69 (ff_cold) to 0.85, so the row is missed and stays on the pending list with
-its planted fault. The whole filter is not affected: group delay reads 3.5% at
-most and step overshoot 2.9%. Two findings bear on it. The error budget shows
-that B1's qp rests heavily on the amplifier's roll-off and on the input
-resistance of both its own X and the next section's X, which the ideal current
-drive of the bq1 bench leaves out. And with B1's amplifier at unity gain (its
-planted fault) the whole filter reads 2.3% of group delay and 1.7% of step
-overshoot at worst (gd40 and step at the five corners), so the raised gain of B1
-is worth a second look before B1 is drawn. This is not fixed yet.
+its fitted qp of 1.05, and it read qp as the gain at the -90 degree point of the
+section's current transfer. After the refits for the range code, the new buffer
+and the unity-gain amplifiers that reading gave 0.69 to 0.85 over the corners.
+Fitting a pole pair to the same responses (scripts/response.py) showed that the
+reading was wrong. B1's input X has 105 to 131 ohm, so part of the input current
+passes through C1 and R1 straight to the output, and that path bends the phase
+near -90 degrees. At the tt 40 MHz setting the -90 degree reading gave 0.745
+where the pole pair has qp 0.963.
+
+The bq1 benches now write B1's response and fit its pole pair, and the row holds
+that qp within 8% of its fitted value at tt, 0.886 to 1.040. The corners give
+0.912 (ss_cold) to 0.994 (ff_hot). With B1's amplifier at unity gain (its planted
+fault) the pair falls to 0.71 to 0.75 at every corner, so the row still catches
+it. The whole filter is less sensitive than B1 alone: with the same fault gd40
+reads 2.3% and step 1.7% at worst.
