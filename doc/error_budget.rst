@@ -32,7 +32,7 @@ holds the start-up file that signoff writes, which sets ``ngbehavior=hsa`` for
 the kit's models. Without it the same deck reads fp 1.4% higher at ff_cold,
 code 7, vc = vdd. You read fp and qp from one response with
 ``python3 scripts/response.py FILE``, which also prints the -90 degree reading
-of the bq1 bench when the phase reaches -90 degrees.
+when the phase reaches -90 degrees.
 
 The bench builds its copies from the netlist that signoff hands it. New
 capacitor sizes, amplifier widths and switch sizes, and later an extracted
@@ -66,8 +66,8 @@ fails, and the bench stops, when no two orders agree, when no complex pair is
 found, or when two orders in turn place a pole in the right half plane
 inside the sweep, which is an unstable section.
 
-The pole pair replaces the reading at -90 degrees that the bq1 bench uses,
-because that reading is not a property of B1's poles. B1's own X has 105 to
+The pole pair replaces the reading at -90 degrees, which the bq1 bench used
+before as well, because that reading is not a property of B1's poles. B1's own X has 105 to
 131 ohm (rin_ohm), so part of the input current passes through C1 and R1
 straight to the output. At ff_cold, code 7, vc = vdd, that path carries 0.10
 to 0.13 times the 1 kHz gain between 300 MHz and 1 GHz, and its zeros turn the
@@ -469,10 +469,12 @@ S1, B2 and B3 are not measured. The phase and Rin terms move them too, so the
 3% rule between sections is read here only as B1's fp over the whole filter's
 edge.
 
-The bq1 bench and its row bq1_qp still read fp and qp at -90 degrees. At the
-tt 40 MHz setting that reading gives 99.7 MHz and 0.795 where B1's pole pair
-is at 93.0 MHz with qp 0.962 (``real_c2_set40.txt`` of the tt run through
-``scripts/response.py``), so its figures and the qp of this document differ.
+The bq1 bench places B1 by its -90 degree point, 100 MHz at tt, and its row
+bq1_qp reads the fitted pole pair of the same response through
+``scripts/response.py --sections``. At the tt 40 MHz setting the -90 degree
+reading gives 99.7 MHz and 0.795 where B1's pole pair is at 93.0 MHz with qp
+0.962 (``real_c2_set40.txt`` of the tt run), in line with the 0.963 of the bq1
+bench.
 
 The overshoot of the AC runs is the small-signal step response to the step
 bench's 0.625 ns rise, taken from a 0.5 MHz grid up to 2 GHz. It reads from
