@@ -19,7 +19,7 @@ signal is differential throughout.
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
 ```
 
-The V-I converter drives the input through 1.8 kohm res_high_po resistors into its
+The V-I converter drives the input through 1.2 kohm res_high_po resistors into its
 own current amplifier. S1 is the real pole, B1 to B3 are the biquads (normalised
 pole frequency and qp against the edge), and the buffer ends B3 on a
 common-gate input held at va, converts the current on res_high_po loads and drives
