@@ -209,7 +209,19 @@ followers are 60 um wide, which lowers VGS and its spread. The op bench gives
 0.558 V at ss_cold at vc = 0.9 V and 0.888 V at ff_hot at vc = vdd, and the
 project rows output_cm and output_cm_vc09 hold the window at every corner. The
 margins are thin (8 and 12 mV), because the spread of the follower VGS and of
-vdd together nearly fill the window.
+vdd together nearly fill the window. Followers 120 um wide moved the whole
+window up by 30 mV without narrowing it.
+
+A second scheme was built on the first buffer (0.1 mA inputs, 5 kohm loads) and
+not taken. It drives the output through native nfet_03v3_nvt followers, whose
+VGS is 0.08 to 0.25 V, and pulls each load node down through a cascoded lvt sink
+whose gate follows a divider of vdd less a copy of the input sink current, which
+cancels the vdd and poly shares of the level. Its op bench gave 0.664 to 0.783 V
+over the corners and crossings, with more than 110 mV to either edge, at 0.4 mW
+more power and 0.3 dB less gain at tt. It was not carried onto the present
+buffer, whose 0.2 mA inputs and ratioed loads it would have to be refitted to,
+and it brings a 3.3 V device into the filter. It stays the way to widen the
+margins.
 
 Range switches load node A
 --------------------------
