@@ -286,3 +286,15 @@ that qp within 8% of its fitted value at tt, 0.886 to 1.040. The corners give
 fault) the pair falls to 0.71 to 0.75 at every corner, so the row still catches
 it. The whole filter is less sensitive than B1 alone: with the same fault gd40
 reads 2.3% and step 1.7% at worst.
+
+Output offset under mismatch
+----------------------------
+
+Each Z carries the DC difference between its PMOS source and its NMOS sink, and
+with the triode devices on that difference flows through R1 into the next X as
+signal. The offsets of the five amplifiers add up at the output. In 30
+mismatch samples of the op bench at tt, with a line that printed v(outp) -
+v(outn), the differential output offset had a sigma of 36 mV and a largest value
+of 72 mV at vc = vdd, against 3.7 mV at vc = 0.9 V where the triode devices are
+off. The specification sets no limit on it, but the slicer must take it, against
+a 400 mVppd signal. This is not reduced yet.
