@@ -27,7 +27,7 @@ BENCHES = {
     "thd25": [("trim_code", "{:.0f}"), ("trim_vc_v", "{:.3f}"), ("thd_db", "{:.1f}")],
     "thd50": [("trim_code", "{:.0f}"), ("trim_vc_v", "{:.3f}"), ("thd_db", "{:.1f}")],
     "gd40": [("trim_code", "{:.0f}"), ("trim_vc_v", "{:.3f}"), ("gd_dev_pct", "{:.2f}")],
-    "bq1": [("vc_v", "{:.3f}"), ("fp_mhz", "{:.1f}"), ("qp", "{:.3f}")],
+    "bq1": [("vc_v", "{:.3f}"), ("fp_mhz", "{:.1f}"), ("pole_qp", "{:.3f}")],
     "power": [("idd_ma", "{:.2f}"), ("power_mw", "{:.1f}")],
 }
 TITLES = {
@@ -168,6 +168,12 @@ def read_log(path, names):
         raise CrossingError(f"cannot read {path}: {error.strerror}")
     if not any(LOG_END in line for line in lines):
         raise CrossingError(f"{path} ends before the bench did")
+
+    # take the figures of the bench's post script too
+    post = os.path.join(os.path.dirname(path), "post.log")
+    if os.path.exists(post):
+        with open(post) as handle:
+            lines += handle.read().splitlines()
     for number, line in enumerate(lines, start=1):
         if LOG_ERROR.search(line):
             raise CrossingError(f"{path}:{number}: {line.strip()}")

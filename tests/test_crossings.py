@@ -63,9 +63,9 @@ RUNS = {
         "ss_rclow_hv": {"trim_code": 2, "trim_vc_v": 1.5, "gd_dev_pct": 3},
     },
     "bq1": {
-        "ss_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 1.2},
-        "ss_rclow_lv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 0.96},
-        "ss_rclow_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "qp": 1.05},
+        "ss_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "pole_qp": 1.2},
+        "ss_rclow_lv": {"vc_v": 1.5, "fp_mhz": 89.8, "pole_qp": 0.96},
+        "ss_rclow_hv": {"vc_v": 1.5, "fp_mhz": 89.8, "pole_qp": 1.05},
     },
     "power": {corner: {"idd_ma": 14, "power_mw": 25} for corner in CROSSINGS},
     "codetemp": {
@@ -82,12 +82,19 @@ def write_runs(folder):
             path = os.path.join(folder, bench, "spec", bench, corner)
             os.makedirs(path)
             lines = ["Circuit: * run", "trim_code = 3"] * (bench == "tune")
-            lines += [f"{name} = {value:.6g}" for name, value in figures.items() if value is not None]
+            lines += [f"{name} = {value:.6g}" for name, value in figures.items()
+                      if value is not None and not name.startswith("pole_")]
             if None in figures.values():
                 lines.append(TRIM_FAILED)
             lines.append(END)
             with open(os.path.join(path, "run.log"), "w") as handle:
                 handle.write("\n".join(lines) + "\n")
+
+            # the pole pair comes from the bench's post script
+            post = [f"{name} = {value:.6g}" for name, value in figures.items() if name.startswith("pole_")]
+            if post:
+                with open(os.path.join(path, "post.log"), "w") as handle:
+                    handle.write("\n".join(post) + "\n")
             summary.append(f"{bench} {corner}: edge_ref=4.9, trim_code=2")
         with open(os.path.join(folder, f"{bench}.txt"), "w") as handle:
             handle.write("\n".join(summary + ["Not a sign-off."]) + "\n")
@@ -232,7 +239,7 @@ class BadRuns(Fixture):
         self.assert_fails("cannot read")
 
     def test_garbled_number(self):
-        self.edit(self.log("bq1", "ss_hv"), "qp = 1.2", "qp = 1.2.0")
+        self.edit(self.log("bq1", "ss_hv").replace("run.log", "post.log"), "pole_qp = 1.2", "pole_qp = 1.2.0")
         self.assert_fails("not a number")
 
     def test_log_cut_short(self):

@@ -49,7 +49,7 @@ max = 10
 
 [[spec]]
 name = "bq1_qp"
-figure = "bq1.qp"
+figure = "bq1.pole_qp"
 min = 0.97
 max = 1.13
 

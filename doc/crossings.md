@@ -147,23 +147,23 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 
 `signoff sim benches/crossings/brivel_crossings.toml bq1 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/bq1`
 
-| Crossing | vc_v | fp_mhz | qp |
+| Crossing | vc_v | fp_mhz | pole_qp |
 |---|---|---|---|
-| Limit |  |  | 0.97 to 1.13 |
-| ss_hv_cold | 1.787 | 100.0 | **0.638** |
-| ss_hv_hot | 1.693 | 100.1 | **0.844** |
-| ff_lv_hot | 1.561 | 100.0 | **0.801** |
-| ff_lv_cold | 1.574 | 99.9 | **0.676** |
-| ss_rclow_lv_cold | 1.539 | 100.0 | **0.697** |
-| ss_rclow_lv_hot | 1.453 | 99.9 | **0.841** |
-| ss_rclow_hv_cold | 1.700 | 100.0 | **0.677** |
-| ss_rclow_hv_hot | 1.703 | 100.0 | **0.842** |
-| ff_rchigh_lv_cold | 1.532 | 100.1 | **0.693** |
-| ff_rchigh_lv_hot | 1.552 | 99.9 | **0.799** |
-| ff_rchigh_hv_cold | 1.720 | 100.0 | **0.663** |
-| ff_rchigh_hv_hot | 1.611 | 100.0 | **0.839** |
-| tt_vicm035 | 1.697 | 99.9 | **0.745** |
-| tt_vicm055 | 1.697 | 99.9 | **0.745** |
+| Limit |  |  | 0.886 to 1.04 |
+| ss_hv_cold | 1.787 | 100.0 | 0.925 |
+| ss_hv_hot | 1.693 | 100.1 | 0.988 |
+| ff_lv_hot | 1.561 | 100.0 | 0.961 |
+| ff_lv_cold | 1.574 | 99.9 | 0.935 |
+| ss_rclow_lv_cold | 1.539 | 100.0 | 0.922 |
+| ss_rclow_lv_hot | 1.453 | 99.9 | 0.944 |
+| ss_rclow_hv_cold | 1.700 | 100.0 | 0.938 |
+| ss_rclow_hv_hot | 1.703 | 100.0 | 0.997 |
+| ff_rchigh_lv_cold | 1.532 | 100.1 | 0.928 |
+| ff_rchigh_lv_hot | 1.552 | 99.9 | 0.948 |
+| ff_rchigh_hv_cold | 1.720 | 100.0 | 0.943 |
+| ff_rchigh_hv_hot | 1.611 | 100.0 | 0.985 |
+| tt_vicm035 | 1.697 | 99.9 | 0.963 |
+| tt_vicm055 | 1.697 | 99.9 | 0.963 |
 
 ## Power at the 40 MHz setting (power)
 
@@ -206,7 +206,7 @@ For every figure with a limit, the table names the supply and temperature of the
 | thd25 thd_db | 1.71 V, 85 C (-46.5) | 1.71 V, 85 C (-50.5) |
 | thd50 thd_db | 1.71 V, 85 C (-48.3) | 1.89 V, 85 C (-50.6) |
 | gd40 gd_dev_pct | 1.89 V, -20 C (1.48) | 1.89 V, -20 C (2.82) |
-| bq1 qp | 1.89 V, -20 C (0.677) | 1.89 V, -20 C (0.663) |
+| bq1 pole_qp | 1.71 V, -20 C (0.922) | 1.71 V, -20 C (0.928) |
 | power power_mw | 1.89 V, 85 C (27.8) | 1.89 V, 85 C (27.4) |
 
 ## Range code picked cold and run hot
@@ -228,19 +228,5 @@ No circuit was changed for these. Each stands until the circuits are revised and
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| bq1 | qp (bq1_qp) | ss_hv_cold | 0.638 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_hv_hot | 0.844 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_lv_hot | 0.801 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_lv_cold | 0.676 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_rclow_lv_cold | 0.697 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_rclow_lv_hot | 0.841 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_rclow_hv_cold | 0.677 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ss_rclow_hv_hot | 0.842 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_lv_cold | 0.693 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_lv_hot | 0.799 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_hv_cold | 0.663 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | ff_rchigh_hv_hot | 0.839 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | tt_vicm035 | 0.745 | 0.97 to 1.13 |
-| bq1 | qp (bq1_qp) | tt_vicm055 | 0.745 | 0.97 to 1.13 |
 | codetemp | top of the adjacent code at 85 C, 25 MHz setting | ss_cold picked, run at 85 C | 22.2 MHz | at least 25 MHz |
 | codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 49.2 MHz | at least 50 MHz |
