@@ -154,7 +154,7 @@ a cost with no row at stake.
      - Each corner picks its own code, so a code picked cold may not reach the setting hot.
      - risks the 25 MHz setting in use
      - Adjacent codes overlap by 36% or more at every corner (row code_overlap), so a loop can step the code with hysteresis.
-     - tune at every corner; the crossing that picks the code cold and runs it hot, in ``make crossings``.
+     - tune at every corner; the crossing that picks the code cold and runs it hot, in ``make crossings``: the edge falls by 27 to 29% from -20 to 85 C, and the rule then steps up to two codes, which is listed as open.
    * - G4
      - The open switches load node A and move the qp and fp of B1 between code 0 and code 7.
      - risks bq1_qp
