@@ -3,7 +3,7 @@
 .subckt brivel_buf vdd vss ip in outp outn vbn vbnc vbp vbpc va
 
 * common-gate inputs, 0.2 mA
-* same density as the amplifiers' inputs, so the input sits at va; Rin near 250 ohm
+* same density as the amplifiers' inputs, so the input sits at va; Rin near 290 ohm
 * keeps B3's node A swing down, which at 500 ohm was the largest source of distortion
 XMcgp dp vbnc ip vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 XMcgn dn vbnc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64

@@ -7,6 +7,9 @@
 
 * C1 banks, A back to X
 * bottom plates and switches on the low-impedance X side
+* Switches are 40 um per pF of unit at X and 25 um per pF at ground (design/fit_caps.py
+* keeps the ratio). Wider ones load node A more when open and narrower ones add series
+* resistance when closed; these kept B1's qp within 2% over codes 0, 1 and 7.
 XC1p ap xp range0 range1 range2 vss brivel_cbank side={c1} wsw={w1}
 XC1n an xn range0 range1 range2 vss brivel_cbank side={c1} wsw={w1}
 
