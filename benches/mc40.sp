@@ -15,6 +15,7 @@ save outp outn
 setplot const
 let code = 2
 .include code.inc
+echo "code = $&code"
 alter @vvc[dc] = 1.5359
 ac dec 100 1k 1g
 .include edge.inc
