@@ -261,9 +261,15 @@ their on-resistance. B1 alone was run at tt at code 0 (fp 120 MHz), code 1
      - 1.019
 
 The 40 and 25 um switches give the smallest spread over the codes, so they were
-kept, and the capacitors were refitted on the whole filter at the code of the tt
+kept, although the closed C1 switches then move B1's fp by up to 3.2% at code 7
+(``make budget``, ff_cold), against the 1% that was set for them. Meeting 1%
+would take switches about three times wider, whose open load on node A, which
+already moves B1's fp by 4.6% at code 0 (``make budget``, ss_hot), would then
+move it by roughly three times as much. The item stays on the pending list. The
+capacitors were refitted on the whole filter at the code of the tt
 40 MHz setting. The top of the range at ss_hot then fell from 59.6 to 51.8 MHz,
-and the base capacitors were scaled down to bring it back to 59.9 MHz. The
+and the base capacitors were scaled down to bring it back above 55 MHz (60.7 MHz
+in the present design). The
 project rows group_delay_code0 and group_delay_code7 hold the fit at both ends
 of the code.
 
