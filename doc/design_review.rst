@@ -159,7 +159,7 @@ a cost with no row at stake.
      - The open switches load node A and move the qp and fp of B1 between code 0 and code 7.
      - risks bq1_qp
      - Switch widths of 40 and 25 um per pF, chosen by running B1 at codes 0, 1 and 7 with four widths, and the capacitors refitted on the whole filter.
-     - group_delay_code0 and group_delay_code7 at tt; the bq1_codes bench; the open and closed switch terms of ``make budget``.
+     - group_delay_code0 and group_delay_code7 at tt, and bq1_qp_code0 (0.896) and bq1_qp_code7 (1.002) at tt from the bq1_codes bench; the open and closed switch terms of ``make budget``.
    * - H1
      - Open switches at 60 and 40 um per pF leave about 14% of C1 on node A at code 0, so the qp of B1 would move by 17% from code 0 to code 7.
      - risks group_delay

@@ -75,6 +75,7 @@ value over the five corners, where it occurs and the code that the rule used the
 | stability (step overshoot at vc = vdd) | at most 10% | 2.9% | ff_cold | 0 | met |
 | model_edge, model_snr_48 | | | | | no model yet |
 | bq1_qp (project row, fitted pole pair) | 0.886 to 1.040 | 0.912 | ss_cold | 2 | met |
+| bq1_qp_code0, bq1_qp_code7 (project rows, tt) | 0.886 to 1.040 | 0.896, 1.002 | tt | 0, 7 | met |
 | stability_25 (project row) | at most 10% | 1.1% | ff_hot | 6 | met |
 | output_cm (project row) | 0.55 to 0.9 V | 0.558 V at vc = 0.9 V | ss_cold | | met |
 | gain_spread (project row) | at most 2 dB | 0.67 dB | ff_hot | | met |
