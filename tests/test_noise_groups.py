@@ -11,15 +11,14 @@ import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "noise")
-GOOD = os.path.join(CASES, "good")
+GOOD = tempfile.mkdtemp(prefix="noise_good_")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import noise_groups
 
 BSIM4_PARTS = ["1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb",
                "rd", "rg", "rs"]
 
-# The hand-picked case in tests/cases/noise/good. Every part is a whole number of units,
+# The hand-picked case that good_case writes. Every part is a whole number of units,
 # and the parts' squares add up to 100, so each share in percent is the sum of the squares.
 # From 50 to 25 MHz the mirror and the diode trade their thermal and flicker parts, and
 # the second mirror's flicker moves to a second diode, so the larger group changes.
@@ -75,6 +74,44 @@ def write_run(folder, settings, log_scale=1.0):
         log.append(f"n{tag}_noise_uv = {1e6 * vectors['onoise_total'] * log_scale:.6g}")
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write("\n".join(log) + "\n")
+
+
+# devices of the hand-picked case: (path, model, thermal, flicker) in units, for each setting
+GOOD_MOSFETS = {
+    "50": [("xdut.xb1.xamp.xmnip", "nfet_01v8", 3, 4), ("xdut.xb1.xamp.xmnon", "nfet_01v8", 0, 2)],
+    "25": [("xdut.xb1.xamp.xmnip", "nfet_01v8", 4, 3), ("xdut.xb1.xamp.xmpdn", "pfet_01v8_lvt", 0, 2)],
+}
+COMMON_MOSFETS = [
+    ("xdut.xb2.xamp.xmc1p", "pfet_01v8_lvt", 0, 2), ("xdut.xb2.xnet.xr2n", "nfet_01v8_lvt", 2, 0),
+    ("xdut.xb3.xamp.xmnew", "nfet_01v8", 1, 0), ("xdut.xb3.xamp.xmnkp", "nfet_01v8_lvt", 2, 0),
+    ("xdut.xbias.xmp1", "pfet_01v8_lvt", 0, 1), ("xdut.xbuf.xmfp", "nfet_01v8_lvt", 3, 0),
+]
+VI_DIODE = {"50": (4, 3), "25": (3, 4)}
+GOOD_RESISTORS = [("r.xdut.xs1.xamp.xrskp.rbody", 4), ("r.xdut.xs1.xamp.xrskp.rhead", 2),
+                  ("r.xdut.xs1.xrzp.rbody", 1), ("r.xdut.xvi.xrn.rbody", 1), ("rsp", 1)]
+GOOD_UNIT = {"50": 1e-4, "25": 2e-4}
+
+
+def good_case(tag):
+    # the vectors of the hand-picked case at one setting, with input noise that must be ignored
+    unit = GOOD_UNIT[tag]
+    vectors = {"inoise_total": 7 * unit, "onoise_total": 10 * unit,
+               "inoise_total.m.xdut.xb1.xamp.xmnip.msky130_fd_pr__nfet_01v8": 3 * unit}
+    devices = GOOD_MOSFETS[tag] + COMMON_MOSFETS + [("xdut.xvi.xamp.xmpdp", "pfet_01v8_lvt", *VI_DIODE[tag])]
+    for path, model, thermal, flicker in devices:
+        vectors.update(mosfet(path, model, unit, id=thermal, **{"1overf": flicker}))
+    for name, thermal in GOOD_RESISTORS:
+        vectors.update(resistor(name, unit, thermal))
+    return vectors
+
+
+def setUpModule():
+    print("noise_groups: writing the hand-picked case")
+    write_run(GOOD, {"25": good_case("25"), "50": good_case("50")})
+
+
+def tearDownModule():
+    shutil.rmtree(GOOD)
 
 
 def two_groups(mirror, diode, reverse=False):
@@ -317,13 +354,21 @@ class BadInput(unittest.TestCase):
         self.assert_fails("empty")
 
     def test_truncated_file(self):
-        shutil.copy(os.path.join(CASES, "noise_truncated.raw"),
-                    os.path.join(self.folder, "noise50.raw"))
+        # keep the header and the first 97 of the 144 values
+        with open(os.path.join(GOOD, "noise50.raw")) as handle:
+            lines = handle.read().splitlines(keepends=True)
+        values = lines.index("Values:\n") + 1
+        self.replace("noise50.raw", "".join(lines[:values + 97]))
         self.assert_fails("holds 97 of its 144 values")
 
     def test_garbled_value(self):
-        shutil.copy(os.path.join(CASES, "noise_garbled.raw"),
-                    os.path.join(self.folder, "noise50.raw"))
+        # a letter O in place of a zero in one value
+        with open(os.path.join(GOOD, "noise50.raw")) as handle:
+            text = handle.read()
+        head, values = text.split("Values:\n")
+        values = values.replace("4.000000000000000e-04", "4.0000000000O0000e-04", 1)
+        self.assertIn("O", values)
+        self.replace("noise50.raw", head + "Values:\n" + values)
         self.assert_fails("not numeric")
 
     def test_garbled_variable_list(self):
