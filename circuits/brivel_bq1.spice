@@ -12,5 +12,5 @@
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=45.8
 
 * network, C1 2.15 pF and C2 0.83 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=23.05 c2=14.29 w1=43.1 w2=10.4
+Xnet ip in zp zn ap an op on vc va vss range0 range1 range2 brivel_sk c1=23.05 c2=14.29 w1=43.1 w2=10.4
 .ends brivel_bq1

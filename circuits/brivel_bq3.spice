@@ -10,5 +10,13 @@
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=36.6
 
 * network, C1 1.12 pF and C2 0.85 pF
-Xnet ip in zp zn op on vc va vss range0 range1 range2 brivel_sk c1=16.58 c2=14.39 w1=22.4 w2=10.6
+Xnet ip in zp zn ap an op on vc va vss range0 range1 range2 brivel_sk c1=16.58 c2=14.39 w1=22.4 w2=10.6
+
+* estimated wire loads
+Cwip ip vss 20f
+Cwin in vss 20f
+Cwzp zp vss 20f
+Cwzn zn vss 20f
+Cwap ap vss 15f
+Cwan an vss 15f
 .ends brivel_bq3

@@ -20,4 +20,10 @@ XR1n zn vc on vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.
 * Z paths to va
 XRzp zp va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRzn zn va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
+
+* estimated wire loads
+Cwip ip vss 20f
+Cwin in vss 20f
+Cwzp zp vss 20f
+Cwzn zn vss 20f
 .ends brivel_s1

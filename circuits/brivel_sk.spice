@@ -3,7 +3,7 @@
 * Transposed into the current domain: the section input current and C1 meet
 * at the amplifier input X, Z drives node B with C2, R2 joins B to A, and R1
 * carries the output current from A into the next X.
-.subckt brivel_sk xp xn zp zn op on vc va vss range0 range1 range2 c1=20 c2=15 w1=20 w2=10
+.subckt brivel_sk xp xn zp zn ap an op on vc va vss range0 range1 range2 c1=20 c2=15 w1=20 w2=10
 
 * C1 banks, A back to X
 * bottom plates and switches on the low-impedance X side
@@ -30,8 +30,4 @@ XR1n an vc on vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.
 * 20 kohm holds Z near va when vc turns the triode devices off
 XRzp zp va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
 XRzn zn va vss sky130_fd_pr__res_high_po w=0.35 l=20.5
-
-* estimated wire loads
-Cwap ap vss 15f
-Cwan an vss 15f
 .ends brivel_sk

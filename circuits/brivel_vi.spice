@@ -12,4 +12,10 @@ XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=4.8
 
 * amplifier, unity gain
 Xamp vdd vss xp xn op on vbn vbnc vbp vbpc va brivel_amp wo=36.6
+
+* estimated wire loads
+Cwxp xp vss 20f
+Cwxn xn vss 20f
+Cwop op vss 20f
+Cwon on vss 20f
 .ends brivel_vi
