@@ -27,9 +27,9 @@ let nodes_value = 1000 * (v(xdut.xb1.zp) - nodes_va)
 echo "b1_zp_{$setting}_mv = $&nodes_value"
 let nodes_value = 1000 * (v(xdut.xb1.zn) - nodes_va)
 echo "b1_zn_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb1.xnet.ap) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb1.ap) - nodes_va)
 echo "b1_ap_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb1.xnet.an) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb1.an) - nodes_va)
 echo "b1_an_{$setting}_mv = $&nodes_value"
 
 * B2
@@ -41,9 +41,9 @@ let nodes_value = 1000 * (v(xdut.xb2.zp) - nodes_va)
 echo "b2_zp_{$setting}_mv = $&nodes_value"
 let nodes_value = 1000 * (v(xdut.xb2.zn) - nodes_va)
 echo "b2_zn_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb2.xnet.ap) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb2.ap) - nodes_va)
 echo "b2_ap_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb2.xnet.an) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb2.an) - nodes_va)
 echo "b2_an_{$setting}_mv = $&nodes_value"
 
 * B3
@@ -55,9 +55,9 @@ let nodes_value = 1000 * (v(xdut.xb3.zp) - nodes_va)
 echo "b3_zp_{$setting}_mv = $&nodes_value"
 let nodes_value = 1000 * (v(xdut.xb3.zn) - nodes_va)
 echo "b3_zn_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb3.xnet.ap) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb3.ap) - nodes_va)
 echo "b3_ap_{$setting}_mv = $&nodes_value"
-let nodes_value = 1000 * (v(xdut.xb3.xnet.an) - nodes_va)
+let nodes_value = 1000 * (v(xdut.xb3.an) - nodes_va)
 echo "b3_an_{$setting}_mv = $&nodes_value"
 
 * buffer input

@@ -94,8 +94,8 @@ foreach tag vc09 vcdd
     echo "{$block}_z_offset_v_$tag = $&offset"
   end
   foreach block b1 b2 b3
-    let side_p = v(xdut.x{$block}.xnet.ap) - va_level
-    let side_n = v(xdut.x{$block}.xnet.an) - va_level
+    let side_p = v(xdut.x{$block}.ap) - va_level
+    let side_n = v(xdut.x{$block}.an) - va_level
     let offset = (abs(side_p) ge abs(side_n)) * side_p + (abs(side_p) lt abs(side_n)) * side_n
     echo "{$block}_a_offset_v_$tag = $&offset"
   end

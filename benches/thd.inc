@@ -51,19 +51,19 @@ if trim_found
   set swing_node = xdut.xb1.z
   set swing_name = b1_z
   .include swing.inc
-  set swing_node = xdut.xb1.xnet.a
+  set swing_node = xdut.xb1.a
   set swing_name = b1_a
   .include swing.inc
   set swing_node = xdut.xb2.z
   set swing_name = b2_z
   .include swing.inc
-  set swing_node = xdut.xb2.xnet.a
+  set swing_node = xdut.xb2.a
   set swing_name = b2_a
   .include swing.inc
   set swing_node = xdut.xb3.z
   set swing_name = b3_z
   .include swing.inc
-  set swing_node = xdut.xb3.xnet.a
+  set swing_node = xdut.xb3.a
   set swing_name = b3_a
   .include swing.inc
 end

@@ -9,8 +9,8 @@ Vsn sn 0 dc {vicm} ac 0.5 180
 save outp outn xdut.va xdut.xvi.xp xdut.xvi.xn xdut.i1p xdut.i1n xdut.i2p xdut.i2n
 + xdut.i3p xdut.i3n xdut.i4p xdut.i4n xdut.i5p xdut.i5n xdut.xs1.zp xdut.xs1.zn
 + xdut.xb1.zp xdut.xb1.zn xdut.xb2.zp xdut.xb2.zn xdut.xb3.zp xdut.xb3.zn
-+ xdut.xb1.xnet.ap xdut.xb1.xnet.an xdut.xb2.xnet.ap xdut.xb2.xnet.an
-+ xdut.xb3.xnet.ap xdut.xb3.xnet.an
++ xdut.xb1.ap xdut.xb1.an xdut.xb2.ap xdut.xb2.an
++ xdut.xb3.ap xdut.xb3.an
 
 * operating point at both ends of vc, code 0
 setplot const
