@@ -24,3 +24,6 @@ if trim_found
     echo "atten: four times the edge lies above 500 MHz"
   end
 end
+
+* write the tuned response for the plots
+.include response.inc

@@ -144,6 +144,45 @@ while code < 8
   let code = code + 1
 end
 
+* tuning law of every code
+* Seven points from the floor to vdd. The edge must rise with vc at every code,
+* because a tuning loop steers by the sign of the error.
+setplot const
+let law_points = 7
+let law_step_min = 1000
+let law_edge = 0
+let code = 0
+while code < 8
+  .include code.inc
+  let law_prev = 0
+  let law_index = 0
+  while law_index < law_points
+    let law_vc = vc_floor_v + (@vdd[dc] - vc_floor_v) * law_index / (law_points - 1)
+    alter @vvc[dc] = $&law_vc
+    ac dec 100 1k 1g
+    .include edge.inc
+    let const.law_edge = edge_cross
+    destroy $curplot
+    setplot const
+    let law_mhz = law_edge / 1e6
+    echo "code{$&code}_vc{$&law_index}_v = $&law_vc"
+    echo "code{$&code}_vc{$&law_index}_mhz = $&law_mhz"
+    if law_index > 0
+      let law_step = -1000
+      if law_prev > 0
+        let law_step = 100 * (law_edge - law_prev) / law_prev
+      end
+      if law_step < law_step_min
+        let law_step_min = law_step
+      end
+    end
+    let law_prev = law_edge
+    let law_index = law_index + 1
+  end
+  let code = code + 1
+end
+echo "law_step_min_pct = $&law_step_min"
+
 * tuning range over every code
 if tune_edge_low < 1e12
   let edge_low_mhz = tune_edge_low / 1e6
