@@ -15,7 +15,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 6
 
-.PHONY: all plots test check op mismatch budget crossings
+.PHONY: all plots test check op mismatch budget crossings datasheet
 
 all: plots
 
@@ -87,3 +87,9 @@ budget:
 # Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
 crossings:
 	$(PYTHON) scripts/crossings.py --output doc/crossings.md
+
+# Electrical table and curves of doc/datasheet.md, from the last `make check`
+SPEC_RUN ?= build/signoff/brivel/spec
+datasheet: $(PLOTS)/python
+	$$(cat $(PLOTS)/python) scripts/datasheet.py --spec $(SPEC_RUN) --config $(CONFIG) \
+		--pending signoff/pending --datasheet doc/datasheet.md --plots doc

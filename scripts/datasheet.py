@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+"""Datasheet table and plots from a sign-off run"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import op_table
+
+TABLE_BEGIN = "<!-- electrical table begin -->"
+TABLE_END = "<!-- electrical table end -->"
+LAW_NAME = re.compile(r"^code(\d)_vc(\d+)_(v|mhz)$")
+CODES = 8
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def load_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}")
+
+
+def read_rows(config_path):
+    """Rows of a configuration and of the files it includes, in their order."""
+    config = load_toml(config_path)
+    rows = []
+    included = config.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows += load_toml(path).get("spec", [])
+    rows += config.get("spec", [])
+    if not rows:
+        raise DatasheetError(f"{config_path} holds no rows")
+    return rows
+
+
+def read_values(path):
+    """Figures of values.csv as {row: [(corner, value, unit, netlist)]}."""
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+                raise DatasheetError(f"{path} has no row, where, value, unit and netlist columns")
+            records = list(reader)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for number, record in enumerate(records, start=2):
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number}: value is not a number: '{record['value']}'")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value is not finite")
+        values.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path} holds no figures")
+    return values
+
+
+def read_pending(path):
+    """Reasons of the pending rows of one configuration, by row name."""
+    reasons = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            reasons[key.split(":")[2]] = reason.strip()
+    return reasons
+
+
+def worst(row, figures):
+    """The figure nearest its limit, or beyond it, with its corner."""
+    if "min" in row and "max" in row:
+        return min(figures, key=lambda one: min(one[1] - row["min"], row["max"] - one[1]))
+    if "min" in row:
+        return min(figures, key=lambda one: one[1])
+    if "max" in row:
+        return max(figures, key=lambda one: one[1])
+    raise DatasheetError(f"row {row['name']} has no limit")
+
+
+def limit_text(row, unit):
+    unit = f" {unit}" if unit else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def source(row, netlist):
+    if row["figure"].startswith("model."):
+        return "model"
+    if "extracted" in netlist or "layout" in netlist:
+        return "extracted B1"
+    return "schematic"
+
+
+def table(rows, values, pending):
+    lines = ["| Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        status_extra = " (stretch)" if row.get("stretch") else ""
+        figures = values.get(name)
+        if not figures:
+            if name in pending:
+                status = f"unmet: {pending[name]}"
+            elif row.get("stretch"):
+                status = "no figure in this run"
+            else:
+                raise DatasheetError(f"row {name} has no figure and is not pending")
+            lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row, row.get('unit', ''))} | | | | | "
+                         f"{status}{status_extra} |")
+            continue
+        unit = figures[0][2] or row.get("unit", "")
+        typical = [one for one in figures if one[0].split(",")[0] == "tt"]
+        bad = worst(row, figures)
+        met = ("min" not in row or bad[1] >= row["min"]) and ("max" not in row or bad[1] <= row["max"])
+        status = "met" if met else "unmet"
+        if name in pending:
+            status = f"unmet: {pending[name]}"
+        typical_text = f"{typical[0][1]:.4g}" if typical else ""
+        lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row, unit)} | {typical_text} | {bad[1]:.4g} | {bad[0]} | "
+                     f"{source(row, bad[3])} | {status}{status_extra} |")
+    return "\n".join(lines) + "\n"
+
+
+def splice(document_path, text):
+    try:
+        with open(document_path) as handle:
+            document = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {document_path}: {error.strerror}")
+    if document.count(TABLE_BEGIN) != 1 or document.count(TABLE_END) != 1:
+        raise DatasheetError(f"{document_path} must hold one pair of table markers")
+    head, rest = document.split(TABLE_BEGIN)
+    _, tail = rest.split(TABLE_END)
+    with open(document_path, "w") as handle:
+        handle.write(f"{head}{TABLE_BEGIN}\n{text}{TABLE_END}{tail}")
+    print(f"datasheet: wrote the electrical table into {document_path}")
+
+
+def read_law(log_path):
+    """Edge against vc of every code from a tune bench log, as {code: (vc, MHz)}."""
+    try:
+        with open(log_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {log_path}: {error.strerror}")
+
+    # keep the law's own figures, each once
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        match = op_table.FIGURE_LINE.match(line)
+        if match and LAW_NAME.match(match.group(1)):
+            op_table.add_figure(figures, line, f"{log_path}:{number}", DatasheetError)
+    points = {}
+    for name, value in figures.items():
+        match = LAW_NAME.match(name)
+        if match:
+            code, index, kind = int(match.group(1)), int(match.group(2)), match.group(3)
+            points.setdefault(code, {}).setdefault(index, {})[kind] = value
+    if sorted(points) != list(range(CODES)):
+        raise DatasheetError(f"{log_path} holds the law of codes {sorted(points)}, not 0 to {CODES - 1}")
+    law = {}
+    for code, by_index in points.items():
+        indices = sorted(by_index)
+        if indices != list(range(len(indices))) or len(indices) < 2:
+            raise DatasheetError(f"{log_path}: code {code} has points {indices}")
+        if any(set(by_index[index]) != {"v", "mhz"} for index in indices):
+            raise DatasheetError(f"{log_path}: code {code} has a point without both vc and edge")
+        law[code] = ([by_index[index]["v"] for index in indices], [by_index[index]["mhz"] for index in indices])
+    return law
+
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_law(spec, corners, output):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(3 * len(corners), 3.6))
+    for axis, corner in zip(axes, corners):
+        law = read_law(os.path.join(spec, "tune", corner, "run.log"))
+        for code in range(CODES):
+            vc, edge = law[code]
+            axis.plot(vc, edge, marker=".", label=f"code {code}")
+        for setting in (25, 50):
+            axis.axhline(setting, color="grey", linewidth=0.7, linestyle="--")
+        axis.set_title(corner)
+        axis.set_xlabel("vc (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("edge (MHz)")
+    axes[-1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+    print(f"datasheet: wrote {output}")
+
+
+def read_columns(path, count):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if len(header) != count:
+                raise DatasheetError(f"{path} has columns {header}, expected {count}")
+            data = np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != count or not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{path} holds no usable data")
+    return data
+
+
+def plot_responses(spec, output):
+    plt = pyplot()
+    figure, (gain_axis, delay_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5.5))
+    for bench, label in (("atten25", "25 MHz"), ("gd40", "40 MHz"), ("atten50", "50 MHz")):
+        data = read_columns(os.path.join(spec, bench, "tt", "response.txt"), 3)
+        frequency, gain, delay = data[:, 0], data[:, 1], data[:, 2]
+        gain_axis.semilogx(frequency, gain - gain[0], label=label)
+        # draw the delay only where the gain is above -60 dB, where its phase is still clean
+        shown = gain > gain[0] - 60
+        delay_axis.semilogx(frequency[shown], delay[shown], label=label)
+    gain_axis.set_ylabel("gain (dB, from 100 kHz)")
+    gain_axis.set_ylim(-80, 5)
+    gain_axis.grid(True, which="both", alpha=0.3)
+    gain_axis.legend(fontsize=8)
+    delay_axis.set_ylabel("group delay (ns)")
+    delay_axis.set_xlabel("frequency (Hz)")
+    delay_axis.set_ylim(bottom=0)
+    delay_axis.grid(True, which="both", alpha=0.3)
+    figure.suptitle("Tuned responses at tt")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+    print(f"datasheet: wrote {output}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default="build/signoff/brivel/spec")
+    parser.add_argument("--config", default="signoff/brivel.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--plots", help="folder for the plots; none are drawn without it")
+    parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_hot,ff_cold")
+    options = parser.parse_args(argv)
+
+    try:
+        rows = read_rows(options.config)
+        values = read_values(os.path.join(options.spec, "values.csv"))
+        pending = read_pending(options.pending)
+        splice(options.datasheet, table(rows, values, pending))
+        if options.plots:
+            os.makedirs(options.plots, exist_ok=True)
+            plot_law(options.spec, options.corners.split(","), os.path.join(options.plots, "datasheet_law.png"))
+            plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"))
+    except DatasheetError as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+"""Datasheet table and tuning law"""
+
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import datasheet
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+class Folder(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def write(self, name, text):
+        path = os.path.join(self.folder, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+
+class Worst(unittest.TestCase):
+
+    def test_min_row_takes_the_smallest_in_both_orders(self):
+        row = {"name": "atten", "min": 30}
+        for figures in ([("tt", 46.0, "dB", "schematic"), ("ss_cold", 41.0, "dB", "schematic")],
+                        [("ss_cold", 41.0, "dB", "schematic"), ("tt", 46.0, "dB", "schematic")]):
+            self.assertEqual(datasheet.worst(row, figures)[0], "ss_cold")
+
+    def test_max_row_takes_the_largest_in_both_orders(self):
+        row = {"name": "thd", "max": -40}
+        for figures in ([("tt", -52.0, "dB", "schematic"), ("ss_hot", -48.0, "dB", "schematic")],
+                        [("ss_hot", -48.0, "dB", "schematic"), ("tt", -52.0, "dB", "schematic")]):
+            self.assertEqual(datasheet.worst(row, figures)[0], "ss_hot")
+
+    def test_band_row_takes_the_figure_nearest_an_end(self):
+        row = {"name": "cm", "min": 0.55, "max": 0.9}
+        for figures in ([("a", 0.60, "V", ""), ("b", 0.88, "V", "")],
+                        [("b", 0.88, "V", ""), ("a", 0.60, "V", "")]):
+            self.assertEqual(datasheet.worst(row, figures)[0], "b")
+
+    def test_row_without_limit_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.worst({"name": "free"}, [("tt", 1.0, "", "")])
+
+
+class Table(Folder):
+
+    def test_known_values_give_typical_worst_and_status(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n"
+                          "thd_25,tt,-52.2,dB,schematic\nthd_25,ss_hot,-38.0,dB,schematic\n")
+        rows = [{"name": "power", "figure": "power.total_mw", "max": 40},
+                {"name": "thd_25", "figure": "thd25.thd_db", "max": -40}]
+        text = datasheet.table(rows, datasheet.read_values(path), {})
+        lines = text.splitlines()
+        self.assertIn("| power |  | at most 40 mW | 25.1 | 25.1 | tt | schematic | met |", lines)
+        self.assertIn("| thd_25 |  | at most -40 dB | -52.2 | -38 | ss_hot | schematic | unmet |", lines)
+
+    def test_model_rows_say_model(self):
+        path = self.write("values.csv", HEADER + "model_edge,tt,1.5,%,schematic\n")
+        rows = [{"name": "model_edge", "figure": "model.edge_err_pct", "max": 4}]
+        text = datasheet.table(rows, datasheet.read_values(path), {})
+        self.assertIn("| model |", text)
+
+    def test_pending_row_without_figure_gives_its_reason(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
+        rows = [{"name": "power", "figure": "power.total_mw", "max": 40},
+                {"name": "model_edge", "figure": "model.edge_err_pct", "max": 4, "unit": "%"}]
+        text = datasheet.table(rows, datasheet.read_values(path), {"model_edge": "not built"})
+        self.assertIn("unmet: not built", text)
+
+    def test_row_without_figure_that_is_not_pending_fails(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
+        rows = [{"name": "gain", "figure": "ac.gain_db", "min": 1}]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.table(rows, datasheet.read_values(path), {})
+
+    def test_garbled_value_fails(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1x,mW,schematic\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(path)
+
+    def test_missing_column_fails(self):
+        path = self.write("values.csv", "row,where,value\npower,tt,25.1\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(path)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(os.path.join(self.folder, "values.csv"))
+
+    def test_pending_reads_only_spec_rows_of_a_configuration(self):
+        path = self.write("pending", "# open\nbrivel:spec:model_edge   no model yet\nmodel   not built\n")
+        self.assertEqual(datasheet.read_pending(path), {"model_edge": "no model yet"})
+
+    def test_splice_needs_one_pair_of_markers(self):
+        path = self.write("sheet.md", "top\n")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.splice(path, "| a |\n")
+        path = self.write("sheet.md", f"top\n{datasheet.TABLE_BEGIN}\nold\n{datasheet.TABLE_END}\nend\n")
+        datasheet.splice(path, "| a |\n")
+        with open(path) as handle:
+            self.assertEqual(handle.read(), f"top\n{datasheet.TABLE_BEGIN}\n| a |\n{datasheet.TABLE_END}\nend\n")
+
+
+def law_log(codes=range(8), points=3, skip=None):
+    lines = ["tune: start"]
+    for code in codes:
+        for index in range(points):
+            if skip == (code, index):
+                continue
+            lines.append(f"code{code}_vc{index}_v = {0.9 + 0.45 * index}")
+            lines.append(f"code{code}_vc{index}_mhz = {(60 - 5 * code) * (1 + index)}")
+    return "\n".join(lines) + "\n"
+
+
+class Law(Folder):
+
+    def test_known_law_is_read_in_order(self):
+        law = datasheet.read_law(self.write("run.log", law_log()))
+        self.assertEqual(sorted(law), list(range(8)))
+        self.assertEqual(law[2], ([0.9, 1.35, 1.8], [50.0, 100.0, 150.0]))
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_law(self.write("run.log", law_log(codes=range(7))))
+
+    def test_point_without_its_edge_fails(self):
+        text = law_log().replace("code3_vc1_mhz = 90\n", "")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_law(self.write("run.log", text))
+
+    def test_garbled_figure_fails(self):
+        text = law_log().replace("code3_vc1_mhz = 90", "code3_vc1_mhz = 9O")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_law(self.write("run.log", text))
+
+    def test_law_figure_printed_twice_fails(self):
+        text = law_log() + "code3_vc1_mhz = 91\n"
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_law(self.write("run.log", text))
+
+    def test_other_figures_printed_twice_are_ignored(self):
+        text = "edge_ref = 1\nedge_ref = 2\n" + law_log()
+        self.assertEqual(len(datasheet.read_law(self.write("run.log", text))), 8)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_law(os.path.join(self.folder, "run.log"))
+
+
+if __name__ == "__main__":
+    unittest.main()
