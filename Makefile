@@ -40,7 +40,7 @@ plots: $(PLOTS)/python
 	$$(cat $(PLOTS)/python) scripts/plot.py \
 		--response $(PLOTS)/gd40/spec/gd40/tt/response.txt \
 		--eye $(PLOTS)/func/spec/func/tt/eye.txt \
-		--period 10e-9 --skip 300e-9 --out $(PLOTS)
+		--period 10e-9 --skip 300e-9 --out $(PLOTS) --source schematic
 
 test:
 	$(PYTHON) tests/run.py

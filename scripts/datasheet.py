@@ -280,6 +280,11 @@ def main(argv=None):
             os.makedirs(options.plots, exist_ok=True)
             plot_law(options.spec, options.corners.split(","), os.path.join(options.plots, "datasheet_law.png"))
             plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"))
+            import plot
+            eye_source = source(next(row for row in rows if row["name"] == "function_tt"),
+                                values["function_tt"][0][3])
+            plot.plot_eye(os.path.join(options.spec, "func", "tt", "eye.txt"), 10e-9, 300e-9,
+                          os.path.join(options.plots, "datasheet_eye.png"), eye_source)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,7 @@ def read_columns(path, count):
     return data
 
 
-def plot_response(path, output):
+def plot_response(path, output, source):
     data = read_columns(path, 3)
     frequency, gain, delay = data[:, 0], data[:, 1], data[:, 2]
     figure, (gain_axis, delay_axis) = plt.subplots(2, 1, sharex=True, figsize=(7, 6))
@@ -43,13 +43,13 @@ def plot_response(path, output):
     delay_axis.set_ylim(0, 2 * delay[0])
     delay_axis.set_xlim(frequency[0], frequency[-1])
     delay_axis.grid(True, which="both", alpha=0.3)
-    figure.suptitle("Tuned response, 40 MHz setting, tt (schematic)")
+    figure.suptitle(f"Tuned response, 40 MHz setting, tt ({source})")
     figure.savefig(output, dpi=120)
     plt.close(figure)
     print(f"plot: wrote {output}")
 
 
-def plot_eye(path, period, skip, output):
+def plot_eye(path, period, skip, output, source):
     try:
         time, value = eye.read_waveform(path)
         opening, phase = eye.measure(time, value, period, skip)
@@ -69,7 +69,7 @@ def plot_eye(path, period, skip, output):
     axis.axvline(period * 1e9, color="tab:red", linewidth=0.8)
     axis.set_xlabel("time in two bits (ns)")
     axis.set_ylabel("differential output (V)")
-    axis.set_title(f"Eye, 100 MBd PRBS7, tt (schematic): opening {opening:.1f}%")
+    axis.set_title(f"Eye, {1e-6 / period:.0f} MBd PRBS7, tt ({source}): opening {opening:.1f}%")
     axis.grid(True, alpha=0.3)
     figure.savefig(output, dpi=120)
     plt.close(figure)
@@ -83,11 +83,12 @@ def main():
     parser.add_argument("--period", type=float, default=10e-9)
     parser.add_argument("--skip", type=float, default=300e-9)
     parser.add_argument("--out", default="build/plots")
+    parser.add_argument("--source", required=True, help="the netlists simulated, for the titles")
     options = parser.parse_args()
 
     os.makedirs(options.out, exist_ok=True)
-    plot_response(options.response, os.path.join(options.out, "response.png"))
-    plot_eye(options.eye, options.period, options.skip, os.path.join(options.out, "eye.png"))
+    plot_response(options.response, os.path.join(options.out, "response.png"), options.source)
+    plot_eye(options.eye, options.period, options.skip, os.path.join(options.out, "eye.png"), options.source)
     return 0
 
 
