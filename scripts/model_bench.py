@@ -1,0 +1,679 @@
+#!/usr/bin/env python3
+"""Brivel real-number model bench"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import eye
+import model_fit
+import response
+from model_fit import FitError
+
+BENCHES = os.path.join(ROOT, "benches")
+MODEL = os.path.join(ROOT, "model")
+
+STAGES = ("vi", "s1", "b1", "b2", "b3", "buf")
+SECTIONS = ("s1", "b1", "b2", "b3")
+CELLS = {"vi": "brivel_vi", "s1": "brivel_s1", "b1": "brivel_bq1", "b2": "brivel_bq2", "b3": "brivel_bq3",
+         "buf": "brivel_buf"}
+ORDER = {"vi": 1, "s1": 1, "b1": 2, "b2": 2, "b3": 2, "buf": 1}
+CODES = range(8)
+VC_LOW = 1.0
+VC_STEP = 0.1
+
+# settings in MHz; the first and last also take the transistors' noise
+SETTINGS = (25, 30, 35, 40, 45, 50)
+NOISE_SETTINGS = (25, 50)
+EYE_SETTINGS = {25: 62.5e6, 40: 100e6, 50: 125e6}
+
+SECTION_SWEEP = "ac dec 40 100k 2g"
+NOISE_SWEEP = "dec 20 10k 1g"
+# quasi-static transfer: a fast step to the lowest drive, then a slow ramp to the highest
+RAMP_START = 0.2e-6
+RAMP_TIME = 2e-6
+RAMP_STEP = 1e-9
+RAMP_CURRENT = 600e-6
+RAMP_VI_V = 1.6
+
+# model runs
+STEP = 20e-12
+TONE_HZ = 5e6
+NOMINAL_VPPD = 0.4
+IMPULSE_AREA = 1e-12
+IMPULSE_STEPS = 1 << 17
+THD_TARGET_DB = -40.0
+LEVEL_SEARCH = 14
+LEVEL_RANGE_VPPD = (0.1, 6.4)
+THD_LEVELS_VPPD = (0.1, 0.2, 0.4, 0.8, 1.2, 1.6, 2.4, 3.2)
+SNR_RECORD = 100e-6
+SNR_START_HZ = 10e3
+SETTLE = 2e-6
+EYE_PATTERNS = 40
+SEED = 1
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                        r"unable to open|undefined parameter|too (few|many) parameters|unknown subckt|"
+                        r"not a valid|could not find|singular matrix", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+# Decks
+
+def code_lines(code, vdd):
+    return [f"alter @vrange{k}[dc] = {vdd if code >> k & 1 else 0}" for k in range(3)]
+
+
+def block_line(stage, name, inputs, outputs):
+    cell = CELLS[stage]
+    if stage == "vi":
+        return f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}"
+    if stage == "buf":
+        return f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}"
+    return f"{name} vdd 0 {inputs} {outputs} vc vbn vbnc vbp vbpc va range0 range1 range2 {cell}"
+
+
+def load_lines(stage):
+    """The next stage and its own load, from the output nodes xp and xn on."""
+    following = STAGES[STAGES.index(stage) + 1]
+    lines = [block_line(following, "Xnext", "xp xn", "lp ln")]
+    if following == "buf":
+        return lines + ["Clp lp 0 200f", "Cln ln 0 200f"]
+    after = STAGES[STAGES.index(following) + 1]
+    if after == "buf":
+        return lines + [block_line("buf", "Xend", "lp ln", "ep en"), "Cep ep 0 200f", "Cen en 0 200f"]
+    return lines + ["Xend vdd 0 lp ln ezp ezn vbn vbnc vbp vbpc va brivel_amp wo=36.6",
+                    "Rezp ezp hold 1k", "Rezn ezn hold 1k"]
+
+
+def stage_deck(paths, stage, title, body, drive=None):
+    lines = [title, "", f".include {paths['header']}", f".include {paths['netlist']}", ".param vicm=0.45",
+             "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Vvc vcs 0 dc 1.35", "Rvc vcs vc 1k"]
+    for k in range(3):
+        lines += [f"Vrange{k} range{k}s 0 dc 0", f"Rrange{k} range{k}s range{k} 1k"]
+    lines += ["Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias", "Ehold hold 0 va 0 1"]
+
+    # drive: the pins' source for the V-I converter, a floating current for the others
+    if stage == "vi":
+        lines += [drive or "Vd d 0 dc 0 ac 1", "Vcm cm 0 {vicm}", "Esp sp cm d 0 0.5", "Esn sn cm d 0 -0.5",
+                  "Rsp sp ip 100", "Rsn sn in 100"]
+    else:
+        lines += [drive or "Idrv in ip dc 0 ac 0.5"]
+
+    # the stage, its output sense and its load
+    if stage == "buf":
+        lines += [block_line(stage, "Xdut", "ip in", "op on"), "Clp op 0 200f", "Cln on 0 200f",
+                  "Bout no 0 v = v(op) - v(on)"]
+    else:
+        lines += [block_line(stage, "Xdut", "ip in", "op on"), "Vsensep op xp 0", "Vsensen on xn 0",
+                  "Bout no 0 v = i(vsensep) - i(vsensen)"]
+        lines += load_lines(stage)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"] + body
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def ac_body(stage, grid, vdd):
+    body = ["save no"]
+    for code in CODES:
+        body += code_lines(code, vdd)
+        for index, vc in enumerate(grid):
+            body += [f"alter @vvc[dc] = {vc:.6g}", SECTION_SWEEP, "let gain = v(no)",
+                     f"wrdata ac_{stage}_c{code}_v{index}.txt gain", "destroy $curplot"]
+    return body
+
+
+def fixed_ac_body(stage, code, vc, vdd):
+    return ["save no"] + code_lines(code, vdd) + [
+        f"alter @vvc[dc] = {vc:.6g}", SECTION_SWEEP, "let gain = v(no)", f"wrdata ac_{stage}.txt gain",
+        "destroy $curplot"]
+
+
+def ramp_body(stage, code, vc, vdd):
+    """A slow rising ramp of the drive, for the quasi-static transfer."""
+    return ["save no"] + code_lines(code, vdd) + [
+        f"alter @vvc[dc] = {vc:.6g}", f"tran {RAMP_STEP:g} {RAMP_START + RAMP_TIME:g} 0 {RAMP_STEP:g}",
+        "let out = v(no)", f"wrdata ramp_{stage}.txt out"]
+
+
+def ramp_source(stage):
+    top = RAMP_VI_V if stage == "vi" else RAMP_CURRENT
+    name = "Vd d 0" if stage == "vi" else "Idrv in ip"
+    return f"{name} dc 0 pwl(0 0 {RAMP_START:g} {-top:g} {RAMP_START + RAMP_TIME:g} {top:g})"
+
+
+def ramp_level(stage, moment):
+    """The differential drive of the ramp at each moment, V for the V-I converter, A for the others."""
+    top = RAMP_VI_V if stage == "vi" else 2 * RAMP_CURRENT
+    return np.interp(moment, [0, RAMP_START, RAMP_START + RAMP_TIME], [0, -top, top])
+
+
+def noise_body(stage, code, vc, tag, vdd):
+    source = "vd" if stage == "vi" else "idrv"
+    return code_lines(code, vdd) + [
+        f"alter @vvc[dc] = {vc:.6g}", "save no", f"ac {NOISE_SWEEP}", "let gain = v(no)",
+        f"wrdata gain_{stage}_{tag}.txt gain", "destroy $curplot", "save all",
+        f"noise v(no) {source} {NOISE_SWEEP}", "setplot noise1", "let density = onoise_spectrum",
+        f"wrdata noise_{stage}_{tag}.txt density"]
+
+
+def filter_deck(paths):
+    lines = ["Brivel at the model's settings", "", f".include {paths['header']}", f".include {paths['netlist']}",
+             "Vsp sp 0 dc {vicm} ac 0.5", "Vsn sn 0 dc {vicm} ac 0.5 180",
+             f".include {os.path.join(BENCHES, 'filter.inc')}", ".control", "save outp outn"]
+    for setting in SETTINGS:
+        fragment = "snr.inc" if setting in NOISE_SETTINGS else "trim.inc"
+        lines += ["setplot const", f"echo \"model_setting = {setting}\"", f"let target = {setting}e6",
+                  f".include {os.path.join(BENCHES, fragment)}", "setplot const", "save outp outn"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def run(folder, name, text):
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    say(f"running {name}")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    found = ERROR_LINE.search(output)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed on {name} ({reason}); see {log}")
+    return output
+
+
+# Reading
+
+def read_real(path, name):
+    """Scale and one real vector of a wrdata file (wr_singlescale, wr_vecnames)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 2 or len(lines[0]) != 2 or lines[0][1] != name:
+        raise BenchError(f"{path} is not a wrdata file of the real vector {name}")
+    try:
+        table = np.array([[float(word) for word in words] for words in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a word that is not a number")
+    if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds a line that is not two finite numbers")
+    return table[:, 0], table[:, 1]
+
+
+def read_complex(path, name):
+    try:
+        return response.vector(response.read_response(path), name, path)
+    except response.ResponseError as error:
+        raise BenchError(str(error))
+
+
+def settings_from(log):
+    """Code, vc and edge of every setting from the filter deck's log, with the snr.inc
+    figures where it printed them."""
+    found = {}
+    current = None
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name == "model_setting":
+            current = int(float(value))
+            found[current] = {}
+        elif current is not None and name in ("trim_code", "trim_vc_v", "trim_edge_mhz", "gain_5m_db",
+                                              "noise_uv", "snr_db"):
+            try:
+                found[current][name] = float(value)
+            except ValueError:
+                raise BenchError(f"the filter deck printed {name} = {value}, which is not a number")
+    for setting in SETTINGS:
+        figures = found.get(setting, {})
+        missing = [name for name in ("trim_code", "trim_vc_v", "trim_edge_mhz") if name not in figures]
+        if missing:
+            raise BenchError(f"the trim search printed no {', '.join(missing)} at the {setting} MHz setting")
+        if setting in NOISE_SETTINGS and "snr_db" not in figures:
+            raise BenchError(f"the transistors' SNR is missing at the {setting} MHz setting")
+    return found
+
+
+# Fits
+
+def fit_sections(folder, grid):
+    """fp, qp and gain of every section at every code and vc; None where no fit holds."""
+    tables = {}
+    for stage in SECTIONS:
+        for code in CODES:
+            for index, vc in enumerate(grid):
+                frequency, value = read_complex(os.path.join(folder, f"ac_{stage}_c{code}_v{index}.txt"), "gain")
+                try:
+                    tables[stage, code, index] = model_fit.section(frequency, value, ORDER[stage])
+                except FitError:
+                    tables[stage, code, index] = None
+    return tables
+
+
+def first_valid(tables, grid):
+    """Per section and code, the first vc index from which every fit holds up to vdd."""
+    first = {}
+    for stage in SECTIONS:
+        for code in CODES:
+            valid = [tables[stage, code, index] is not None for index in range(len(grid))]
+            if not valid[-1]:
+                raise BenchError(f"{stage} at code {code} has no fit at vc = vdd")
+            index = len(grid) - 1
+            while index > 0 and valid[index - 1]:
+                index -= 1
+            if len(grid) - index < 3:
+                raise BenchError(f"{stage} at code {code} fits at fewer than three vc points")
+            first[stage, code] = index
+    return first
+
+
+def fit_clips(folder):
+    """Gain, clipping level and curvature of every stage from the rising part of its ramp."""
+    clips = {}
+    for stage in STAGES:
+        moment, value = read_real(os.path.join(folder, f"ramp_{stage}.txt"), "out")
+        rising = moment > RAMP_START + 10 * RAMP_STEP
+        try:
+            clips[stage] = model_fit.clip(ramp_level(stage, moment[rising]), value[rising])
+        except FitError as error:
+            raise BenchError(f"{stage} transfer: {error}")
+    return clips
+
+
+def fit_noise(folder, points):
+    """White and flicker parts of each stage's noise, input-referred for the sections,
+    at the output for the V-I converter and the buffer, the larger of the settings."""
+    noise = {}
+    for stage in STAGES:
+        parts = []
+        for tag, _, _, edge in points:
+            frequency, density = read_real(os.path.join(folder, f"noise_{stage}_{tag}.txt"), "density")
+            power = density ** 2
+            if stage in SECTIONS:
+                gain_f, gain = read_complex(os.path.join(folder, f"gain_{stage}_{tag}.txt"), "gain")
+                if gain_f.size != frequency.size or np.any(np.abs(gain_f / frequency - 1) > 1e-6):
+                    raise BenchError(f"the gain and noise sweeps of {stage} differ")
+                power = power / np.abs(gain) ** 2
+            try:
+                parts.append(model_fit.noise_density(frequency, power, 2 * edge))
+            except FitError as error:
+                raise BenchError(f"{stage} noise at the {tag} setting: {error}")
+        noise[stage] = (max(white for white, _ in parts), max(flicker for _, flicker in parts))
+    return noise
+
+
+# Parameters
+
+def sv_real(value):
+    return f"{value:.9e}"
+
+
+def sv_array(values):
+    if isinstance(values, (list, tuple)):
+        return "'{" + ", ".join(sv_array(value) for value in values) + "}"
+    return sv_real(values)
+
+
+def write_parameters(path, corner, grid, tables, first, clips, linear, noise):
+    lines = [f"// Brivel model parameters at {corner}, written by scripts/model_bench.py", "",
+             f"localparam real STEP = {sv_real(STEP)};",
+             f"localparam int VC_COUNT = {len(grid)};",
+             f"localparam real VC_GRID [0:VC_COUNT-1] = {sv_array(list(grid))};", ""]
+
+    # section tables, filled below the first valid point with that point
+    for name, part in (("FP", 1), ("QP", 2), ("GAIN", 0), ("ZERO", 3)):
+        table = []
+        for stage in SECTIONS:
+            rows = []
+            for code in CODES:
+                start = first[stage, code]
+                row = []
+                for index in range(len(grid)):
+                    fit = tables[stage, code, max(index, start)]
+                    value = fit[part]
+                    row.append(1.0 if value is None else value)
+                rows.append(row)
+            table.append(rows)
+        lines.append(f"localparam real SECTION_{name} [0:3][0:7][0:VC_COUNT-1] = {sv_array(table)};")
+    starts = [[first[stage, code] for code in CODES] for stage in SECTIONS]
+    lines.append("localparam int SECTION_FIRST [0:3][0:7] = '{" +
+                 ", ".join("'{" + ", ".join(str(v) for v in row) + "}" for row in starts) + "};")
+    lines.append("")
+
+    # static curves of the sections
+    for name, part in (("CLIP", 1), ("C2", 2), ("C3", 3)):
+        lines.append(f"localparam real SECTION_{name} [0:3] = {sv_array([clips[stage][part] for stage in SECTIONS])};")
+    lines.append("")
+
+    # V-I converter and buffer
+    for stage, prefix in (("vi", "VI"), ("buf", "BUF")):
+        gain, fp, _, zero = linear[stage]
+        _, level_clip, c2, c3 = clips[stage]
+        lines += [f"localparam real {prefix}_GAIN = {sv_real(gain)};", f"localparam real {prefix}_FP = {sv_real(fp)};",
+                  f"localparam real {prefix}_ZERO = {sv_real(zero)};",
+                  f"localparam real {prefix}_CLIP = {sv_real(level_clip)};", f"localparam real {prefix}_C2 = {sv_real(c2)};",
+                  f"localparam real {prefix}_C3 = {sv_real(c3)};"]
+    lines.append("")
+
+    # noise, V-I to buffer
+    lines.append(f"localparam real NOISE_WHITE [0:5] = {sv_array([noise[stage][0] for stage in STAGES])};")
+    lines.append(f"localparam real NOISE_FLICKER [0:5] = {sv_array([noise[stage][1] for stage in STAGES])};")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def build(folder):
+    """Verilate the model with the parameters in folder; returns the executable."""
+    work = os.path.join(folder, "obj_dir")
+    command = ["verilator", "-O2", "--cc", "--exe", "--build", "--build-jobs", "1", "-Wall", "-Wno-DECLFILENAME",
+               "-Wno-UNUSEDPARAM", "-Wno-BLKSEQ", "-Wno-UNUSEDSIGNAL", "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2", "-CFLAGS", "-O2",
+               f"-I{folder}", "--Mdir", work, "-o", "brivel_model", "--top-module", "brivel",
+               os.path.join(MODEL, "brivel.sv"), os.path.join(MODEL, "harness.cpp")]
+    say("building the model with Verilator")
+    log = os.path.join(folder, "build.log")
+    with open(log, "w") as handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    executable = os.path.join(work, "brivel_model")
+    if done.returncode != 0 or not os.path.isfile(executable):
+        raise BenchError(f"the Verilator build failed; see {log}")
+    return executable
+
+
+# Model runs
+
+class Model:
+    def __init__(self, executable, folder):
+        self.executable = executable
+        self.folder = folder
+        self.steps = 0
+        self.seconds = 0.0
+
+    def record(self, name, code, vc, stimulus, duration, settle=0.0, decimate=1, amplitude=0.0, frequency=0.0,
+               noise=False, seed=SEED):
+        path = os.path.join(self.folder, f"{name}.bin")
+        command = [self.executable, "--code", str(code), "--vc", f"{vc:.9g}", "--stimulus", stimulus,
+                   "--amplitude", f"{amplitude:.9g}", "--frequency", f"{frequency:.9g}",
+                   "--duration", f"{duration:.9g}", "--settle", f"{settle:.9g}", "--decimate", str(decimate),
+                   "--noise", "1" if noise else "0", "--seed", str(seed), "--out", path]
+        started = time.perf_counter()
+        done = subprocess.run(command, capture_output=True, text=True)
+        self.seconds += time.perf_counter() - started
+        if done.returncode != 0:
+            raise BenchError(f"the model failed on {name}: {done.stderr.strip() or done.stdout.strip()}")
+        samples = np.fromfile(path, dtype=np.float64)
+        os.remove(path)
+        expected = int(round(duration / STEP)) // decimate
+        if samples.size != expected:
+            raise BenchError(f"the model wrote {samples.size} samples for {name}, not {expected}")
+        if not np.all(np.isfinite(samples)):
+            raise BenchError(f"the model's record {name} holds a value that is not finite")
+        self.steps += int(round((duration + settle) / STEP))
+        return samples
+
+    def edge(self, code, vc):
+        samples = self.record("impulse", code, vc, "impulse", IMPULSE_STEPS * STEP, amplitude=IMPULSE_AREA)
+        frequency, value = model_fit.impulse_response(samples, STEP, IMPULSE_AREA)
+        band = frequency <= 1e9
+        try:
+            return model_fit.edge(frequency[band], value[band]), abs(value[0])
+        except FitError as error:
+            raise BenchError(f"model edge at code {code}, vc = {vc:.4g} V: {error}")
+
+    def thd(self, code, vc, vppd):
+        period = 1 / TONE_HZ
+        samples = self.record("tone", code, vc, "tone", 4 * period, settle=1e-6, amplitude=vppd / 2,
+                              frequency=TONE_HZ)
+        try:
+            amplitudes = model_fit.tone(samples, STEP, TONE_HZ)
+            return model_fit.thd_db(amplitudes), amplitudes[0]
+        except FitError as error:
+            raise BenchError(f"model THD at code {code}, vc = {vc:.4g} V: {error}")
+
+    def level_at_thd(self, code, vc):
+        """Input (Vppd) at which the THD reaches THD_TARGET_DB, bisected in log level."""
+        low, high = LEVEL_RANGE_VPPD
+        if self.thd(code, vc, high)[0] < THD_TARGET_DB:
+            raise BenchError(f"the THD stays below {THD_TARGET_DB:g} dB up to {high:g} Vppd at code {code}, "
+                             f"vc = {vc:.4g} V")
+        if self.thd(code, vc, low)[0] > THD_TARGET_DB:
+            raise BenchError(f"the THD is above {THD_TARGET_DB:g} dB at {low:g} Vppd at code {code}, vc = {vc:.4g} V")
+        for _ in range(LEVEL_SEARCH):
+            middle = math.sqrt(low * high)
+            if self.thd(code, vc, middle)[0] < THD_TARGET_DB:
+                low = middle
+            else:
+                high = middle
+        return math.sqrt(low * high)
+
+    def noise(self, code, vc, vppd, edge, seed=SEED):
+        """Tone and noise power of a long record with the model's noise."""
+        decimate = 25
+        samples = self.record("snr", code, vc, "tone", SNR_RECORD, settle=SETTLE, decimate=decimate,
+                              amplitude=vppd / 2, frequency=TONE_HZ, noise=True, seed=seed)
+        try:
+            return model_fit.tone_and_noise(samples, STEP * decimate, TONE_HZ, SNR_START_HZ, 2 * edge)
+        except FitError as error:
+            raise BenchError(f"model SNR at code {code}, vc = {vc:.4g} V: {error}")
+
+    def eye(self, code, vc, rate, noise=True, patterns=EYE_PATTERNS, seed=SEED):
+        period = 1 / rate
+        decimate = 5
+        duration = patterns * eye.PATTERN_BITS * period
+        samples = self.record("eye", code, vc, "prbs", duration, settle=SETTLE, decimate=decimate,
+                              amplitude=NOMINAL_VPPD / 2, frequency=rate, noise=noise, seed=seed)
+        moments = SETTLE + STEP * decimate * (1 + np.arange(samples.size))
+        try:
+            opening, _ = eye.measure(moments, samples, period, moments[0])
+        except eye.EyeError as error:
+            raise BenchError(f"model eye at {rate / 1e6:g} MBd: {error}")
+        return opening, samples, moments
+
+
+# Bench
+
+def grid_for(vdd):
+    count = int(math.floor((vdd - VC_LOW) / VC_STEP + 1e-6)) + 1
+    grid = [VC_LOW + VC_STEP * k for k in range(count)]
+    if vdd - grid[-1] > 1e-6:
+        grid.append(vdd)
+    return grid
+
+
+def check_vc(first, grid, code, vc, setting):
+    for stage in SECTIONS:
+        if vc < grid[first[stage, code]] - 1e-9:
+            raise BenchError(f"the {setting} MHz setting (code {code}, vc = {vc:.4g} V) lies below the fitted range "
+                             f"of {stage}, which starts at {grid[first[stage, code]]:.3g} V")
+
+
+def write_table(path, title, header, rows):
+    with open(path, "w") as handle:
+        handle.write(f"# {title}\n")
+        handle.write(" ".join(header) + "\n")
+        for row in rows:
+            handle.write(" ".join(row) + "\n")
+
+
+def measure(paths, corner, vdd):
+    folder = paths["dir"]
+    started = time.perf_counter()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    grid = grid_for(vdd)
+
+    # whole filter on transistors at every setting
+    log = run(folder, "filter", filter_deck(paths))
+    settings = settings_from(log)
+
+    # section responses at every code and vc
+    for stage in SECTIONS:
+        run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} at every code and vc",
+                                              ac_body(stage, grid, vdd)))
+    middle = settings[SETTINGS[len(SETTINGS) // 2]]
+    for stage in ("vi", "buf"):
+        run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} response", fixed_ac_body(
+            stage, int(middle["trim_code"]), middle["trim_vc_v"], vdd)))
+
+    # quasi-static transfers and noise
+    code, vc = int(middle["trim_code"]), middle["trim_vc_v"]
+    for stage in STAGES:
+        run(folder, f"ramp_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} transfer",
+                                                ramp_body(stage, code, vc, vdd), ramp_source(stage)))
+    noise_points = [(str(setting), int(settings[setting]["trim_code"]), settings[setting]["trim_vc_v"],
+                     1e6 * settings[setting]["trim_edge_mhz"]) for setting in NOISE_SETTINGS]
+    for stage in STAGES:
+        for tag, code, vc, _ in noise_points:
+            run(folder, f"noise_{stage}_{tag}", stage_deck(paths, stage, f"{CELLS[stage]} noise",
+                                                           noise_body(stage, code, vc, tag, vdd)))
+    simulated = time.perf_counter() - started
+
+    # fits
+    say("fitting the sections, static curves and noise")
+    tables = fit_sections(folder, grid)
+    first = first_valid(tables, grid)
+    linear = {}
+    for stage in ("vi", "buf"):
+        frequency, value = read_complex(os.path.join(folder, f"ac_{stage}.txt"), "gain")
+        try:
+            linear[stage] = model_fit.section(frequency, value, 1)
+        except FitError as error:
+            raise BenchError(f"{stage} response: {error}")
+    clips = fit_clips(folder)
+    noise = fit_noise(folder, noise_points)
+    write_parameters(os.path.join(folder, "brivel_params.svh"), corner, grid, tables, first, clips, linear, noise)
+    model = Model(build(folder), folder)
+
+    lines = [f"fit_vc_points = {len(grid)}",
+             f"vi_gain_ms = {1e3 * linear['vi'][0]:.6g}", f"vi_fp_mhz = {linear['vi'][1] / 1e6:.6g}",
+             f"vi_clip_ua = {1e6 * clips['vi'][1] * abs(clips['vi'][0]):.6g}",
+             f"buf_gain_kohm = {linear['buf'][0] / 1e3:.6g}", f"buf_fp_mhz = {linear['buf'][1] / 1e6:.6g}",
+             f"buf_clip_v = {clips['buf'][1] * abs(clips['buf'][0]):.6g}"]
+    for stage in SECTIONS:
+        lines += [f"{stage}_clip_ua = {1e6 * clips[stage][1]:.6g}", f"{stage}_c3_per_ma2 = {1e-6 * clips[stage][3]:.6g}"]
+    for stage in STAGES:
+        white, flicker = noise[stage]
+        name, scale = ("white_nv", 1e9) if stage == "buf" else ("white_pa", 1e12)
+        lines += [f"{stage}_noise_{name} = {scale * math.sqrt(white):.6g}",
+                  f"{stage}_noise_corner_khz = {flicker / white / 1e3:.6g}"]
+
+    # edge of the model against the transistors
+    say("running the model's edges")
+    errors = {}
+    edge_rows = []
+    for setting in SETTINGS:
+        figures = settings[setting]
+        code, vc = int(figures["trim_code"]), figures["trim_vc_v"]
+        check_vc(first, grid, code, vc, setting)
+        edge, _ = model.edge(code, vc)
+        real = 1e6 * figures["trim_edge_mhz"]
+        errors[setting] = 100 * (edge / real - 1)
+        edge_rows.append([str(setting), str(code), f"{vc:.5f}", f"{real / 1e6:.4f}", f"{edge / 1e6:.4f}",
+                          f"{errors[setting]:.3f}"])
+        lines += [f"edge{setting}_code = {code}", f"edge{setting}_vc_v = {vc:.6g}",
+                  f"edge{setting}_transistor_mhz = {real / 1e6:.6g}", f"edge{setting}_model_mhz = {edge / 1e6:.6g}",
+                  f"edge{setting}_err_pct = {errors[setting]:.4g}"]
+    worst_setting, worst_error = model_fit.worst(errors, abs)
+    lines += [f"edge_err_pct = {abs(worst_error):.4g}", f"edge_err_setting_mhz = {worst_setting}"]
+    write_table(os.path.join(folder, "model_edges.txt"), f"Model edge against the transistors at {corner}",
+                ["setting_mhz", "code", "vc_v", "transistor_mhz", "model_mhz", "error_pct"], edge_rows)
+
+    # THD against level, and SNR at 1% THD at every setting
+    say("running the model's tones and noise records")
+    snrs = {}
+    level_rows = []
+    for setting in SETTINGS:
+        figures = settings[setting]
+        code, vc, edge = int(figures["trim_code"]), figures["trim_vc_v"], 1e6 * figures["trim_edge_mhz"]
+        level = model.level_at_thd(code, vc)
+        tone_power, noise_power = model.noise(code, vc, level, edge)
+        snrs[setting] = model_fit.snr_db(tone_power, noise_power)
+        lines += [f"snr{setting}_level_vppd = {level:.4g}", f"snr{setting}_db = {snrs[setting]:.4g}",
+                  f"snr{setting}_noise_uv = {1e6 * math.sqrt(noise_power):.4g}"]
+
+        # Below 1% THD the noise of that record stands for every level.
+        if setting in NOISE_SETTINGS:
+            thd_nominal, fundamental = model.thd(code, vc, NOMINAL_VPPD)
+            snr_nominal = model_fit.snr_db(fundamental ** 2 / 2, noise_power)
+            lines += [f"thd{setting}_db = {thd_nominal:.4g}", f"snr{setting}_400mv_db = {snr_nominal:.4g}",
+                      f"snr{setting}_transistor_db = {figures['snr_db']:.4g}",
+                      f"noise{setting}_transistor_uv = {figures['noise_uv']:.4g}"]
+            for vppd in THD_LEVELS_VPPD:
+                thd, fundamental = model.thd(code, vc, vppd)
+                snr = model_fit.snr_db(fundamental ** 2 / 2, noise_power)
+                level_rows.append([str(setting), f"{vppd:.3f}", f"{thd:.3f}", f"{snr:.3f}"])
+    worst_setting, worst_snr = model_fit.worst(snrs, lambda value: -value)
+    lines += [f"snr_db = {worst_snr:.4g}", f"snr_setting_mhz = {worst_setting}"]
+    write_table(os.path.join(folder, "model_levels.txt"), f"Model THD and SNR against input level at {corner}",
+                ["setting_mhz", "input_vppd", "thd_db", "snr_db"], level_rows)
+
+    # PRBS7 eyes
+    say("running the model's PRBS7 eyes")
+    eye_rows = []
+    for setting, rate in EYE_SETTINGS.items():
+        figures = settings[setting]
+        code, vc = int(figures["trim_code"]), figures["trim_vc_v"]
+        opening, _, _ = model.eye(code, vc, rate)
+        clean, _, _ = model.eye(code, vc, rate, noise=False, patterns=4)
+        tag = f"{rate / 1e6:g}".replace(".", "m")
+        lines += [f"eye{tag}_pct = {opening:.4g}", f"eye{tag}_clean_pct = {clean:.4g}"]
+        eye_rows.append([str(setting), f"{rate / 1e6:g}", str(EYE_PATTERNS), f"{opening:.3f}", f"{clean:.3f}"])
+    write_table(os.path.join(folder, "model_eyes.txt"), f"Model PRBS7 eye at {corner}",
+                ["setting_mhz", "rate_mbd", "patterns", "eye_pct", "eye_noiseless_pct"], eye_rows)
+
+    # the func bench's record (2.85 us of 100 MBd PRBS7) on the model, for its run time
+    record_started = time.perf_counter()
+    figures = settings[40]
+    model.record("func", int(figures["trim_code"]), figures["trim_vc_v"], "prbs", 2.85e-6,
+                 amplitude=NOMINAL_VPPD / 2, frequency=100e6, decimate=2)
+    lines += [f"func_record_model_s = {time.perf_counter() - record_started:.4g}",
+              f"model_steps = {model.steps}", f"model_run_s = {model.seconds:.4g}",
+              f"ngspice_s = {simulated:.4g}", f"bench_s = {time.perf_counter() - started:.4g}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="cells, default $SIGNOFF_NETLIST")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, default $SIGNOFF_HEADER")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder, default $SIGNOFF_DIR")
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"), help="supply (V), default $SIGNOFF_VDD")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="corner, default $SIGNOFF_CORNER")
+    options = parser.parse_args(argv)
+    missing = [name for name in ("netlist", "header", "dir", "vdd", "corner") if not getattr(options, name)]
+    if missing:
+        print(f"model: error: no {', '.join(missing)} given, and the SIGNOFF_ variables are not set", file=sys.stderr)
+        return 2
+    paths = {name: os.path.abspath(getattr(options, name)) for name in ("netlist", "header", "dir")}
+    try:
+        lines = measure(paths, options.corner, float(options.vdd))
+    except (BenchError, FitError, OSError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
