@@ -304,3 +304,51 @@ v(outn), the differential output offset had a sigma of 36 mV and a largest value
 of 72 mV at vc = vdd, against 3.7 mV at vc = 0.9 V where the triode devices are
 off. The specification sets no limit on it, but the slicer must take it, against
 a 400 mVppd signal. This is not reduced yet.
+
+Model sections fitted as all-pole pairs
+---------------------------------------
+
+The model bench first fitted every section's loaded current transfer with an
+all-pole pair (or a real pole for S1) over a band set by its phase. The model's
+edge then came out 16 to 24% below the whole filter's at tt. The product of
+the measured section responses themselves was within 0.3% of the whole filter
+at the same code and vc, so the loss was in the fits. Each biquad's C1
+feedthrough levels its response near a tenth of the passband gain above about
+300 MHz, and S1, loaded by B1's input, falls to 0.56 at 100 MHz and then
+flattens. A pure pair fitted through those features gave too much loss in the
+passband, 3.6% at 38 MHz in S1 alone.
+
+Every section now has one zero, K (1 + tz s) / D(s), and is fitted only up to
+0.7 times its own -3 dB frequency, which holds the whole filter's passband. The
+model's edge is then within 0.24% of the transistors' at tt and within 1.02%
+at every corner.
+
+Static curves from DC sweeps
+----------------------------
+
+The first static curves came from DC sweeps of each section's input current at
+nine values of vc. At more than about 100 uA a side ngspice fell back to gmin
+stepping at nearly every point, and S1 alone took 152 s. Within +-600 uA of
+differential current the sections did not clip at all.
+
+The curves now come from a slow transient ramp of the drive (2 us from -1.2 to
++1.2 mA differential, 1.6 V for the V-I converter), about 2 s a stage, read as a
+quasi-static transfer. Its capacitive error is under 1 uA. At tt, code 6, the
+third harmonic that B1's curve predicts at 140 uA (-65 dB) agrees with a 5 MHz
+tone on B1's own bench (-65.2 dB). The model's THD at 400 mVppd (-55.2 dB at tt)
+is still 3 dB better than the whole filter's (-52.2 dB), because the curves are
+taken at one setting (the 40 MHz one) and the part of the distortion that
+depends on frequency is not in a static curve.
+
+Model noise above the whole filter's
+------------------------------------
+
+Each stage's noise is taken from its own bench, with the next stage as its load,
+and the model adds them as independent sources. At tt the model's output noise
+is 667 uV at the 25 MHz setting and 858 uV at the 50 MHz setting, where the whole
+filter's .noise gives 549 and 667 uV, so the model's SNR reads 1.7 to 2.2 dB low.
+Every stage bench carries the bias generator's noise, which the stages share in
+the whole filter, and part of its load amplifier's noise, and the model takes
+the larger of the two settings' densities for each stage. This is not corrected
+yet. The model's SNR at 1% THD is therefore pessimistic, and model_snr_48 reads
+47.9 dB at ss_hot.
