@@ -15,7 +15,10 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 MISMATCH_SAMPLES ?= 200
 MISMATCH_JOBS ?= 6
 
-.PHONY: all plots test check op mismatch budget crossings datasheet
+RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_hot,ff_cold
+RECORD_JOBS ?= 3
+
+.PHONY: all plots test check op mismatch budget crossings records datasheet
 
 all: plots
 
@@ -93,3 +96,14 @@ SPEC_RUN ?= build/signoff/brivel/spec
 datasheet: $(PLOTS)/python
 	$$(cat $(PLOTS)/python) scripts/datasheet.py --spec $(SPEC_RUN) --config $(CONFIG) \
 		--pending signoff/pending --datasheet doc/datasheet.md --plots doc
+
+# Outside CI: the model bench at every corner, then the model's long records over the
+# tuning range, written to doc/model_records.md even when a corner fails.
+records:
+	@mkdir -p build/records
+	@status=0; \
+	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out build/records/signoff || status=$$?; \
+	$(PYTHON) scripts/model_records.py --runs build/records/signoff/spec/model --corners $(RECORD_CORNERS) \
+		--command "make records RECORD_CORNERS=$(RECORD_CORNERS)" --jobs $(RECORD_JOBS) --output doc/model_records.md \
+		|| status=$$?; \
+	exit $$status
