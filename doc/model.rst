@@ -1,0 +1,94 @@
+Real-number model
+=================
+
+model/brivel.sv is Brivel as a chain of state equations in real numbers: the
+V-I converter, S1, B1, B2, B3 and the buffer, each a static curve followed by a
+first- or second-order section with one zero,
+
+    y = K (1 + tz s) / (1 + s / (qp wp) + s^2 / wp^2) u,   u = Ic tanh((x + c2 x^2 + c3 x^3) / Ic)
+
+with the first-order form 1 + s / wp for the V-I converter, S1 and the buffer.
+Every section is stepped by the trapezoidal rule at 20 ps, and the signal
+between sections is the differential current into the next X. For S1 to B3, K,
+fp, qp and tz are tables against vc at every range code, read between their
+points by a Catmull-Rom spline. Each stage adds its own noise, white plus
+flicker, from a seeded generator. The noise of S1 to B3 is referred to their
+input, that of the V-I converter to its output current and that of the buffer
+to its output voltage.
+
+Ports
+-----
+
+==============  =========  ===================================================
+Port            Direction  Use
+==============  =========  ===================================================
+clk             input      one step of 20 ps on each rising edge
+reset           input      clears every state and loads the seed
+seed            input      64-bit seed of the noise generator
+noise_on        input      adds the noise of every stage
+vc              input      tuning voltage (V)
+range_code      input      capacitor range code, 0 to 7
+vin             input      differential input voltage at the pins' sources (V)
+vout            output     differential output voltage (V)
+==============  =========  ===================================================
+
+vc and range_code may change at any step, and the coefficients follow them.
+Below the lowest vc at which a section's fit holds, the model keeps that
+section at its lowest fitted point, so you must keep vc inside the fitted range
+(the bench refuses a setting outside it).
+
+Parameters
+----------
+
+The model bench (``python3 scripts/model_bench.py``, the ``model`` bench of
+signoff/brivel.toml) writes the parameters for its corner to
+brivel_params.svh in its run folder and verilates the model there. Every
+parameter comes from ngspice runs of the blocks' netlists at that corner.
+
+================================  ============================================
+Parameter                         Bench
+================================  ============================================
+K, fp, qp, tz of S1 to B3         AC of each section at every code and at vc
+                                  from 1.0 V to vdd in steps of 0.1 V, driven
+                                  by a current into X and loaded by the next
+                                  section and the input after it, fitted up to
+                                  0.7 times the section's own -3 dB frequency
+K, fp, tz of the V-I converter    AC at the 40 MHz setting, from the pins'
+and the buffer                    100 ohm sources, and into the 200 fF loads
+Ic, c2, c3 of every stage         a slow ramp of the drive (2 us, +-1.2 mA
+                                  differential, +-1.6 V for the V-I converter)
+                                  at the 40 MHz setting
+Noise, white and flicker          .noise of each stage's bench at the 25 and
+                                  50 MHz settings, the larger of the two
+================================  ============================================
+
+The bench first runs the whole filter on transistors at the 25, 30, 35, 40, 45
+and 50 MHz settings with the trim search of the other benches, then compares
+the model's edge, from an impulse through the verilated model, with the
+transistors' edge at the same code and vc.
+
+Figures
+-------
+
+The bench prints every figure as ``name = number``. The main ones:
+
+=======================  =====================================================
+Figure                   Meaning
+=======================  =====================================================
+edge_err_pct             worst difference of the model's edge from the
+                         transistors' over the six settings (row model_edge)
+snr_db                   worst SNR at 1% THD over the six settings, noise
+                         from 10 kHz to twice the edge of a 100 us record
+                         (row model_snr_48)
+thd25_db, thd50_db       model THD at 400 mVppd and 5 MHz
+snr25_400mv_db, ...      model SNR at 400 mVppd, beside the transistors'
+                         snr25_transistor_db and snr50_transistor_db
+eye62m5_pct, eye125_pct  PRBS7 eye over 40 patterns with noise, at the 25 and
+                         50 MHz settings; eye100_pct at the 40 MHz setting
+func_record_model_s      the model's run time for the func bench's record
+=======================  =====================================================
+
+It also writes model_edges.txt, model_levels.txt and model_eyes.txt in its run
+folder, tables for plots. ``make records`` runs the bench at every corner and
+then the long records over the whole tuning range, written to
+doc/model_records.md.

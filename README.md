@@ -73,7 +73,8 @@ value over the five corners, where it occurs and the code that the rule used the
 | function_tt (eye, 100 MBd PRBS7) | at least 60% | 71.5% | tt | 2 | met |
 | function | at least 60% | 70.0% | ff_cold | 5 | met |
 | stability (step overshoot at vc = vdd) | at most 10% | 2.9% | ff_cold | 0 | met |
-| model_edge, model_snr_48 | | | | | no model yet |
+| model_edge (model against transistors) | at most 4% | 1.02% | ss_hot | 0 | met |
+| model_snr_48 (stretch, SNR at 1% THD on the model) | at least 48 dB | 47.7 dB | ss_hot | 0 | missed |
 | bq1_qp (project row, fitted pole pair) | 0.886 to 1.040 | 0.912 | ss_cold | 2 | met |
 | bq1_qp_code0, bq1_qp_code7 (project rows, tt) | 0.886 to 1.040 | 0.896, 1.002 | tt | 0, 7 | met |
 | stability_25 (project row) | at most 10% | 1.1% | ff_hot | 6 | met |
@@ -89,8 +90,9 @@ samples in doc/mismatch.md.
 
 ## Commands
 
-You need ngspice, Python 3.11 or later with NumPy, GNU make, the sky130A PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off tool of this project. The last
+You need ngspice, Python 3.11 or later with NumPy, GNU make, Verilator with a
+C++ compiler (for the model), the sky130A PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off tool of this project. The last
 line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every check that failed is on the pending
 list.
@@ -104,6 +106,7 @@ list.
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
 | `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
+| `make records` | The model bench at the five corners, then the model's long records over the tuning range (SNR at 1% THD, THD against level, eye), written to doc/model_records.md (not run by CI) |
 
 To simulate one bench at one corner while you work, run
 `signoff sim signoff/brivel.toml BENCH --corner tt`.
@@ -118,6 +121,7 @@ To simulate one bench at one corner while you work, run
 | benches/crossings/ | The crossings configuration, which includes signoff/brivel.toml, and the bench that picks the code cold and runs it hot |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
 | design/ | The section solver and the whole-filter capacitor fit |
-| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the mismatch summary, the B1 error terms with the budget tables, the crossings page and the plots |
-| tests/ | Tests of the measurement scripts and of the ramp bench's tone fragment (cases/ holds their inputs), and the planted fault (faults/) |
+| scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the mismatch summary, the B1 error terms with the budget tables, the crossings page, the plots, and the model bench with its fits and long records |
+| model/ | The real-number SystemVerilog model (brivel.sv) and its Verilator harness, described in doc/model.rst |
+| tests/ | Tests of the measurement scripts, the model's fits and the ramp bench's tone fragment (cases/ holds their inputs), and the planted faults (faults/) |
 | doc/ | The design review table, the design failure notes, the dynamic range, the operating-point table, the mismatch samples, the error budget and the crossings |
