@@ -335,8 +335,8 @@ The curves now come from a slow transient ramp of the drive (2 us from -1.2 to
 +1.2 mA differential, 1.6 V for the V-I converter), about 2 s a stage, read as a
 quasi-static transfer. Its capacitive error is under 1 uA. At tt, code 6, the
 third harmonic that B1's curve predicts at 140 uA (-65 dB) agrees with a 5 MHz
-tone on B1's own bench (-65.2 dB). The model's THD at 400 mVppd (-55.2 dB at tt)
-is still 3 dB better than the whole filter's (-52.2 dB), because the curves are
+tone on B1's own bench (-65.2 dB). The model's THD at 400 mVppd (-54.2 dB at tt)
+is still 2 dB better than the whole filter's (-52.2 dB), because the curves are
 taken at one setting (the 40 MHz one) and the part of the distortion that
 depends on frequency is not in a static curve.
 
@@ -351,4 +351,4 @@ Every stage bench carries the bias generator's noise, which the stages share in
 the whole filter, and part of its load amplifier's noise, and the model takes
 the larger of the two settings' densities for each stage. This is not corrected
 yet. The model's SNR at 1% THD is therefore pessimistic, and model_snr_48 reads
-47.9 dB at ss_hot.
+47.7 dB at ss_hot.
