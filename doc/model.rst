@@ -92,3 +92,22 @@ It also writes model_edges.txt, model_levels.txt and model_eyes.txt in its run
 folder, tables for plots. ``make records`` runs the bench at every corner and
 then the long records over the whole tuning range, written to
 doc/model_records.md.
+
+Run time
+--------
+
+The func bench's record (2.85 us of 100 MBd PRBS7 at the tt 40 MHz setting,
+code 2, vc = 1.534 V) was run once on each, on one core of the same machine,
+with the tt parameters of ``make records``.
+
+=====================================  ==========
+Run                                    Wall time
+=====================================  ==========
+ngspice, transistors, transient only   35.0 s
+Model, no noise                        0.05 s
+Model, with noise                      0.10 s
+=====================================  ==========
+
+The model bench itself takes 84 to 100 s a corner on one core, of which 44 to
+59 s are ngspice and about 23 s the model's records (``make records``, all five
+corners).
