@@ -236,6 +236,55 @@ def read_columns(path, count):
     return data
 
 
+def read_levels(path):
+    """Model THD and SNR against input level, as {setting: (vppd, thd, snr)}."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}")
+    columns = ["setting_mhz", "input_vppd", "thd_db", "snr_db"]
+    if not lines or lines[0] != columns:
+        raise DatasheetError(f"{path} does not begin with the columns {' '.join(columns)}")
+    levels = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DatasheetError(f"{path}: row {number} is not numeric: {' '.join(fields)}")
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise DatasheetError(f"{path}: row {number} does not hold {len(columns)} finite values")
+        setting = values[0]
+        levels.setdefault(setting, ([], [], []))
+        for column, value in zip(levels[setting], values[1:]):
+            column.append(value)
+    if not levels or any(len(one[0]) < 2 for one in levels.values()):
+        raise DatasheetError(f"{path} holds fewer than two levels of a setting")
+    return levels
+
+
+def plot_linearity(spec, output):
+    plt = pyplot()
+    levels = read_levels(os.path.join(spec, "model", "tt", "model_levels.txt"))
+    figure, (thd_axis, snr_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for setting, (vppd, thd, snr) in sorted(levels.items()):
+        thd_axis.semilogx(vppd, thd, marker=".", label=f"{setting:g} MHz")
+        snr_axis.semilogx(vppd, snr, marker=".", label=f"{setting:g} MHz")
+    thd_axis.axhline(-40, color="grey", linewidth=0.7, linestyle="--")
+    thd_axis.set_ylabel("THD at 5 MHz (dB)")
+    snr_axis.set_ylabel("SNR, noise to twice the edge (dB)")
+    for axis in (thd_axis, snr_axis):
+        axis.axvline(0.4, color="grey", linewidth=0.7, linestyle=":")
+        axis.set_xlabel("input level (Vppd)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle("THD and SNR against input level at tt (model)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+    print(f"datasheet: wrote {output}")
+
+
 def plot_responses(spec, output):
     plt = pyplot()
     figure, (gain_axis, delay_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5.5))
@@ -280,6 +329,7 @@ def main(argv=None):
             os.makedirs(options.plots, exist_ok=True)
             plot_law(options.spec, options.corners.split(","), os.path.join(options.plots, "datasheet_law.png"))
             plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"))
+            plot_linearity(options.spec, os.path.join(options.plots, "datasheet_linearity.png"))
             import plot
             eye_source = source(next(row for row in rows if row["name"] == "function_tt"),
                                 values["function_tt"][0][3])

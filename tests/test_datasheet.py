@@ -112,6 +112,40 @@ class Table(Folder):
             self.assertEqual(handle.read(), f"top\n{datasheet.TABLE_BEGIN}\n| a |\n{datasheet.TABLE_END}\nend\n")
 
 
+LEVELS = """# Model THD and SNR against input level at tt
+setting_mhz input_vppd thd_db snr_db
+25 0.100 -74.9 33.9
+25 0.400 -54.2 45.9
+50 0.100 -74.8 31.4
+50 0.400 -54.1 43.4
+"""
+
+
+class Levels(Folder):
+
+    def test_known_levels_are_read_by_setting(self):
+        levels = datasheet.read_levels(self.write("levels.txt", LEVELS))
+        self.assertEqual(sorted(levels), [25.0, 50.0])
+        self.assertEqual(levels[50.0], ([0.1, 0.4], [-74.8, -54.1], [31.4, 43.4]))
+
+    def test_swapped_columns_fail(self):
+        text = LEVELS.replace("thd_db snr_db", "snr_db thd_db")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_levels(self.write("levels.txt", text))
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_levels(self.write("levels.txt", LEVELS.replace("-54.1", "-54.1.")))
+
+    def test_short_row_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_levels(self.write("levels.txt", LEVELS.replace(" 43.4", "")))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_levels(os.path.join(self.folder, "levels.txt"))
+
+
 def law_log(codes=range(8), points=3, skip=None):
     lines = ["tune: start"]
     for code in codes:
