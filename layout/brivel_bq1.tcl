@@ -374,8 +374,10 @@ proc row_build {name body} {
 # A row of transistors with a tap strip above it; kind n (substrate tie) or p (in an
 # n-well with its own tie). Dummies at both ends are tied to the row's bulk.
 proc mos_row {kind units gap taphalf} {
-    lassign [row_place $units 0.0 $gap 1.0] left right top bot
+    global axis_gap
+    lassign [row_place $units 0.0 $gap $axis_gap] left right top bot
     set yt [expr {$top + 0.6}]
+    if {$taphalf < $right + 1.0} { set taphalf [expr {$right + 1.0}] }
     if {$kind eq "n"} {
         htap p $yt [expr {-$taphalf}] $taphalf
         set bulk vss
@@ -413,7 +415,12 @@ set w_nm [expr {round(8*$wo/7/8 * 200)/200.0}]
 set l_rn [expr {round(140/$wo * 200)/200.0}]
 
 # half width of the amplifier rows, for the substrate ties that reach the guard ring
-set amp_half 52.0
+set amp_half 58.0
+# The high-impedance nodes Z and A run on metal5 trunks near the axis, over the
+# capacitor arrays, so that their tracks reach no further than their own devices.
+# The rows keep this gap free at the axis for the trunks' vias.
+set axis_gap 13.0
+array set centre_x {ap -4.8 zp -1.6 zn 1.6 an 4.8}
 
 # C2 array: bottom plates of the fixed units and the switches at vss
 row_build bq1_c2 { cap_array 0 14.29 2.6 {p zp n zn} {p vss n vss} }
@@ -425,7 +432,7 @@ set tri_d [list mos $NL 10.0 1.0 vss vss vss]
 row_build bq1_triode {
     mos_row n [list $tri_d \
         [list mos $NL 10.0 1.0 ap op vc] [list mos $NL 10.0 1.0 an on vc] \
-        [list mos $NL 10.0 1.0 zp ap vc] [list mos $NL 10.0 1.0 zn an vc]] 0.7 14.0
+        [list mos $NL 10.0 1.0 zp ap vc] [list mos $NL 10.0 1.0 zn an vc]] 0.7 0
 }
 
 # Resistors: input sink degeneration, mirror degeneration, Z paths
@@ -433,21 +440,21 @@ row_build bq1_res {
     lassign [row_place [list \
         [list res 0.35 20.5 va zp] \
         [list res 5.73 4.0 skp vss] \
-        [list res 5.73 $l_rn nsip vss] [list res 5.73 $l_rn nsop vss]] 0.0 1.5 1.0] left right top bot
-    list [expr {-$amp_half - 1.9}] [expr {$amp_half + 1.9}] $top $bot
+        [list res 5.73 $l_rn nsip vss] [list res 5.73 $l_rn nsop vss]] 0.0 1.5 $axis_gap] left right top bot
+    list [expr {-$amp_half - 1.9}] [expr {$amp_half + 1.4}] $top $bot
 }
 
 # Input sinks
 set sk_d [list mos $N $w_sk 0.5 vss vss vss]
 set sk [list mos $N $w_sk 0.5 skp ip vbn]
-row_build bq1_sink { mos_row n [concat [list $sk_d] [rep 8 $sk]] 0.7 [expr {$amp_half + 1.9}] }
+row_build bq1_sink { mos_row n [concat [list $sk_d] [rep 8 $sk]] 0.7 [expr {$amp_half + 1.4}] }
 
 # NMOS mirrors, input and output fingers interdigitated
 set nm_d [list mos $N $w_nm 0.35 vss vss vss]
 set nmi [list mos $N $w_nm 0.35 nsip ndp nip]
 set nmo [list mos $N $w_nm 0.35 nsop zp nip]
 row_build bq1_mirror {
-    mos_row n [concat [list $nm_d] [rep 8 $nmi $nmo]] 0.7 [expr {$amp_half + 1.9}]
+    mos_row n [concat [list $nm_d] [rep 8 $nmi $nmo]] 0.7 [expr {$amp_half + 1.4}]
 }
 
 # Common-gate inputs and the mirrors' low-voltage cascodes, gates at vbnc
@@ -455,7 +462,7 @@ set cg_d [list mos $NL $w_cg 0.25 vss vss vss]
 set cg [list mos $NL $w_cg 0.25 ip cdp vbnc]
 set nk [list mos $NL $w_nk 0.25 ndp nip vbnc]
 row_build bq1_cgate {
-    mos_row n [concat [list $cg_d] [rep 10 $cg] [rep 8 $nk]] 0.7 [expr {$amp_half + 1.9}]
+    mos_row n [concat [list $cg_d] [rep 10 $cg] [rep 8 $nk]] 0.7 [expr {$amp_half + 1.4}]
 }
 
 # PMOS cascodes, the two outputs interdigitated
@@ -516,6 +523,7 @@ foreach g $groups {
 set trunk_nets {}
 foreach p $ports { if {[lsearch $trunk_nets $p] < 0} { lappend trunk_nets $p } }
 foreach n [lsort [array names ngroups]] {
+    if {[info exists centre_x($n)]} continue
     if {$ngroups($n) > 1 && [lsearch $trunk_nets $n] < 0} { lappend trunk_nets $n }
 }
 # each net and its mirror take adjacent slots; a net's right trunk mirrors its mirror's left
@@ -571,6 +579,10 @@ foreach g $groups {
         if {[lsearch $ordered $n] >= 0} {
             if {[has_side $n l]} { set xlo($n) [trunk_x $n l] }
             if {[has_side $n r]} { set xhi($n) [trunk_x $n r] }
+        }
+        if {[info exists centre_x($n)]} {
+            set xlo($n) [expr {min($xlo($n), $centre_x($n))}]
+            set xhi($n) [expr {max($xhi($n), $centre_x($n))}]
         }
         set a [expr {$xlo($n) - 1.0}]
         set b [expr {$xhi($n) + 1.0}]
@@ -695,6 +707,14 @@ foreach g $groups {
                 lappend trunk_span($n,$side) $ty
             }
         }
+        if {[info exists centre_x($n)]} {
+            # metal3 track to metal4, then up 0.9 to the metal5 trunk
+            set cx $centre_x($n)
+            via3 $cx $ty
+            rect metal4 [expr {$cx - 0.6}] [expr {$ty - 0.25}] [expr {$cx + 0.6}] [expr {$ty + 1.5}]
+            lappend pending_vias [list via4 $cx [expr {$ty + 0.9}] 0.59]
+            lappend centre_span($n) [expr {$ty + 0.9}]
+        }
     }
     incr gi
 }
@@ -704,6 +724,11 @@ foreach key [array names trunk_span] {
     lassign [split $key ,] n side
     set ys [lsort -real $trunk_span($key)]
     vwire metal2 [trunk_x $n $side] [expr {[lindex $ys 0] - 0.3}] [expr {[lindex $ys end] + 0.3}] 0.3
+}
+
+foreach n [array names centre_span] {
+    set ys [lsort -real $centre_span($n)]
+    vwire metal5 $centre_x($n) [expr {[lindex $ys 0] - 0.8}] [expr {[lindex $ys end] + 0.8}] 1.6
 }
 
 # guard ring around the amplifier, joined to the substrate ties of its NMOS rows
