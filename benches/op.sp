@@ -6,6 +6,11 @@ Vsp sp 0 dc {vicm}
 Vsn sn 0 dc {vicm}
 .include filter.inc
 
+* B1 runs from its schematic or from its extracted layout, whose devices carry no
+* schematic names. This 1 Tohm probe sits on xdut.xb1.xamp_cdp, a net of the extracted
+* netlist only: there it reads the PMOS diode level, on the schematic it reads 0 V.
+Rb1probe xdut.xb1.xamp_cdp 0 1e12
+
 .control
 * Keep the step count in plot const, because every op opens a plot of its own.
 setplot const
@@ -25,7 +30,14 @@ foreach tag vc09 vcdd
   echo "vc_v_$tag = $&vc_level"
 
   * amplifier margins, triode network devices left out
-  foreach block vi s1 b1 b2 b3
+  * B1's devices have names only on its schematic (signoff sim --schematic)
+  set margin_blocks = ( vi s1 b1 b2 b3 )
+  let b1_probe = v(xdut.xb1.xamp_cdp)
+  if b1_probe > 0.3
+    set margin_blocks = ( vi s1 b2 b3 )
+    echo "b1 device margins not measured: B1 is the extracted layout, run with --schematic for them"
+  end
+  foreach block $margin_blocks
     let margin = 10
     foreach dev xmcgp xmcgn xmnkp xmnkn
       let vds_excess = abs(@m.xdut.x{$block}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.x{$block}.xamp.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
