@@ -18,7 +18,15 @@ MISMATCH_JOBS ?= 6
 RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_hot,ff_cold
 RECORD_JOBS ?= 3
 
-.PHONY: all plots test check op mismatch budget crossings records datasheet
+.PHONY: all plots test check op mismatch budget crossings records datasheet layout gds
+
+# B1's layout: Magic draws it from the kit's device generators; the PNG comes from
+# KLayout's Python module, in $(KLAYOUT_PYTHON)
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := build/gds/brivel_bq1.gds
+LAYOUT_PNG := doc/brivel_bq1_layout.png
 
 all: plots
 
@@ -48,8 +56,24 @@ plots: $(PLOTS)/python
 test:
 	$(PYTHON) tests/run.py
 
+$(GDS): layout/brivel_bq1.tcl circuits/brivel_bq1.spice
+	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "layout: PDK_ROOT does not hold sky130A's magicrc" >&2; exit 1; }
+	@mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/brivel_bq1.tcl > build/gds/brivel_bq1.log 2>&1 \
+		|| { tail -20 build/gds/brivel_bq1.log >&2; exit 1; }
+	@grep -q "wrote $(GDS)" build/gds/brivel_bq1.log || { tail -20 build/gds/brivel_bq1.log >&2; exit 1; }
+	@if grep -q "problems occurred" build/gds/brivel_bq1.log; then grep "problems occurred" build/gds/brivel_bq1.log >&2; exit 1; fi
+	@echo "layout: $(GDS)"
+
+gds: $(GDS)
+
+# the GDS and the committed picture of it
+layout: $(GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) $(LAYOUT_PNG)
+
 # Every signoff/*.toml but the included limits files is a configuration.
-check: test
+# signoff builds nothing, so the layout is built first.
+check: test gds
 	@configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$' || true); \
 	if [ -z "$$configs" ]; then echo "check: no configuration in signoff/" >&2; exit 1; fi; \
 	for config in $$configs; do \
@@ -64,7 +88,7 @@ op:
 	@mkdir -p build/op doc
 	@corners=$$($(PYTHON) scripts/op_table.py --corners); \
 	echo "op: corners $$corners, $(OP_JOBS) at a time"; \
-	signoff sim $(CONFIG) op --corner $$corners -j $(OP_JOBS) --out build/op/signoff; \
+	signoff sim $(CONFIG) op --corner $$corners -j $(OP_JOBS) --schematic --out build/op/signoff; \
 	for corner in $${corners//,/ }; do \
 		cp build/op/signoff/spec/op/$$corner/run.log build/op/$$corner.log; \
 	done
