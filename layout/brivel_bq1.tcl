@@ -404,8 +404,19 @@ set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 
-# Sizes of circuits/brivel_amp.spice (wo = 45.8) and circuits/brivel_sk.spice, per finger
-set wo 45.8
+# The section's sizes come from its schematic, circuits/brivel_bq1.spice: the amplifier's
+# output width wo, the unit sides c1 and c2 and the switch widths w1 and w2 (each switch
+# is four fingers). The other sizes are those of circuits/brivel_amp.spice and
+# circuits/brivel_sk.spice, per finger.
+set fh [open circuits/brivel_bq1.spice]
+set sch [read $fh]
+close $fh
+if {![regexp {brivel_amp wo=([0-9.]+)} $sch -> wo] ||
+    ![regexp {brivel_sk c1=([0-9.]+) c2=([0-9.]+) w1=([0-9.]+) w2=([0-9.]+)} $sch -> c1 c2 w1 w2]} {
+    puts stderr "brivel_bq1: the sizes of circuits/brivel_bq1.spice cannot be read"
+    exit 1
+}
+proc finger {w} { return [expr {round($w / 4.0 * 200) / 200.0}] }
 set w_cg 10.0
 set w_sk 10.0
 set w_pd 4.5
@@ -423,9 +434,9 @@ set axis_gap 13.0
 array set centre_x {ap -4.8 zp -1.6 zn 1.6 an 4.8}
 
 # C2 array: bottom plates of the fixed units and the switches at vss
-row_build bq1_c2 { cap_array 0 14.29 2.6 {p zp n zn} {p vss n vss} }
+row_build bq1_c2 { cap_array 0 $c2 [finger $w2] {p zp n zn} {p vss n vss} }
 # C1 array: bottom plates at X
-row_build bq1_c1 { cap_array 0 23.05 10.775 {p ap n an} {p ip n in} }
+row_build bq1_c1 { cap_array 0 $c1 [finger $w1] {p ap n an} {p ip n in} }
 
 # Triode devices R1 and R2 of both halves interleaved under one vc line, dummies at the ends
 set tri_d [list mos $NL 10.0 1.0 vss vss vss]
