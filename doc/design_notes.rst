@@ -352,3 +352,64 @@ the whole filter, and part of its load amplifier's noise, and the model takes
 the larger of the two settings' densities for each stage. This is not corrected
 yet. The model's SNR at 1% THD is therefore pessimistic, and model_snr_48 reads
 47.7 dB at ss_hot.
+
+Layout of B1: vias that Magic dropped
+-------------------------------------
+
+The first drawing of B1 (layout/brivel_bq1.tcl) passed DRC, and LVS found 245
+nets in the layout against 63 in the schematic: most gates, sources and drains
+were open. Two things removed via cuts. A via whose centre fell between two
+points of the 10 nm grid came out 5 nm short of its size, and Magic wrote no cut
+into it ("no room for contacts", 284 such areas in the log); the widths of the
+PMOS outputs put the top of their strips on a 2.5 nm step. And Magic keeps one
+contact type on a spot, so a gate's stack of via1, via2 and via3 at one point
+kept only its last via. Every via and every wire's centre line now snaps to
+10 nm, the gate stack steps down 0.55 um at each via, and ``make gds`` fails
+when Magic's log reports any such problem. Snapping the vias alone left 2.5 nm
+slivers of metal3 between the pads and the tracks (640 met3.2 errors), which the
+snapped centre lines removed.
+
+Layout of B1: a substrate tie on a signal stub
+----------------------------------------------
+
+After the axis gap of the rows was widened for the metal5 trunks, LVS merged A
+of both halves into vss. The triode row's substrate tie took its end, and its
+via to the vss track, from a fixed half width of 14 um, which the wider row had
+outgrown: the via landed on the stub of an R1 strip. Each row's tie now ends at
+least 1 um past its outermost unit. In the same bring-up the NMOS mirror row was
+listed with four finger pairs a half instead of eight (LVS: W = 26.2 um against
+52.3 um), and the row ties that ended 0.1 um from the amplifier's guard ring
+broke the licon, li and metal1 spacings; they now stop 0.6 um short of it, and
+the ring reaches vss through the substrate.
+
+Wiring capacitance of the drawn B1
+----------------------------------
+
+The first drawing ran every net that meets in two channels on metal2 trunks at
+both outer sides of the layout, about 200 um from the axis, because the C1
+array sets the width. The tracks of Z and A then crossed the whole width in
+every channel. Magic's extraction gave 723 fF on each A (ap) and 653 fF on each
+Z (zp), against C2 = 0.82 pF at code 0, and the bq1 bench on that netlist read
+qp 0.718 (ss_cold) to 0.820 (ff_cold) and fp 92.0 to 109.7 MHz, against
+0.916 to 1.002 and 83.3 to 100.7 MHz on the schematic (``signoff sim
+signoff/brivel_bq1.toml bq1`` at the five corners). Z and A now run on metal5
+trunks beside the axis, over the capacitor arrays, so that their tracks end at
+their own devices: A fell to 613 fF and Z to 412 fF. Of what is left on A, 47 fF
+lies between the top plate and the bottom plate of each C1 unit beyond the
+unit's own model (the extracted fringe of the plates), 96 fF goes to X through
+the fixed units, and 95 fF to vss; each switched unit's bottom plate also
+carries its own capacitance to the substrate, which an open switch leaves in
+series with the unit on A. On Z, 143 fF go to vss and 40 fF to the other Z.
+
+With the metal5 trunks, B1's qp in ``signoff run signoff/brivel.toml`` still read
+0.834 (ff_hot) to 0.925 and missed bq1_qp. The wiring on Z lies in parallel with
+C2, so C2 was drawn smaller: at 13.0 um a side B1 alone read qp 0.886 to 0.987, at
+12.5 um (23% less area, now in circuits/brivel_bq1.spice and drawn) 0.899 to 1.011,
+and the whole filter meets every binding row (the document "Extracted B1 against
+the schematic"). The wiring does not follow the range code, so the smaller C2 leaves
+qp at code 0 at 0.878 and at code 7 at 1.117 (tt), outside the band of the rows
+bq1_qp_code0 and bq1_qp_code7, and the pole pair sits 4 to 5% higher against the -90
+degree point than on the schematic (bq1_fp_drawn, 93.0 to 104.9 MHz). Both stay
+pending. The whole-filter capacitor fit (design/fit_caps.py) was not run: it moves
+B1's schematic sides, and the drawn B1 now fixes them. Less wiring on Z, such as
+the C2 array beside the amplifier rows instead of below C1, is the next step.

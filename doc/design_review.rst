@@ -185,3 +185,38 @@ a cost with no row at stake.
      - minor
      - No circuit is affected.
      - none
+   * - L1
+     - B1 has the highest qp, and the second-order error of its triode devices cancels only if both halves are alike; unequal wiring of the halves leaves a difference in their Z and A loads.
+     - risks bq1_qp and thd_25
+     - Each row of layout/brivel_bq1.tcl is given for the p half and drawn again as its mirror about the axis with the p and n nets swapped; the trunks at the outer sides and the metal5 trunks of Z and A are mirrored too. Only the cross-coupled cascode outputs (Mc2) make the Z tracks of a channel unequal in height.
+     - lvs of ``signoff run signoff/brivel_bq1.toml``; the pex netlist of that run gives 613 and 608 fF on ap and an, 412 and 408 fF on zp and zn.
+   * - L2
+     - Mirrors whose devices lie apart follow the process gradient, and row ends etch unlike the middle.
+     - risks edge_sigma and power
+     - Every mirror is a row of one-finger units: the PMOS diode with its two outputs interleaved (O1 D O2 D), the NMOS mirror input and output alternating, the two PMOS cascodes in O1 O2 O2 O1 order. Each transistor row ends in a dummy tied to its bulk, which LVS drops as a shorted dummy.
+     - lvs and drc of ``signoff run signoff/brivel_bq1.toml``; mc40 on the extracted B1 (``signoff run signoff/brivel.toml``).
+   * - L3
+     - The capacitor ratios set fp and qp, and the range units must step alike on both sides.
+     - risks bq1_qp and group_delay
+     - C1 and C2 are each an array of two rows of nine equal MIM units, the p and n units point-symmetric about the array's centre so that their centroids share x (and every switched group of two or four units shares its centroid too), ringed by dummy units whose plates are tied to vss. Each range switch sits in the column gap beside its unit, with a substrate tie beside it.
+     - lvs of ``signoff run signoff/brivel_bq1.toml``; bq1_qp_code0 and bq1_qp_code7 on the extracted B1 at tt.
+   * - L4
+     - The triode devices of the two halves under different gate lines or in different places see different thresholds.
+     - risks bq1_qp and thd_25
+     - R1 and R2 of both halves are one row of one-finger units, p and n interleaved, every gate on the one vc track, with dummies at the ends.
+     - lvs of ``signoff run signoff/brivel_bq1.toml``; thd25 on the extracted B1.
+   * - L5
+     - NMOS bodies far from a substrate tie debias under substrate current; two grounds that tap the substrate are shorted.
+     - minor
+     - A substrate tie runs above every NMOS row and beside every range switch, a tie ring surrounds the amplifier, and vss is the one ground: every tie reaches it.
+     - drc and lvs of ``signoff run signoff/brivel_bq1.toml``.
+   * - L6
+     - Z and A tracks that cross the whole layout load the high-impedance nodes (723 fF on A and 653 fF on Z in the first drawing).
+     - blocks bq1_qp
+     - Z and A run on metal5 trunks beside the axis, so that their tracks end at their own devices, and C2 is drawn 23% smaller to take up the rest at the 40 MHz setting (design notes, "Wiring capacitance of the drawn B1"). The wiring does not scale with the code, so qp at codes 0 and 7 still misses.
+     - bq1_fp_drawn (missed, pending) and bq1_qp_drawn of ``signoff run signoff/brivel_bq1.toml``; bq1_qp, bq1_qp_code0 and bq1_qp_code7 (the last two missed, pending) of ``signoff run signoff/brivel.toml``.
+   * - L7
+     - A dummy tied to a signal net is an extra device that simulates as a leak.
+     - minor
+     - The planted fault tests/faults/layout_dummy_on_op.patch ties the outer strips of the triode row's dummies to op and on.
+     - faults of ``signoff run signoff/brivel_bq1.toml``: LVS fails on the fault.

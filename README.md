@@ -51,9 +51,12 @@ the code follows temperature in use.
 
 ## Results
 
-The figures below come from `signoff run signoff/brivel.toml` (the CI run), on
-the schematic netlists of every block with estimated wire loads. No block is
-drawn yet, so no figure comes from an extracted layout. Each row gives the worst
+The figures below come from `signoff run signoff/brivel.toml` (the CI run) at
+an earlier commit, on the schematic netlists of every block with estimated wire
+loads. B1 is now drawn (layout/brivel_bq1.tcl, picture in doc/brivel_bq1_layout.png),
+and every whole-filter bench simulates its extracted netlist; the document
+"Extracted B1 against the schematic" gives each row's worst figure both ways,
+with the runs that made them. Each row below gives the worst
 value over the five corners, where it occurs and the code that the rule used there.
 
 | Row | Limit | Worst | Where | Code | Status |
@@ -102,6 +105,8 @@ list.
 | `make` | Tunes the filter to 40 MHz at tt, runs the PRBS eye, and writes the response and eye plots to build/plots/ (installs matplotlib into build/venv when Python lacks it) |
 | `make check` | The test command that CI runs: the measurement tests, then `signoff run` on each configuration in signoff/, then the pending list |
 | `make test` | The measurement tests alone |
+| `make gds` | Draws B1 with Magic from layout/brivel_bq1.tcl into build/gds/brivel_bq1.gds (`make check` does this first) |
+| `make layout` | The GDS and its picture, doc/brivel_bq1_layout.png, drawn by scripts/layout_png.py with KLayout's Python module |
 | `make op` | The operating point at the five corners, written to doc/op_table.md |
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
