@@ -189,7 +189,7 @@ a cost with no row at stake.
      - B1 has the highest qp, and the second-order error of its triode devices cancels only if both halves are alike; unequal wiring of the halves leaves a difference in their Z and A loads.
      - risks bq1_qp and thd_25
      - Each row of layout/brivel_bq1.tcl is given for the p half and drawn again as its mirror about the axis with the p and n nets swapped; the trunks at the outer sides and the metal5 trunks of Z and A are mirrored too. Only the cross-coupled cascode outputs (Mc2) make the Z tracks of a channel unequal in height.
-     - lvs of ``signoff run signoff/brivel_bq1.toml``; the pex netlist of that run gives 613 and 608 fF on ap and an, 412 and 408 fF on zp and zn.
+     - lvs of ``signoff run signoff/brivel_bq1.toml``; the pex netlist of that run gives 613 and 608 fF on ap and an, 364 and 360 fF on zp and zn (C2 units of 12.5 um).
    * - L2
      - Mirrors whose devices lie apart follow the process gradient, and row ends etch unlike the middle.
      - risks edge_sigma and power

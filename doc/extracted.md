@@ -54,7 +54,7 @@ bq1_qp_code0 and bq1_qp_code7 miss; they stay in signoff/pending with these figu
 **Largest shift.** The largest moves are B1's qp at code 7 (+0.111, out of its band),
 the group delay deviation at code 0 (+3.6 points) and at the 40 MHz setting (+3.1
 points), and the setting error of the mismatch bench (+2.0 points, still within 3%).
-All come from the wiring capacitance on B1's high-impedance nodes Z and A (412 and
+All come from the wiring capacitance on B1's high-impedance nodes Z and A (364 and
 613 fF each in the extraction of `signoff run signoff/brivel_bq1.toml`), which does
 not scale with the range code. C2 was drawn 23% smaller to take up the wiring on Z at
 the 40 MHz setting (code 2 or 3): that centres bq1_qp at every corner, but leaves qp
