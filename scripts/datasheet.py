@@ -16,7 +16,10 @@ import op_table
 
 TABLE_BEGIN = "<!-- electrical table begin -->"
 TABLE_END = "<!-- electrical table end -->"
+RANGE_BEGIN = "<!-- range table begin -->"
+RANGE_END = "<!-- range table end -->"
 LAW_NAME = re.compile(r"^code(\d)_vc(\d+)_(v|mhz)$")
+SPAN_NAME = re.compile(r"^code(\d)_(low|high)_mhz$")
 CODES = 8
 
 
@@ -144,19 +147,55 @@ def table(rows, values, pending):
     return "\n".join(lines) + "\n"
 
 
-def splice(document_path, text):
+def splice(document_path, text, begin=TABLE_BEGIN, end=TABLE_END):
     try:
         with open(document_path) as handle:
             document = handle.read()
     except OSError as error:
         raise DatasheetError(f"cannot read {document_path}: {error.strerror}")
-    if document.count(TABLE_BEGIN) != 1 or document.count(TABLE_END) != 1:
-        raise DatasheetError(f"{document_path} must hold one pair of table markers")
-    head, rest = document.split(TABLE_BEGIN)
-    _, tail = rest.split(TABLE_END)
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise DatasheetError(f"{document_path} must hold one {begin} and one {end}")
+    head, rest = document.split(begin)
+    _, tail = rest.split(end)
     with open(document_path, "w") as handle:
-        handle.write(f"{head}{TABLE_BEGIN}\n{text}{TABLE_END}{tail}")
-    print(f"datasheet: wrote the electrical table into {document_path}")
+        handle.write(f"{head}{begin}\n{text}{end}{tail}")
+    print(f"datasheet: wrote a table into {document_path}")
+
+
+def read_spans(log_path):
+    """Lowest working edge and edge at vdd of every code, as {code: (low, high)} in MHz."""
+    try:
+        with open(log_path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {log_path}: {error.strerror}")
+    figures = {}
+    for number, line in enumerate(lines, start=1):
+        match = op_table.FIGURE_LINE.match(line)
+        if match and SPAN_NAME.match(match.group(1)):
+            op_table.add_figure(figures, line, f"{log_path}:{number}", DatasheetError)
+    spans = {}
+    for code in range(CODES):
+        low, high = figures.get(f"code{code}_low_mhz"), figures.get(f"code{code}_high_mhz")
+        if low is None or high is None:
+            raise DatasheetError(f"{log_path} holds no span of code {code}")
+        if not 0 < low < high:
+            raise DatasheetError(f"{log_path}: code {code} spans {low} to {high} MHz")
+        spans[code] = (low, high)
+    return spans
+
+
+def range_table(spec, corners):
+    """Edge span of every code at tt, and the span that every corner reaches."""
+    spans = {corner: read_spans(os.path.join(spec, "tune", corner, "run.log")) for corner in corners}
+    lines = ["| Code | C / C0 | Edge at tt (MHz) | Edge at every corner (MHz) |", "|---|---|---|---|"]
+    for code in range(CODES):
+        low, high = spans["tt"][code]
+        common_low = max(spans[corner][code][0] for corner in corners)
+        common_high = min(spans[corner][code][1] for corner in corners)
+        common = f"{common_low:.1f} to {common_high:.1f}" if common_low < common_high else "none"
+        lines.append(f"| {code} | {1 + code / 2:g} | {low:.1f} to {high:.1f} | {common} |")
+    return "\n".join(lines) + "\n"
 
 
 def read_law(log_path):
@@ -324,10 +363,12 @@ def main(argv=None):
         rows = read_rows(options.config)
         values = read_values(os.path.join(options.spec, "values.csv"))
         pending = read_pending(options.pending)
+        corners = options.corners.split(",")
         splice(options.datasheet, table(rows, values, pending))
+        splice(options.datasheet, range_table(options.spec, corners), RANGE_BEGIN, RANGE_END)
         if options.plots:
             os.makedirs(options.plots, exist_ok=True)
-            plot_law(options.spec, options.corners.split(","), os.path.join(options.plots, "datasheet_law.png"))
+            plot_law(options.spec, corners, os.path.join(options.plots, "datasheet_law.png"))
             plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"))
             plot_linearity(options.spec, os.path.join(options.plots, "datasheet_linearity.png"))
             import plot

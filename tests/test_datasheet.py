@@ -157,6 +157,43 @@ def law_log(codes=range(8), points=3, skip=None):
     return "\n".join(lines) + "\n"
 
 
+def span_log(spans):
+    return "".join(f"code{code}_low_mhz = {low}\ncode{code}_high_mhz = {high}\n" for code, (low, high) in spans.items())
+
+
+class Spans(Folder):
+
+    def spans(self, shift=0.0):
+        return {code: (10.0 + shift + code, 80.0 + shift - 5 * code) for code in range(8)}
+
+    def test_common_span_takes_the_highest_low_and_lowest_high(self):
+        spec = os.path.join(self.folder, "spec")
+        for corner, shift in (("tt", 0.0), ("ss", -5.0), ("ff", 5.0)):
+            os.makedirs(os.path.join(spec, "tune", corner))
+            self.write(os.path.join("spec", "tune", corner, "run.log"), span_log(self.spans(shift)))
+        for corners in (["tt", "ss", "ff"], ["tt", "ff", "ss"]):
+            lines = datasheet.range_table(spec, corners).splitlines()
+            self.assertEqual(lines[2], "| 0 | 1 | 10.0 to 80.0 | 15.0 to 75.0 |")
+            self.assertEqual(lines[9], "| 7 | 4.5 | 17.0 to 45.0 | 22.0 to 40.0 |")
+
+    def test_missing_code_fails(self):
+        spans = self.spans()
+        del spans[5]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_spans(self.write("run.log", span_log(spans)))
+
+    def test_swapped_span_fails(self):
+        spans = self.spans()
+        spans[2] = (spans[2][1], spans[2][0])
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_spans(self.write("run.log", span_log(spans)))
+
+    def test_garbled_span_fails(self):
+        text = span_log(self.spans()).replace("code3_high_mhz = 65.0", "code3_high_mhz = 65,0")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_spans(self.write("run.log", text))
+
+
 class Law(Folder):
 
     def test_known_law_is_read_in_order(self):
