@@ -141,6 +141,7 @@ int main(int argc, char** argv) {
     std::vector<double> block;
     block.reserve(4096);
     long written = 0;
+    double total = 0.0;
     for (long n = 0; n < settle_steps + record_steps; ++n) {
         double moment = (n + 1 - settle_steps) * kStep;
         double level = 0.0;
@@ -156,9 +157,13 @@ int main(int argc, char** argv) {
         model.eval();
         model.clk = 1;
         model.eval();
+        // Keep the mean of each group of steps, not its last step: the buffer's white noise
+        // reaches the output unfiltered, and a picked sample would fold all of it into the record.
         long kept = n - settle_steps;
+        if (kept >= 0) total += model.vout;
         if (kept >= 0 && kept % options.decimate == options.decimate - 1) {
-            block.push_back(model.vout);
+            block.push_back(total / options.decimate);
+            total = 0.0;
             if (block.size() == block.capacity()) {
                 written += std::fwrite(block.data(), sizeof(double), block.size(), out);
                 block.clear();
