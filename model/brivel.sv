@@ -54,6 +54,22 @@ module brivel (
     endcase
   endfunction
 
+  // position of a setting along the tuning range, the mean log fp of the sections
+  function automatic real position(input int code, input real at);
+    real total;
+    total = 0.0;
+    for (int section = 0; section < 4; section++) total = total + $ln(interpolate(section, code, 0, at));
+    return total / 4.0;
+  endfunction
+
+  function automatic real share_between(input real here, input real low, input real high);
+    real share;
+    share = (here - low) / (high - low);
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    return share;
+  endfunction
+
   // static curve: gain, clipping and curvature
   function automatic real curve(input real x, input real gain, input real level, input real c2, input real c3);
     real u;
@@ -105,6 +121,9 @@ module brivel (
   real white_sigma [0:STAGE_COUNT-1];
   real lorentz_pole [0:LORENTZ_COUNT-1];
   real lorentz_sigma [0:STAGE_COUNT-1];
+  real section_clip [0:3];
+  real section_c2 [0:3];
+  real section_c3 [0:3];
 
   // Coefficients follow vc and the code, and are worked out again only when either moves.
   real set_vc;
@@ -112,6 +131,8 @@ module brivel (
   logic coefficients_set;
 
   task automatic set_coefficients();
+    real here, low, high, share, white, flicker;
+    int segment;
     omega[VI] = 2.0 * PI * VI_FP;
     damping[VI] = 0.0;
     gain[VI] = VI_GAIN;
@@ -127,11 +148,42 @@ module brivel (
     gain[BUF] = BUF_GAIN;
     zero[BUF] = BUF_ZERO;
 
+    // Curves and noise are linear between their anchor settings along the mean log fp,
+    // and held at the end anchors outside them.
+    here = position(int'(range_code), vc);
+
+    // static curves of the sections
+    segment = 0;
+    while (segment < CURVE_ANCHORS - 2 && here > position(CURVE_CODE[segment + 1], CURVE_VC[segment + 1]))
+      segment = segment + 1;
+    low = position(CURVE_CODE[segment], CURVE_VC[segment]);
+    high = position(CURVE_CODE[segment + 1], CURVE_VC[segment + 1]);
+    share = share_between(here, low, high);
+    for (int section = 0; section < 4; section++) begin
+      section_clip[section] = SECTION_CLIP[segment][section]
+                              + share * (SECTION_CLIP[segment + 1][section] - SECTION_CLIP[segment][section]);
+      section_c2[section] = SECTION_C2[segment][section]
+                            + share * (SECTION_C2[segment + 1][section] - SECTION_C2[segment][section]);
+      section_c3[section] = SECTION_C3[segment][section]
+                            + share * (SECTION_C3[segment + 1][section] - SECTION_C3[segment][section]);
+    end
+
+    // noise densities
+    segment = 0;
+    while (segment < NOISE_ANCHORS - 2 && here > position(NOISE_CODE[segment + 1], NOISE_VC[segment + 1]))
+      segment = segment + 1;
+    low = position(NOISE_CODE[segment], NOISE_VC[segment]);
+    high = position(NOISE_CODE[segment + 1], NOISE_VC[segment + 1]);
+    share = share_between(here, low, high);
+
     // One-sided density S sampled every STEP has variance S / (2 STEP). Each
     // Lorentzian of the bank carries S_f ln(10), so that the bank sums to S_f / f.
     for (int stage = 0; stage < STAGE_COUNT; stage++) begin
-      white_sigma[stage] = $sqrt(NOISE_WHITE[stage] / (2.0 * STEP));
-      lorentz_sigma[stage] = $sqrt(NOISE_FLICKER[stage] * $ln(10.0));
+      white = NOISE_WHITE[segment][stage] + share * (NOISE_WHITE[segment + 1][stage] - NOISE_WHITE[segment][stage]);
+      flicker = NOISE_FLICKER[segment][stage]
+                + share * (NOISE_FLICKER[segment + 1][stage] - NOISE_FLICKER[segment][stage]);
+      white_sigma[stage] = $sqrt(white / (2.0 * STEP));
+      lorentz_sigma[stage] = $sqrt(flicker * $ln(10.0));
     end
     for (int k = 0; k < LORENTZ_COUNT; k++)
       lorentz_pole[k] = $exp(-2.0 * PI * LORENTZ_LOW * (10.0 ** k) * STEP * FLICKER_EVERY);
@@ -231,7 +283,7 @@ module brivel (
           stage_noise(section + 1, noise);
           current = current + noise;
         end
-        advance(section + 1, curve(current, 1.0, SECTION_CLIP[section], SECTION_C2[section], SECTION_C3[section]),
+        advance(section + 1, curve(current, 1.0, section_clip[section], section_c2[section], section_c3[section]),
                 current);
       end
 

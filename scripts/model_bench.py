@@ -16,6 +16,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import eye
 import model_fit
+import noise_groups
 import response
 from model_fit import FitError
 
@@ -34,10 +35,26 @@ VC_STEP = 0.1
 # settings in MHz; the first and last also take the transistors' noise
 SETTINGS = (25, 30, 35, 40, 45, 50)
 NOISE_SETTINGS = (25, 50)
+# settings of the sections' static curves; the V-I converter and the buffer take the middle one
+CURVE_SETTINGS = (25, 40, 50)
+CURVE_MIDDLE = 40
 EYE_SETTINGS = {25: 62.5e6, 40: 100e6, 50: 125e6}
 
 SECTION_SWEEP = "ac dec 40 100k 2g"
-NOISE_SWEEP = "dec 20 10k 1g"
+GAIN_SWEEP = "dec 50 10k 1g"
+NOISE_START = 10e3
+# the whole filter's noise by device, one density for every device and part
+SPECTRA_SWEEP = "dec 50 10k"
+# Device densities must add up in power to the total within this share.
+SPECTRA_TOLERANCE = 1e-3
+# blocks of the whole filter's .noise, by the model's stage names
+NOISE_BLOCKS = {"vi": "vi", "s1": "s1", "b1": "b1", "b2": "b2", "b3": "b3", "buffer": "buf", "bias": "bias",
+                "other": "other"}
+# Bias noise below this share of the output noise (%) is left out, since the differential
+# outputs of a balanced netlist carry next to none and its shape cannot be fitted.
+BIAS_NEGLIGIBLE_PCT = 0.01
+# points where the model adds noise: S1 to B3 at their inputs, the buffer at its output
+ENTRIES = ("s1", "b1", "b2", "b3", "buf")
 # quasi-static transfer: a fast step to the lowest drive, then a slow ramp to the highest
 RAMP_START = 0.2e-6
 RAMP_TIME = 2e-6
@@ -144,11 +161,11 @@ def fixed_ac_body(stage, code, vc, vdd):
         "destroy $curplot"]
 
 
-def ramp_body(stage, code, vc, vdd):
+def ramp_body(name, code, vc, vdd):
     """A slow rising ramp of the drive, for the quasi-static transfer."""
     return ["save no"] + code_lines(code, vdd) + [
         f"alter @vvc[dc] = {vc:.6g}", f"tran {RAMP_STEP:g} {RAMP_START + RAMP_TIME:g} 0 {RAMP_STEP:g}",
-        "let out = v(no)", f"wrdata ramp_{stage}.txt out"]
+        "let out = v(no)", f"wrdata {name}.txt out"]
 
 
 def ramp_source(stage):
@@ -163,13 +180,13 @@ def ramp_level(stage, moment):
     return np.interp(moment, [0, RAMP_START, RAMP_START + RAMP_TIME], [0, -top, top])
 
 
-def noise_body(stage, code, vc, tag, vdd):
-    source = "vd" if stage == "vi" else "idrv"
-    return code_lines(code, vdd) + [
-        f"alter @vvc[dc] = {vc:.6g}", "save no", f"ac {NOISE_SWEEP}", "let gain = v(no)",
-        f"wrdata gain_{stage}_{tag}.txt gain", "destroy $curplot", "save all",
-        f"noise v(no) {source} {NOISE_SWEEP}", "setplot noise1", "let density = onoise_spectrum",
-        f"wrdata noise_{stage}_{tag}.txt density"]
+def gain_body(stage, points, vdd):
+    body = ["save no"]
+    for tag, code, vc, _ in points:
+        body += code_lines(code, vdd) + [
+            f"alter @vvc[dc] = {vc:.6g}", f"ac {GAIN_SWEEP}", "let gain = v(no)",
+            f"wrdata gain_{stage}_{tag}.txt gain", "destroy $curplot"]
+    return body
 
 
 def filter_deck(paths):
@@ -179,7 +196,16 @@ def filter_deck(paths):
     for setting in SETTINGS:
         fragment = "snr.inc" if setting in NOISE_SETTINGS else "trim.inc"
         lines += ["setplot const", f"echo \"model_setting = {setting}\"", f"let target = {setting}e6",
-                  f".include {os.path.join(BENCHES, fragment)}", "setplot const", "save outp outn"]
+                  f".include {os.path.join(BENCHES, fragment)}", "setplot const"]
+
+        # The summary argument 1 gives every device's density in the spectral plot, the one
+        # before the integrated plot that the analysis leaves current.
+        if setting in NOISE_SETTINGS:
+            lines += ["if trim_found", "let spectra_stop = 2 * trim_edge", "save all",
+                      f"noise v(outp,outn) vsp {SPECTRA_SWEEP} $&spectra_stop 1", "setplot previous",
+                      "set filetype=binary", f"write spectra{setting}.raw", "destroy $curplot", "end",
+                      "setplot const"]
+        lines += ["save outp outn"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -227,6 +253,70 @@ def read_complex(path, name):
         raise BenchError(str(error))
 
 
+def read_spectra(path):
+    """Frequency and every density (V/sqrt(Hz)) of a binary raw file of real vectors."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    marker = data.find(b"\nBinary:\n")
+    if marker < 0:
+        raise BenchError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    listing = False
+    for line in header:
+        if listing:
+            words = line.split()
+            if len(words) < 2 or words[0] != str(len(names)):
+                raise BenchError(f"{path}: '{line.strip()}' is not variable {len(names)}")
+            names.append(words[1])
+            continue
+        key, colon, value = line.partition(":")
+        if key.strip() == "Variables":
+            listing = True
+        elif colon:
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real" or "Noise Spectral Density" not in fields.get("Plotname", ""):
+        raise BenchError(f"{path} is not a real noise spectral density plot")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BenchError(f"{path} has no counts of variables and points")
+    if len(names) != count or not names or names[0] != "frequency":
+        raise BenchError(f"{path} lists {len(names)} of its {count} variables, or not frequency first")
+    values = np.frombuffer(data[marker + len("\nBinary:\n"):], dtype="<f8")
+    if values.size != count * points:
+        raise BenchError(f"{path} holds {values.size} values, not {count} times {points}")
+    table = values.reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return table[:, 0], {name: table[:, index] for index, name in enumerate(names) if index}
+
+
+def block_spectra(vectors, path):
+    """Output power density (V^2/Hz) of every block, from the densities of the devices."""
+    if "onoise_spectrum" not in vectors:
+        raise BenchError(f"{path} holds no onoise_spectrum")
+    # ngspice names a BSIM4 device's density onoise.m.<path> and a resistor's onoise_r.<path>
+    names = {name[len("onoise") + 1:]: name for name in vectors
+             if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
+    blocks = {}
+    for name, vector in names.items():
+        device, part = noise_groups._split(name, names)
+        if part is not None:
+            continue
+        block, _ = noise_groups.classify(noise_groups.instance(device))
+        stage = NOISE_BLOCKS[block]
+        blocks[stage] = blocks.get(stage, 0.0) + vectors[vector] ** 2
+    total = vectors["onoise_spectrum"] ** 2
+    if not blocks or np.any(np.abs(sum(blocks.values()) / total - 1) > SPECTRA_TOLERANCE):
+        raise BenchError(f"{path}: the devices' densities do not add up to onoise_spectrum")
+    return blocks
+
+
 def settings_from(log):
     """Code, vc and edge of every setting from the filter deck's log, with the snr.inc
     figures where it printed them."""
@@ -251,8 +341,8 @@ def settings_from(log):
         missing = [name for name in ("trim_code", "trim_vc_v", "trim_edge_mhz") if name not in figures]
         if missing:
             raise BenchError(f"the trim search printed no {', '.join(missing)} at the {setting} MHz setting")
-        if setting in NOISE_SETTINGS and "snr_db" not in figures:
-            raise BenchError(f"the transistors' SNR is missing at the {setting} MHz setting")
+        if setting in NOISE_SETTINGS and not {"snr_db", "noise_uv"} <= set(figures):
+            raise BenchError(f"the transistors' SNR or noise is missing at the {setting} MHz setting")
     return found
 
 
@@ -289,39 +379,86 @@ def first_valid(tables, grid):
     return first
 
 
+def ramp_runs():
+    """Stage and setting of every ramp: the sections at each curve setting, the others at the middle."""
+    return [(stage, setting) for stage in STAGES
+            for setting in (CURVE_SETTINGS if stage in SECTIONS else (CURVE_MIDDLE,))]
+
+
 def fit_clips(folder):
-    """Gain, clipping level and curvature of every stage from the rising part of its ramp."""
+    """Gain, clipping level and curvature of every stage and setting from the rising part of
+    its ramp, by (stage, setting)."""
     clips = {}
-    for stage in STAGES:
-        moment, value = read_real(os.path.join(folder, f"ramp_{stage}.txt"), "out")
+    for stage, setting in ramp_runs():
+        moment, value = read_real(os.path.join(folder, f"ramp_{stage}_{setting}.txt"), "out")
         rising = moment > RAMP_START + 10 * RAMP_STEP
         try:
-            clips[stage] = model_fit.clip(ramp_level(stage, moment[rising]), value[rising])
+            clips[stage, setting] = model_fit.clip(ramp_level(stage, moment[rising]), value[rising])
         except FitError as error:
-            raise BenchError(f"{stage} transfer: {error}")
+            raise BenchError(f"{stage} transfer at the {setting} MHz setting: {error}")
     return clips
 
 
+def power_transfers(folder, tag, frequency):
+    """Power transfer to the output from each point where the model adds noise, the product
+    of the stage benches' gains from that point on, at the given frequencies."""
+    gains = {}
+    for stage in ENTRIES:
+        gain_f, gain = read_complex(os.path.join(folder, f"gain_{stage}_{tag}.txt"), "gain")
+        if frequency[0] < gain_f[0] * (1 - 1e-9) or frequency[-1] > gain_f[-1] * (1 + 1e-9):
+            raise BenchError(f"the gain sweep of {stage} does not span the noise sweep")
+        gains[stage] = np.exp(np.interp(np.log(frequency), np.log(gain_f), np.log(np.abs(gain) ** 2)))
+    transfers = {"buf": np.ones_like(frequency)}
+    following = gains["buf"]
+    for stage in reversed(SECTIONS):
+        following = gains[stage] * following
+        transfers[stage] = following
+    return transfers
+
+
 def fit_noise(folder, points):
-    """White and flicker parts of each stage's noise, input-referred for the sections,
-    at the output for the V-I converter and the buffer, the larger of the settings."""
+    """White and flicker parts of each stage's noise at each noise setting, from the whole
+    filter's .noise by device, referred to the point where the model adds it: the input of
+    S1 to B3, the output current of the V-I converter and the output voltage of the buffer.
+
+    Returns the parts by (stage, tag), and the shares of the output noise and the entry
+    of the bias generator by tag."""
     noise = {}
-    for stage in STAGES:
-        parts = []
-        for tag, _, _, edge in points:
-            frequency, density = read_real(os.path.join(folder, f"noise_{stage}_{tag}.txt"), "density")
-            power = density ** 2
-            if stage in SECTIONS:
-                gain_f, gain = read_complex(os.path.join(folder, f"gain_{stage}_{tag}.txt"), "gain")
-                if gain_f.size != frequency.size or np.any(np.abs(gain_f / frequency - 1) > 1e-6):
-                    raise BenchError(f"the gain and noise sweeps of {stage} differ")
-                power = power / np.abs(gain) ** 2
+    bias = {}
+    for tag, _, _, edge in points:
+        path = os.path.join(folder, f"spectra{tag}.raw")
+        frequency, vectors = read_spectra(path)
+        blocks = block_spectra(vectors, path)
+        transfers = power_transfers(folder, tag, frequency)
+        stop = 2 * edge
+        densities = {stage: blocks.get(stage, np.zeros_like(frequency)) for stage in STAGES}
+
+        # the pins' sources and any other top-level device go with the V-I converter
+        densities["vi"] = densities["vi"] + blocks.get("other", 0.0)
+
+        # The bias generator feeds every stage; its noise goes in once, at the point whose
+        # transfer best matches its shape.
+        total = model_fit.output_power(frequency, vectors["onoise_spectrum"] ** 2, NOISE_START, stop)
+        share = 0.0
+        entry = None
+        if "bias" in blocks:
+            share = 100 * model_fit.output_power(frequency, blocks["bias"], NOISE_START, stop) / total
+        if share > BIAS_NEGLIGIBLE_PCT:
             try:
-                parts.append(model_fit.noise_density(frequency, power, 2 * edge))
+                entry = ENTRIES[model_fit.entry(frequency, blocks["bias"], [transfers[name] for name in ENTRIES],
+                                                stop)]
             except FitError as error:
-                raise BenchError(f"{stage} noise at the {tag} setting: {error}")
-        noise[stage] = (max(white for white, _ in parts), max(flicker for _, flicker in parts))
-    return noise
+                raise BenchError(f"bias noise at the {tag} MHz setting: {error}")
+            densities[entry] = densities[entry] + blocks["bias"]
+        bias[tag] = (share, entry)
+
+        for stage in STAGES:
+            transfer = transfers["s1" if stage == "vi" else stage]
+            try:
+                noise[stage, tag] = model_fit.referred_noise(frequency, densities[stage], transfer, NOISE_START, stop)
+            except FitError as error:
+                raise BenchError(f"{stage} noise at the {tag} MHz setting: {error}")
+    return noise, bias
 
 
 # Parameters
@@ -336,7 +473,30 @@ def sv_array(values):
     return sv_real(values)
 
 
-def write_parameters(path, corner, grid, tables, first, clips, linear, noise):
+def position(tables, first, grid, code, vc):
+    """Mean log fp of the sections at a code and vc, linear between the fitted points; the
+    model reads the same position by its spline."""
+    total = 0.0
+    for stage in SECTIONS:
+        start = first[stage, code]
+        fps = [tables[stage, code, max(index, start)][1] for index in range(len(grid))]
+        total += math.log(np.interp(vc, grid, fps))
+    return total / len(SECTIONS)
+
+
+def anchor_lines(name, anchors, tables, first, grid):
+    """Code and vc of each anchor setting, which must rise along the tuning range."""
+    places = [position(tables, first, grid, code, vc) for _, code, vc in anchors]
+    if any(later <= earlier for earlier, later in zip(places, places[1:])):
+        raise BenchError(f"the {name.lower()} settings {', '.join(str(s) for s, _, _ in anchors)} MHz do not rise "
+                         "in the sections' fp")
+    return [f"localparam int {name}_ANCHORS = {len(anchors)};",
+            f"localparam int {name}_CODE [0:{len(anchors) - 1}] = '{{" + ", ".join(str(code) for _, code, _ in anchors)
+            + "};",
+            f"localparam real {name}_VC [0:{len(anchors) - 1}] = {sv_array([vc for _, _, vc in anchors])};"]
+
+
+def write_parameters(path, corner, grid, tables, first, clips, linear, noise, anchors):
     lines = [f"// Brivel model parameters at {corner}, written by scripts/model_bench.py", "",
              f"localparam real STEP = {sv_real(STEP)};",
              f"localparam int VC_COUNT = {len(grid)};",
@@ -362,24 +522,30 @@ def write_parameters(path, corner, grid, tables, first, clips, linear, noise):
                  ", ".join("'{" + ", ".join(str(v) for v in row) + "}" for row in starts) + "};")
     lines.append("")
 
-    # static curves of the sections
+    # static curves of the sections at each curve setting
+    curves = [(setting, code, vc) for setting, code, vc in anchors if setting in CURVE_SETTINGS]
+    lines += anchor_lines("CURVE", curves, tables, first, grid)
     for name, part in (("CLIP", 1), ("C2", 2), ("C3", 3)):
-        lines.append(f"localparam real SECTION_{name} [0:3] = {sv_array([clips[stage][part] for stage in SECTIONS])};")
+        table = [[clips[stage, setting][part] for stage in SECTIONS] for setting, _, _ in curves]
+        lines.append(f"localparam real SECTION_{name} [0:{len(curves) - 1}][0:3] = {sv_array(table)};")
     lines.append("")
 
     # V-I converter and buffer
     for stage, prefix in (("vi", "VI"), ("buf", "BUF")):
         gain, fp, _, zero = linear[stage]
-        _, level_clip, c2, c3 = clips[stage]
+        _, level_clip, c2, c3 = clips[stage, CURVE_MIDDLE]
         lines += [f"localparam real {prefix}_GAIN = {sv_real(gain)};", f"localparam real {prefix}_FP = {sv_real(fp)};",
                   f"localparam real {prefix}_ZERO = {sv_real(zero)};",
                   f"localparam real {prefix}_CLIP = {sv_real(level_clip)};", f"localparam real {prefix}_C2 = {sv_real(c2)};",
                   f"localparam real {prefix}_C3 = {sv_real(c3)};"]
     lines.append("")
 
-    # noise, V-I to buffer
-    lines.append(f"localparam real NOISE_WHITE [0:5] = {sv_array([noise[stage][0] for stage in STAGES])};")
-    lines.append(f"localparam real NOISE_FLICKER [0:5] = {sv_array([noise[stage][1] for stage in STAGES])};")
+    # noise, V-I to buffer, at each noise setting
+    points = [(setting, code, vc) for setting, code, vc in anchors if setting in NOISE_SETTINGS]
+    lines += anchor_lines("NOISE", points, tables, first, grid)
+    for name, part in (("WHITE", 0), ("FLICKER", 1)):
+        table = [[noise[stage, str(setting)][part] for stage in STAGES] for setting, _, _ in points]
+        lines.append(f"localparam real NOISE_{name} [0:{len(points) - 1}][0:5] = {sv_array(table)};")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -531,22 +697,23 @@ def measure(paths, corner, vdd):
     for stage in SECTIONS:
         run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} at every code and vc",
                                               ac_body(stage, grid, vdd)))
-    middle = settings[SETTINGS[len(SETTINGS) // 2]]
+    middle = settings[CURVE_MIDDLE]
     for stage in ("vi", "buf"):
         run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} response", fixed_ac_body(
             stage, int(middle["trim_code"]), middle["trim_vc_v"], vdd)))
 
-    # quasi-static transfers and noise
-    code, vc = int(middle["trim_code"]), middle["trim_vc_v"]
-    for stage in STAGES:
-        run(folder, f"ramp_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} transfer",
-                                                ramp_body(stage, code, vc, vdd), ramp_source(stage)))
+    # quasi-static transfers, and the gains that refer the whole filter's noise
+    for stage, setting in ramp_runs():
+        figures = settings[setting]
+        name = f"ramp_{stage}_{setting}"
+        run(folder, name, stage_deck(paths, stage, f"{CELLS[stage]} transfer at the {setting} MHz setting",
+                                     ramp_body(name, int(figures["trim_code"]), figures["trim_vc_v"], vdd),
+                                     ramp_source(stage)))
     noise_points = [(str(setting), int(settings[setting]["trim_code"]), settings[setting]["trim_vc_v"],
                      1e6 * settings[setting]["trim_edge_mhz"]) for setting in NOISE_SETTINGS]
-    for stage in STAGES:
-        for tag, code, vc, _ in noise_points:
-            run(folder, f"noise_{stage}_{tag}", stage_deck(paths, stage, f"{CELLS[stage]} noise",
-                                                           noise_body(stage, code, vc, tag, vdd)))
+    for stage in ENTRIES:
+        run(folder, f"gain_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} gain at the noise settings",
+                                                gain_body(stage, noise_points, vdd)))
     simulated = time.perf_counter() - started
 
     # fits
@@ -561,22 +728,41 @@ def measure(paths, corner, vdd):
         except FitError as error:
             raise BenchError(f"{stage} response: {error}")
     clips = fit_clips(folder)
-    noise = fit_noise(folder, noise_points)
-    write_parameters(os.path.join(folder, "brivel_params.svh"), corner, grid, tables, first, clips, linear, noise)
+    noise, bias = fit_noise(folder, noise_points)
+    anchors = [(setting, int(settings[setting]["trim_code"]), settings[setting]["trim_vc_v"])
+               for setting in sorted(set(CURVE_SETTINGS) | set(NOISE_SETTINGS))]
+    write_parameters(os.path.join(folder, "brivel_params.svh"), corner, grid, tables, first, clips, linear, noise,
+                     anchors)
     model = Model(build(folder), folder)
 
     lines = [f"fit_vc_points = {len(grid)}",
              f"vi_gain_ms = {1e3 * linear['vi'][0]:.6g}", f"vi_fp_mhz = {linear['vi'][1] / 1e6:.6g}",
-             f"vi_clip_ua = {1e6 * clips['vi'][1] * abs(clips['vi'][0]):.6g}",
+             f"vi_clip_ua = {1e6 * clips['vi', CURVE_MIDDLE][1] * abs(clips['vi', CURVE_MIDDLE][0]):.6g}",
              f"buf_gain_kohm = {linear['buf'][0] / 1e3:.6g}", f"buf_fp_mhz = {linear['buf'][1] / 1e6:.6g}",
-             f"buf_clip_v = {clips['buf'][1] * abs(clips['buf'][0]):.6g}"]
+             f"buf_clip_v = {clips['buf', CURVE_MIDDLE][1] * abs(clips['buf', CURVE_MIDDLE][0]):.6g}"]
     for stage in SECTIONS:
-        lines += [f"{stage}_clip_ua = {1e6 * clips[stage][1]:.6g}", f"{stage}_c3_per_ma2 = {1e-6 * clips[stage][3]:.6g}"]
+        middle_clip = clips[stage, CURVE_MIDDLE]
+        lines += [f"{stage}_clip_ua = {1e6 * middle_clip[1]:.6g}", f"{stage}_c3_per_ma2 = {1e-6 * middle_clip[3]:.6g}"]
+        for setting in CURVE_SETTINGS:
+            if setting != CURVE_MIDDLE:
+                lines += [f"curve{setting}_{stage}_clip_ua = {1e6 * clips[stage, setting][1]:.6g}",
+                          f"curve{setting}_{stage}_c3_per_ma2 = {1e-6 * clips[stage, setting][3]:.6g}"]
+
+    # noise of each stage, the larger of the settings first
     for stage in STAGES:
-        white, flicker = noise[stage]
         name, scale = ("white_nv", 1e9) if stage == "buf" else ("white_pa", 1e12)
+        white = max(noise[stage, tag][0] for tag, _, _, _ in noise_points)
+        flicker = max(noise[stage, tag][1] for tag, _, _, _ in noise_points)
         lines += [f"{stage}_noise_{name} = {scale * math.sqrt(white):.6g}",
                   f"{stage}_noise_corner_khz = {flicker / white / 1e3:.6g}"]
+        for tag, _, _, _ in noise_points:
+            white, flicker = noise[stage, tag]
+            lines += [f"noise{tag}_{stage}_{name} = {scale * math.sqrt(white):.6g}",
+                      f"noise{tag}_{stage}_corner_khz = {flicker / white / 1e3:.6g}"]
+    for tag, (share, entry) in bias.items():
+        say(f"the bias generator's noise, {share:.3g}% of the output noise at the {tag} MHz setting, "
+            + (f"goes in at {entry}" if entry else "is left out"))
+        lines.append(f"noise{tag}_bias_pct = {share:.4g}")
 
     # edge of the model against the transistors
     say("running the model's edges")
@@ -602,6 +788,7 @@ def measure(paths, corner, vdd):
     # THD against level, and SNR at 1% THD at every setting
     say("running the model's tones and noise records")
     snrs = {}
+    noise_errors = {}
     level_rows = []
     for setting in SETTINGS:
         figures = settings[setting]
@@ -616,15 +803,19 @@ def measure(paths, corner, vdd):
         if setting in NOISE_SETTINGS:
             thd_nominal, fundamental = model.thd(code, vc, NOMINAL_VPPD)
             snr_nominal = model_fit.snr_db(fundamental ** 2 / 2, noise_power)
+            noise_errors[setting] = 10 * math.log10(noise_power) - 20 * math.log10(1e-6 * figures["noise_uv"])
             lines += [f"thd{setting}_db = {thd_nominal:.4g}", f"snr{setting}_400mv_db = {snr_nominal:.4g}",
                       f"snr{setting}_transistor_db = {figures['snr_db']:.4g}",
-                      f"noise{setting}_transistor_uv = {figures['noise_uv']:.4g}"]
+                      f"noise{setting}_transistor_uv = {figures['noise_uv']:.4g}",
+                      f"noise{setting}_err_db = {noise_errors[setting]:.4g}"]
             for vppd in THD_LEVELS_VPPD:
                 thd, fundamental = model.thd(code, vc, vppd)
                 snr = model_fit.snr_db(fundamental ** 2 / 2, noise_power)
                 level_rows.append([str(setting), f"{vppd:.3f}", f"{thd:.3f}", f"{snr:.3f}"])
     worst_setting, worst_snr = model_fit.worst(snrs, lambda value: -value)
     lines += [f"snr_db = {worst_snr:.4g}", f"snr_setting_mhz = {worst_setting}"]
+    worst_setting, worst_error = model_fit.worst(noise_errors, abs)
+    lines += [f"noise_err_db = {abs(worst_error):.4g}", f"noise_err_setting_mhz = {worst_setting}"]
     write_table(os.path.join(folder, "model_levels.txt"), f"Model THD and SNR against input level at {corner}",
                 ["setting_mhz", "input_vppd", "thd_db", "snr_db"], level_rows)
 

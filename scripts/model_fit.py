@@ -110,6 +110,52 @@ def noise_density(frequency, density, stop):
     return float(white), float(flicker)
 
 
+def output_power(frequency, density, start, stop):
+    """Power of a density from start to stop (Hz), by the trapezoidal rule over its points."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    band = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    if band.sum() < MIN_POINTS:
+        raise FitError(f"{band.sum()} points from {start:g} to {stop:g} Hz, too few to integrate")
+    return float(np.trapezoid(density[band], frequency[band]))
+
+
+def referred_noise(frequency, density, transfer, start, stop):
+    """White (per Hz) and flicker parts of a source at the point whose power transfer to the
+    output is transfer, from its density at the output.
+
+    The shape is the fit of the referred density up to stop by relative error. Both parts
+    are then scaled so that, through transfer, the source gives its measured output power
+    from start to stop."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    transfer = np.asarray(transfer, dtype=float)
+    if transfer.shape != frequency.shape:
+        raise FitError("frequency and transfer differ in shape")
+    if not (np.all(np.isfinite(transfer)) and np.all(transfer > 0)):
+        raise FitError("a power transfer is not positive and finite")
+    white, flicker = noise_density(frequency, density / transfer, stop)
+    fitted = (white + flicker / frequency) * transfer
+    scale = output_power(frequency, density, start, stop) / output_power(frequency, fitted, start, stop)
+    return white * scale, flicker * scale
+
+
+def entry(frequency, density, transfers, stop):
+    """Index of the power transfer through which a density at the output is best told by
+    white and flicker noise at its input, by the rms of the log misfit up to stop (Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not transfers:
+        raise FitError("no transfer to refer the noise through")
+    inside = frequency <= stop
+    misfits = []
+    for transfer in transfers:
+        referred = np.asarray(density, dtype=float) / np.asarray(transfer, dtype=float)
+        white, flicker = noise_density(frequency, referred, stop)
+        shape = white + flicker / frequency[inside]
+        misfits.append(float(np.sqrt(np.mean(np.log(referred[inside] / shape) ** 2))))
+    return int(np.argmin(misfits))
+
+
 def clip(level, value):
     """Gain, clipping level, and the square and cube terms of the input that fit a DC
     transfer, as value = gain * clip * tanh(u / clip) with u = x + c2 x^2 + c3 x^3.

@@ -115,6 +115,57 @@ class Noise(unittest.TestCase):
             model_fit.noise_density(frequency, -np.ones(101), 1e8)
 
 
+class ReferredNoise(unittest.TestCase):
+    FREQUENCY = np.geomspace(1e4, 1e8, 201)
+
+    def lowpass(self, corner, order):
+        return 1 / (1 + (self.FREQUENCY / corner) ** (2 * order))
+
+    def test_output_power_of_white_density(self):
+        print("model: power of a flat density over a band")
+        power = model_fit.output_power(self.FREQUENCY, np.full(201, 2e-16), 1e4, 1e7)
+        self.assertAlmostEqual(power / (2e-16 * (1e7 - 1e4)), 1, delta=1e-9)
+        with self.assertRaises(FitError):
+            model_fit.output_power(self.FREQUENCY, np.ones(201), 1e4, 1.1e4)
+
+    def test_source_through_known_transfer_comes_back(self):
+        print("model: white and flicker of a source through a known low-pass, and twice the transfer")
+        transfer = 4e6 * self.lowpass(30e6, 7)
+        output = 3e-22 * (1 + 1e6 / self.FREQUENCY) * transfer
+        white, flicker = model_fit.referred_noise(self.FREQUENCY, output, transfer, 1e4, 6e7)
+        self.assertAlmostEqual(white / 3e-22, 1, delta=1e-3)
+        self.assertAlmostEqual(flicker / 3e-16, 1, delta=1e-3)
+        halved, _ = model_fit.referred_noise(self.FREQUENCY, output, 2 * transfer, 1e4, 6e7)
+        self.assertAlmostEqual(halved / white, 0.5, delta=1e-6)
+
+    def test_scaled_to_the_output_power(self):
+        print("model: a source that rises near the edge keeps its output power")
+        transfer = self.lowpass(30e6, 7)
+        output = 1e-16 * (1 + (self.FREQUENCY / 20e6) ** 2) * transfer
+        white, flicker = model_fit.referred_noise(self.FREQUENCY, output, transfer, 1e4, 6e7)
+        given = model_fit.output_power(self.FREQUENCY, (white + flicker / self.FREQUENCY) * transfer, 1e4, 6e7)
+        self.assertAlmostEqual(given / model_fit.output_power(self.FREQUENCY, output, 1e4, 6e7), 1, delta=1e-9)
+        self.assertGreater(white, 1e-16)
+
+    def test_entry_by_shape_in_both_orders(self):
+        print("model: the transfer that shapes a density is found, in both orders")
+        early = self.lowpass(30e6, 7)
+        late = self.lowpass(60e6, 2)
+        output = 1e-16 * (1 + 3e5 / self.FREQUENCY) * late
+        self.assertEqual(model_fit.entry(self.FREQUENCY, output, [early, late], 6e7), 1)
+        self.assertEqual(model_fit.entry(self.FREQUENCY, output, [late, early], 6e7), 0)
+        with self.assertRaises(FitError):
+            model_fit.entry(self.FREQUENCY, output, [], 6e7)
+
+    def test_bad_transfer_fails(self):
+        print("model: a transfer of 0 or of the wrong length fails")
+        output = np.full(201, 1e-16)
+        with self.assertRaises(FitError):
+            model_fit.referred_noise(self.FREQUENCY, output, np.zeros(201), 1e4, 6e7)
+        with self.assertRaises(FitError):
+            model_fit.referred_noise(self.FREQUENCY, output, np.ones(200), 1e4, 6e7)
+
+
 class Record(unittest.TestCase):
     STEP = 500e-12
 
@@ -211,6 +262,51 @@ class BenchOutput(unittest.TestCase):
             handle.write(" 3 x\n")
         with self.assertRaises(model_bench.BenchError):
             model_bench.read_real(path, "out")
+
+    def write_spectra(self, names, table, points=None):
+        path = os.path.join(self.folder, "spectra25.raw")
+        header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                  f"No. Variables: {len(names)}", f"No. Points: {points or table.shape[0]}", "Variables:"]
+        header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+        with open(path, "wb") as handle:
+            handle.write(("\n".join(header) + "\nBinary:\n").encode("ascii"))
+            handle.write(np.asarray(table, dtype="<f8").tobytes())
+        return path
+
+    def test_spectra_by_block(self):
+        print("model: device densities of a raw file summed by block, the bias apart")
+        names = ["frequency", "inoise_spectrum", "onoise.m.xdut.xb1.xamp.xmcgp.msky130_fd_pr__nfet_01v8",
+                 "onoise.m.xdut.xb1.xamp.xmcgp.msky130_fd_pr__nfet_01v8.id",
+                 "onoise_r.xdut.xb1.xamp.xrnip.rbody", "onoise_r.xdut.xb1.xamp.xrnip.rbody_thermal",
+                 "onoise.m.xdut.xbias.xm1.msky130_fd_pr__pfet_01v8", "onoise_spectrum"]
+        frequency = np.array([1e4, 1e5, 1e6])
+        b1, resistor, bias = np.array([3e-8, 2e-8, 1e-8]), np.array([1e-8, 1e-8, 1e-8]), np.array([4e-8, 1e-8, 1e-9])
+        total = np.sqrt(b1 ** 2 + resistor ** 2 + bias ** 2)
+        table = np.column_stack([frequency, total, b1, b1, resistor, resistor, bias, total])
+        found, vectors = model_bench.read_spectra(self.write_spectra(names, table))
+        self.assertEqual(list(found), [1e4, 1e5, 1e6])
+        blocks = model_bench.block_spectra(vectors, "spectra25.raw")
+        self.assertEqual(sorted(blocks), ["b1", "bias"])
+        self.assertTrue(np.allclose(blocks["b1"], b1 ** 2 + resistor ** 2))
+        self.assertTrue(np.allclose(blocks["bias"], bias ** 2))
+
+        # a device left out of the sum
+        vectors["onoise_spectrum"] = 2 * total
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.block_spectra(vectors, "spectra25.raw")
+
+    def test_garbled_spectra_fail(self):
+        print("model: a missing, short or text raw file fails")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_spectra(os.path.join(self.folder, "absent.raw"))
+        names = ["frequency", "onoise_spectrum"]
+        path = self.write_spectra(names, np.ones((3, 2)), points=4)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_spectra(path)
+        with open(path, "w") as handle:
+            handle.write("Title: test\nValues:\n 0 1\n")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_spectra(path)
 
     def test_grid_reaches_vdd(self):
         print("model: the vc grid ends at vdd at every supply")
