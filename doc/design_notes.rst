@@ -335,23 +335,81 @@ The curves now come from a slow transient ramp of the drive (2 us from -1.2 to
 +1.2 mA differential, 1.6 V for the V-I converter), about 2 s a stage, read as a
 quasi-static transfer. Its capacitive error is under 1 uA. At tt, code 6, the
 third harmonic that B1's curve predicts at 140 uA (-65 dB) agrees with a 5 MHz
-tone on B1's own bench (-65.2 dB). The model's THD at 400 mVppd (-54.2 dB at tt)
-is still 2 dB better than the whole filter's (-52.2 dB), because the curves are
-taken at one setting (the 40 MHz one) and the part of the distortion that
-depends on frequency is not in a static curve.
+tone on B1's own bench (-65.2 dB).
+
+Model THD against the setting
+-----------------------------
+
+The model's THD at 400 mVppd and 5 MHz read 1.5 to 5.5 dB better than the
+thd25 and thd50 benches, and at ff_cold 4.2 dB worse at the 50 MHz setting.
+Every section's static curve was taken at the 40 MHz setting, while the
+curvature of the triode devices follows vc and the code. At tt B1's cube term
+is 0.43 /mA^2 at the 25 MHz setting (code 6, vc = 1.67 V), 0.69 at the 40 MHz
+setting and 0.72 at the 50 MHz setting.
+
+The sections' curves are now taken at the 25, 40 and 50 MHz settings and
+blended between them (Real-number model, Settings between the fitted ones).
+The table gives the THD in dB, from ``signoff sim signoff/brivel.toml thd25``
+and ``thd50`` on the schematic netlists at each corner, and from the model
+bench before and after the change (``signoff sim signoff/brivel.toml model``
+on the earlier bench, and ``make records`` on the present one).
+
+=======  ===========  ======  ======  ===========  ======  ======
+Corner   thd25 bench  Before  After   thd50 bench  Before  After
+=======  ===========  ======  ======  ===========  ======  ======
+tt       -52.22       -54.17  -55.14  -52.12       -54.15  -54.01
+ss_cold  -53.09       -57.17  -56.69  -55.32       -56.85  -56.81
+ss_hot   -48.29       -52.12  -51.34  -49.37       -51.84  -50.31
+ff_hot   -50.37       -55.28  -54.10  -49.82       -55.35  -51.53
+ff_cold  -48.47       -51.89  -53.19  -55.65       -51.48  -56.98
+=======  ===========  ======  ======  ===========  ======  ======
+
+At the 50 MHz setting the model is now within 0.9 to 1.9 dB of the
+transistors at every corner. At the 25 MHz setting it still reads 2.9 to
+4.7 dB better, and at tt and ff_cold further off than before, because the
+setting's own curve is straighter there. What is left is the part of the
+distortion that grows with frequency against the edge (a 5 MHz tone is a fifth
+of the 25 MHz edge), which a static curve ahead of each section cannot carry.
+It is not corrected yet, and the model's THD and its level at 1% THD are
+optimistic at the 25 MHz setting.
 
 Model noise above the whole filter's
 ------------------------------------
 
-Each stage's noise is taken from its own bench, with the next stage as its load,
-and the model adds them as independent sources. At tt the model's output noise
-is 667 uV at the 25 MHz setting and 858 uV at the 50 MHz setting, where the whole
-filter's .noise gives 549 and 667 uV, so the model's SNR reads 1.7 to 2.2 dB low.
-Every stage bench carries the bias generator's noise, which the stages share in
-the whole filter, and part of its load amplifier's noise, and the model takes
-the larger of the two settings' densities for each stage. This is not corrected
-yet. The model's SNR at 1% THD is therefore pessimistic, and model_snr_48 reads
-47.7 dB at ss_hot.
+Each stage's noise was taken from its own bench, with the next stage as its
+load, and the model added them as independent sources, the larger of the two
+settings' densities for each stage. At tt the model's output noise was 667 uV
+at the 25 MHz setting and 858 uV at the 50 MHz setting, where the whole
+filter's .noise gives 549 and 667 uV, so the model's SNR read 1.7 to 2.2 dB low
+and model_snr_48 read 47.7 dB at ss_hot.
+
+Taking each stage's noise from the whole filter's .noise by device, at the
+setting's own code and vc, did not by itself close the gap: at tt the model
+still read 680 and 855 uV. The bias generator reaches the differential output
+at less than 1e-20 of the output noise, so it was not the cause. The cause was
+the harness. It decimated the 100 us record by keeping every 25th step, and the
+buffer's noise, which the model adds after its section as white noise up to
+25 GHz, folded into the 1 GHz band of the record 25 times over. The buffer
+gives 2% of the output noise, so the fold added about 50% in power. The harness
+now keeps the mean of each group of steps.
+
+With both changes the model's noise is within 0.19 dB of the whole filter's
+.noise at both settings and every corner (``make records``, schematic
+netlists; the model's noise from the record that gives snr_db).
+
+=======  ===========  ======  ======  ===========  ======  ======
+Corner   .noise 25    Before  After   .noise 50    Before  After
+=======  ===========  ======  ======  ===========  ======  ======
+tt       549.3        667.1   553.9   666.5        857.6   657.9
+ss_cold  547.9        657.3   553.7   676.2        851.8   668.3
+ss_hot   593.2        740.2   593.1   749.8        977.2   734.0
+ff_hot   504.0        635.3   507.4   612.7        822.3   603.9
+ff_cold  461.5        562.9   470.1   585.2        742.4   582.7
+=======  ===========  ======  ======  ===========  ======  ======
+
+The figures are in uV from 10 kHz to twice the edge. The row model_noise holds
+the worst difference within 1 dB, and model_snr_48 now reads 49.45 dB at
+ss_hot (50 MHz setting).
 
 Layout of B1: vias that Magic dropped
 -------------------------------------

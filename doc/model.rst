@@ -14,7 +14,9 @@ fp, qp and tz are tables against vc at every range code, read between their
 points by a Catmull-Rom spline. Each stage adds its own noise, white plus
 flicker, from a seeded generator. The noise of S1 to B3 is referred to their
 input, that of the V-I converter to its output current and that of the buffer
-to its output voltage.
+to its output voltage. The sections' static curves and every stage's noise are
+fitted at a few settings only, and the model blends them between those settings
+(see Settings between the fitted ones).
 
 Ports
 -----
@@ -57,10 +59,47 @@ K, fp, tz of the V-I converter    AC at the 40 MHz setting, from the pins'
 and the buffer                    100 ohm sources, and into the 200 fF loads
 Ic, c2, c3 of every stage         a slow ramp of the drive (2 us, +-1.2 mA
                                   differential, +-1.6 V for the V-I converter)
-                                  at the 40 MHz setting
-Noise, white and flicker          .noise of each stage's bench at the 25 and
-                                  50 MHz settings, the larger of the two
+                                  at the 25, 40 and 50 MHz settings for S1 to
+                                  B3, at the 40 MHz setting for the V-I
+                                  converter and the buffer
+Noise, white and flicker          .noise of the whole filter at the 25 and
+                                  50 MHz settings, each device's density summed
+                                  by block and referred through the product of
+                                  the stage benches' gains (see Noise)
 ================================  ============================================
+
+Settings between the fitted ones
+--------------------------------
+
+The bench gives the static curves of S1 to B3 at three settings and the noise
+of every stage at two, each with that setting's code and vc. The model places
+any code and vc along the tuning range by the mean of log fp over its four
+sections, blends the curve terms (Ic, c2, c3) and the noise densities linearly
+between the two fitted settings on either side, and holds the end values
+outside them. The bench stops if the fitted settings do not rise in that
+position.
+
+Noise
+-----
+
+The whole filter's .noise at each noise setting, with a density for every
+device, is summed by block. Each block's output density is then divided by the
+power gain from the point where the model adds that stage's noise to the
+output, the product of the stage benches' gains (S1 to B3 and the buffer) at
+the same code and vc. The white and flicker parts come from a fit of the
+referred density up to twice the edge by relative error, and both are then
+scaled so that the block gives its own output noise from 10 kHz to twice the
+edge. The pins' 100 ohm sources go with the V-I converter.
+
+The bias generator feeds every stage, so its noise would be added once, at the
+point whose gain best matches its shape. In the balanced schematic netlists it
+reaches the differential output at less than 1e-20 of the output noise, and
+below 0.01% the bench leaves it out and says so.
+
+The harness averages each group of steps when it decimates a record. The
+buffer's noise is added after its section, white up to 25 GHz at the 20 ps
+step, and a picked sample folds all of it into the record (Design failures,
+Model noise above the whole filter's).
 
 The bench first runs the whole filter on transistors at the 25, 30, 35, 40, 45
 and 50 MHz settings with the trim search of the other benches, then compares
@@ -80,6 +119,11 @@ edge_err_pct             worst difference of the model's edge from the
 snr_db                   worst SNR at 1% THD over the six settings, noise
                          from 10 kHz to twice the edge of a 100 us record
                          (row model_snr_48)
+noise_err_db             worst difference of the model's output noise from
+                         the whole filter's .noise, in dB, over the 25 and
+                         50 MHz settings (row model_noise), from the records
+                         that give snr_db; noise25_err_db and
+                         noise50_err_db for each setting
 thd25_db, thd50_db       model THD at 400 mVppd and 5 MHz
 snr25_400mv_db, ...      model SNR at 400 mVppd, beside the transistors'
                          snr25_transistor_db and snr50_transistor_db
@@ -108,6 +152,6 @@ Model, no noise                        0.05 s
 Model, with noise                      0.10 s
 =====================================  ==========
 
-The model bench itself takes 84 to 100 s a corner on one core, of which 44 to
-59 s are ngspice and about 23 s the model's records (``make records``, all five
-corners).
+The model bench itself takes 97 to 114 s a corner, of which 53 to 68 s are
+ngspice and about 26 s the model's records (``make records``, all five corners,
+three corners at a time on a shared machine).
