@@ -77,7 +77,7 @@ value over the five corners, where it occurs and the code that the rule used the
 | function | at least 60% | 70.0% | ff_cold | 5 | met |
 | stability (step overshoot at vc = vdd) | at most 10% | 2.9% | ff_cold | 0 | met |
 | model_edge (model against transistors) | at most 4% | 1.02% | ss_hot | 0 | met |
-| model_snr_48 (stretch, SNR at 1% THD on the model) | at least 48 dB | 47.7 dB | ss_hot | 0 | missed |
+| model_snr_48 (stretch, SNR at 1% THD on the model) | at least 48 dB | 49.4 dB | ss_hot | 0 | met |
 | bq1_qp (project row, fitted pole pair) | 0.886 to 1.040 | 0.912 | ss_cold | 2 | met |
 | bq1_qp_code0, bq1_qp_code7 (project rows, tt) | 0.886 to 1.040 | 0.896, 1.002 | tt | 0, 7 | met |
 | stability_25 (project row) | at most 10% | 1.1% | ff_hot | 6 | met |
@@ -85,6 +85,7 @@ value over the five corners, where it occurs and the code that the rule used the
 | gain_spread (project row) | at most 2 dB | 0.67 dB | ff_hot | | met |
 | code_overlap (project row) | at least 15% | 36.7% | ff_hot | | met |
 | startup (project row, supply ramp, code and vc steps) | at most 3% | 1.66% | ss_hot | 4, then 1 | met |
+| model_noise (project row, model noise against the whole filter's .noise) | at most 1 dB | 0.19 dB | ss_hot | 0 | met |
 
 Every open item, with its reason, is in signoff/pending, which CI prints at the
 end of its run. The operating point of every block at every corner is in
