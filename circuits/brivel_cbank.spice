@@ -4,11 +4,13 @@
 * range0, range1 and range2, so C = C0 (1 + code / 2) for code 0 to 7. Each
 * switched unit has its own switch beside it, on its bottom-plate side at bot,
 * which is X or vss, so the switch sees almost no signal and a fixed VGS.
-.subckt brivel_cbank top bot range0 range1 range2 vss side=20 wsw=20
+* The two base units may be drawn smaller (base_side) to take up wiring on top
+* that does not scale with the code; by default they equal the others.
+.subckt brivel_cbank top bot range0 range1 range2 vss side=20 wsw=20 base_side={side}
 
 * base units
-XCb1 top bot sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
-XCb2 top bot sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+XCb1 top bot sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
+XCb2 top bot sky130_fd_pr__cap_mim_m3_1 w={base_side} l={base_side}
 
 * range0, one unit
 XC01 top s01 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}

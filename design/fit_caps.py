@@ -57,6 +57,8 @@ def switch_width(side, per_pf):
 
 
 def write_sides(sides):
+    # B1's base sides c1b and c2b follow its extracted wiring and are left as they are;
+    # set them again from the extraction after a refit
     for k, cell in enumerate(["bq1", "bq2", "bq3"]):
         path = os.path.join(CIRCUITS, "brivel_%s.spice" % cell)
         c1, c2 = sides[1 + 2 * k], sides[2 + 2 * k]

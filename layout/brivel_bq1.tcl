@@ -245,8 +245,9 @@ proc mim_geom {s} {
 set cc_top {{p r2} {p r2} {p r1} {p b} {p r0} {n b} {n r1} {n r2} {n r2}}
 set cc_bot {{n r2} {n r2} {n r1} {n b} {n r0} {p b} {p r1} {p r2} {p r2}}
 
-proc cap_array {y0 s wsw topnet botnet} {
+proc cap_array {y0 s sb wsw topnet botnet} {
     # topnet, botnet: dicts from bank to the nets of the plates (botnet: X or vss)
+    # s: side of the switched units and dummies, which sets the pitch; sb: the base units
     global cc_top cc_bot
     lassign [mim_geom $s] cl cr hw hh
     set gapx 8.6
@@ -254,6 +255,7 @@ proc cap_array {y0 s wsw topnet botnet} {
     set pitchx [expr {2*$hw + $gapx}]
     set pitchy [expr {2*$hh + $gapy}]
     set cellname [devcell sky130_fd_pr__cap_mim_m3_1 w $s l $s nx 1 ny 1]
+    set basecell [devcell sky130_fd_pr__cap_mim_m3_1 w $sb l $sb nx 1 ny 1]
     # 11 columns, 4 rows; active units at rows 1 and 2, columns 1 to 9
     set x0 [expr {-5 * $pitchx}]
     set swcell [devcell sky130_fd_pr__nfet_01v8 w $wsw l 0.15 nf 1 m 1 guard 0 topc 0 botc 1]
@@ -261,10 +263,11 @@ proc cap_array {y0 s wsw topnet botnet} {
     for {set r 0} {$r < 4} {incr r} {
         set yc [expr {$y0 + ($r - 1.5) * $pitchy}]
         for {set c 0} {$c < 11} {incr c} {
+            lassign [mim_geom $s] cl cr hw hh
             set xc [expr {$x0 + $c * $pitchx}]
-            place $cellname $xc $yc
             set active [expr {($r == 1 || $r == 2) && $c >= 1 && $c <= 9}]
             if {!$active} {
+                place $cellname $xc $yc
                 # dummy: top plate tied to its own bottom plate, plates of the ring joined
                 rect metal4 [expr {$xc + $cr - 1.5}] [expr {$yc - 1.0}] [expr {$xc + $hw - 0.02}] [expr {$yc + 1.0}]
                 if {($r == 0 || $r == 3) && $c < 10} {
@@ -280,6 +283,13 @@ proc cap_array {y0 s wsw topnet botnet} {
                 set dir 1; lassign [lindex $cc_top [expr {$c - 1}]] bank grp
             } else {
                 set dir -1; lassign [lindex $cc_bot [expr {$c - 1}]] bank grp
+            }
+            # a base unit is centred on its site and wired by its own plate edges
+            if {$grp eq "b"} {
+                place $basecell $xc $yc
+                lassign [mim_geom $sb] cl cr hw hh
+            } else {
+                place $cellname $xc $yc
             }
             set tnet [dict get $topnet $bank]
             set bnet [dict get $botnet $bank]
@@ -339,6 +349,7 @@ proc cap_array {y0 s wsw topnet botnet} {
         }
     }
     # the dummy ring to vss, from the top and bottom rows' left corners
+    lassign [mim_geom $s] cl cr hw hh
     foreach r {3 0} dir {1 -1} {
         set yc [expr {$y0 + ($r - 1.5) * $pitchy}]
         set xv [expr {$x0 + $hw - 0.3}]
@@ -405,8 +416,8 @@ set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 
 # The section's sizes come from its schematic, circuits/brivel_bq1.spice: the amplifier's
-# output width wo, the unit sides c1 and c2 and the switch widths w1 and w2 (each switch
-# is four fingers). The other sizes are those of circuits/brivel_amp.spice and
+# output width wo, the unit sides c1 and c2, the base units' sides c1b and c2b and the
+# switch widths w1 and w2 (each switch is four fingers). The other sizes are those of circuits/brivel_amp.spice and
 # circuits/brivel_sk.spice, per finger.
 set fh [open circuits/brivel_bq1.spice]
 set sch [read $fh]
@@ -416,6 +427,9 @@ if {![regexp {brivel_amp wo=([0-9.]+)} $sch -> wo] ||
     puts stderr "brivel_bq1: the sizes of circuits/brivel_bq1.spice cannot be read"
     exit 1
 }
+# base units: their own sides when the schematic gives them, else those of the others
+if {![regexp {brivel_sk [^\n]* c1b=([0-9.]+)} $sch -> c1b]} { set c1b $c1 }
+if {![regexp {brivel_sk [^\n]* c2b=([0-9.]+)} $sch -> c2b]} { set c2b $c2 }
 proc finger {w} { return [expr {round($w / 4.0 * 200) / 200.0}] }
 set w_cg 10.0
 set w_sk 10.0
@@ -434,9 +448,9 @@ set axis_gap 13.0
 array set centre_x {ap -4.8 zp -1.6 zn 1.6 an 4.8}
 
 # C2 array: bottom plates of the fixed units and the switches at vss
-row_build bq1_c2 { cap_array 0 $c2 [finger $w2] {p zp n zn} {p vss n vss} }
+row_build bq1_c2 { cap_array 0 $c2 $c2b [finger $w2] {p zp n zn} {p vss n vss} }
 # C1 array: bottom plates at X
-row_build bq1_c1 { cap_array 0 $c1 [finger $w1] {p ap n an} {p ip n in} }
+row_build bq1_c1 { cap_array 0 $c1 $c1b [finger $w1] {p ap n an} {p ip n in} }
 
 # Triode devices R1 and R2 of both halves interleaved under one vc line, dummies at the ends
 set tri_d [list mos $NL 10.0 1.0 vss vss vss]
