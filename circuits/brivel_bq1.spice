@@ -11,9 +11,9 @@
 * buffer then carry 1.25 times the current of S1
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=45.8
 
-* network, C1 2.15 pF and C2 0.64 pF
-* C2 is drawn 23% smaller than the whole-filter fit (side 14.29) to take up the wiring
-* on Z of the drawn layout (layout/brivel_bq1.tcl), which brings B1's extracted qp
-* back to 0.90 to 1.01 over the corners; the switch width stays that of the fit
-Xnet ip in zp zn ap an op on vc va vss range0 range1 range2 brivel_sk c1=23.05 c2=12.50 w1=43.1 w2=10.4
+* network, C1 2.15 pF and C2 0.83 pF
+* The base units of both banks are drawn smaller than the fitted sides, by the wiring
+* that the extraction of layout/brivel_bq1.tcl puts on A and on Z and that does not
+* follow the code, so the drawn banks match the fit at every code
+Xnet ip in zp zn ap an op on vc va vss range0 range1 range2 brivel_sk c1=21.49 c2=14.29 w1=43.1 w2=10.4 c1b=21.49 c2b=7.00
 .ends brivel_bq1
