@@ -161,6 +161,14 @@ def bank_copy(bank, name, code, closed, opened):
     return bank.text(name, body)
 
 
+def scaled_side(word, scale):
+    """A bank's side or base_side parameter with its area scaled, else the word as it is."""
+    key, _, value = word.partition("=")
+    if key.lower() not in ("side", "base_side"):
+        return word
+    return f"{key}={{({value.strip('{}')} + {MIM_DW_UM}) * {scale:.12g} - {MIM_DW_UM}}}"
+
+
 class B1:
     """B1 as the netlist draws it, and the copies of it."""
 
@@ -312,8 +320,7 @@ class B1:
             index = self.banks[term[-2:]][0]
             one = instance(self.sk.body[index])
             scale = math.sqrt(1 + CAP_STEP)
-            one.params = [f"side={{({word.partition('=')[2].strip('{}')} + {MIM_DW_UM}) * {scale:.12g} - {MIM_DW_UM}}}"
-                          if word.lower().startswith("side=") else word for word in one.params]
+            one.params = [scaled_side(word, scale) for word in one.params]
             return [self._network({index: one.line()}), self._dut(net_cell="budget_sk")]
         raise CopyError(f"no B1 copy for {term}")
 

@@ -106,6 +106,14 @@ class Copies(unittest.TestCase):
         side = eval(expression.replace("c2", "14.61"))
         self.assertAlmostEqual(((side + 0.15) / (14.61 + 0.15)) ** 2, 1.01, places=9)
 
+    def test_match_step_scales_the_base_units_too(self):
+        print("b1_copies: the matching step scales base_side like side and leaves other words")
+        for word in ("side={c2}", "base_side={c2b}"):
+            key, _, expression = b1_copies.scaled_side(word, math.sqrt(1.01)).partition("=")
+            side = eval(expression.strip("{}").replace(word.split("=")[1].strip("{}"), "7.0"))
+            self.assertAlmostEqual(((side + 0.15) / (7.0 + 0.15)) ** 2, 1.01, places=9)
+        self.assertEqual(b1_copies.scaled_side("wsw={w2}", 1.1), "wsw={w2}")
+
     def test_phase_copy_carries_the_gains(self):
         print("b1_copies: the phase copy injects the four gains into Z and needs all of them")
         dut = cells(self.b1.copy("phase", 0, GAINS))["budget_dut"]
