@@ -471,3 +471,95 @@ degree point than on the schematic (bq1_fp_drawn, 93.0 to 104.9 MHz). Both stay
 pending. The whole-filter capacitor fit (design/fit_caps.py) was not run: it moves
 B1's schematic sides, and the drawn B1 now fixes them. Less wiring on Z, such as
 the C2 array beside the amplifier rows instead of below C1, is the next step.
+
+Base units for the wiring of the drawn B1
+-----------------------------------------
+
+Each bank (brivel_cbank) has a side of its own for its two base units
+(``base_side``, by default the side of the switched units, so B2, B3 and S1 are
+unchanged). B1 sets it with c1b and c2b in circuits/brivel_bq1.spice, and the layout
+script draws the base units at that side, centred in their own sites of the
+common-centroid arrays, with the switched units and dummies setting the pitch. The
+fixed wiring on Z and A then comes out of the base units, and the switched units keep
+the code's steps.
+
+``python3 scripts/wiring.py`` reads build/extracted/brivel_bq1.spice and gives, for
+each Z and A node, the capacitance that does not follow the code (to vss, to the
+other half counted twice, to X through the base units' plate fringe, and to every
+other net but the own half's node across R2) and the load of the open units at code 0
+(what each open unit's bottom plate sees besides its top). The figures below are the
+means of the two halves.
+
+Every attempt was measured on its own extraction at tt with ``signoff sim
+signoff/brivel.toml bq1_codes`` (codes 0 and 7) and at the five corners with
+``signoff sim signoff/brivel_bq1.toml bq1``. Code 2 was run with the bq1 deck at code
+2 and fp 80 MHz at the -90 degree point, in a copy of the run folder of the bq1 bench.
+On the schematic with the fitted sides the same runs give qp 0.906, 0.947 and 1.006 at
+codes 0, 2 and 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 14 18 18 18
+
+   * - Attempt
+     - Sides c1, c1b, c2, c2b (um)
+     - Z and A wiring, open load (fF)
+     - qp at codes 0, 2, 7 (tt)
+     - bq1_qp_drawn, five corners
+     - bq1_fp_drawn, five corners (MHz)
+   * - 1
+     - 23.05, 21.78, 14.29, 12.40
+     - 289 and 268, 69 and 174
+     - 0.839, 0.934, 1.002
+     - 0.860 to 0.940 (2 miss)
+     - 96.4 to 106.5 (3 miss)
+   * - 2
+     - 23.05, 21.56, 14.29, 11.53
+     - 285 and 266, 69 and 174
+     - 0.852, 0.947, 1.011
+     - 0.874 to 0.954 (2 miss)
+     - 93.3 to 106.5 (3 miss)
+   * - 3
+     - 23.05, 20.54, 14.29, 10.81
+     - 282 and 258, 69 and 174
+     - 0.835, 0.943, 1.010
+     - 0.858 to 0.954 (2 miss)
+     - 93.7 to 107.8 (4 miss)
+   * - 4 (kept)
+     - 21.49, 21.49, 14.29, 7.00
+     - 267 and 257, 69 and 165
+     - 0.949, 0.995, 1.001
+     - 0.951 to 0.992
+     - 95.0 to 105.4 (ss_hot and ff_hot miss)
+
+Attempt 1 took from the base units the wiring to vss and between the halves, and on A
+also the base units' fringe to X. Attempt 2 took every capacitance that does not follow
+the code, and attempt 3 also the open units' load. Each lowered qp at code 0 further,
+because a capacitance from A to ground does not act like C1, which returns A to X: on
+the schematic, 25 fF from the bottom plate of every switched C1 unit to vss (175 fF on
+A at code 0) lowered qp at code 0 from 0.906 to 0.871, where the same on the C2 units
+gave 0.855. Shrinking C1 for A's wiring is therefore the wrong way.
+
+The kept sizes come from measured steps at tt. With C1 at its fitted side and its base
+units less their fringe to X (c1b 22.10), c2b at 10.84 um gave 0.884 and 1.024 at
+codes 0 and 7; c2b at 9.50 um moved them by +0.030 and +0.015, and switched C2 units
+of 15.0 um by -0.002 and -0.039. The small C2 base units (7.0 um, 102 fF each) take up
+the wiring on Z, the open load on Z and what A's wiring to ground costs in qp at code
+0. Every C1 unit is drawn at 21.49 um, 13% less area than the fit, because each
+extracted unit carries 47 fF of plate fringe to its own bottom plate (4.4%) and the
+smaller C1 brings qp at code 7 from 1.024 to 1.001. B1 then runs at code 7 at vc =
+1.304 V against the schematic's 1.300 V, and at code 0 at 1.375 V against 1.319 V.
+design/fit_caps.py was not run: the whole filter meets every row with the other
+sections as fitted (the document "Extracted B1 against the schematic", run E2).
+
+bq1_fp_drawn still misses at ss_hot (code 0, 105.4 MHz) and ff_hot (code 1, 103.2
+MHz). At one code the extracted pole pair sits higher against the -90 degree point
+than the schematic's: at code 0 and tt, 119.6 MHz against 114.2 MHz. Less wiring was
+bounded by taking the extracted capacitors off groups of nets in the bq1 deck's
+netlist at code 0 and tt (with the sides of attempt 4 and of a trial with c2 15.76 um
+and c2b 7.67 um): without those of the amplifier's inner nets the pole pair read 116.9
+MHz instead of 119.1, without those of A and Z 118.1, without those of X 119.1, and
+without all of them 116.4 against 119.6. The rest, 2% above the schematic, comes
+from the devices as drawn (one-finger units with diffusions of their own), so redrawn
+wiring alone would leave ss_hot near 102.6 MHz, and the row stays pending. The lever
+left is the amplifier's excess phase itself.

@@ -189,7 +189,7 @@ a cost with no row at stake.
      - B1 has the highest qp, and the second-order error of its triode devices cancels only if both halves are alike; unequal wiring of the halves leaves a difference in their Z and A loads.
      - risks bq1_qp and thd_25
      - Each row of layout/brivel_bq1.tcl is given for the p half and drawn again as its mirror about the axis with the p and n nets swapped; the trunks at the outer sides and the metal5 trunks of Z and A are mirrored too. Only the cross-coupled cascode outputs (Mc2) make the Z tracks of a channel unequal in height.
-     - lvs of ``signoff run signoff/brivel_bq1.toml``; the pex netlist of that run gives 613 and 608 fF on ap and an, 364 and 360 fF on zp and zn (C2 units of 12.5 um).
+     - lvs of ``signoff run signoff/brivel_bq1.toml``; ``python3 scripts/wiring.py`` on its extraction gives 260 and 255 fF of fixed wiring on ap and an, 268 and 265 fF on zp and zn (C2 base units of 7.0 um).
    * - L2
      - Mirrors whose devices lie apart follow the process gradient, and row ends etch unlike the middle.
      - risks edge_sigma and power
@@ -198,7 +198,7 @@ a cost with no row at stake.
    * - L3
      - The capacitor ratios set fp and qp, and the range units must step alike on both sides.
      - risks bq1_qp and group_delay
-     - C1 and C2 are each an array of two rows of nine equal MIM units, the p and n units point-symmetric about the array's centre so that their centroids share x (and every switched group of two or four units shares its centroid too), ringed by dummy units whose plates are tied to vss. Each range switch sits in the column gap beside its unit, with a substrate tie beside it.
+     - C1 and C2 are each an array of two rows of nine MIM units, the p and n units point-symmetric about the array's centre so that their centroids share x (and every switched group of two or four units shares its centroid too), ringed by dummy units whose plates are tied to vss. The switched units are equal; the two base units of each bank may be smaller and sit centred in their own sites at the array's middle. Each range switch sits in the column gap beside its unit, with a substrate tie beside it.
      - lvs of ``signoff run signoff/brivel_bq1.toml``; bq1_qp_code0 and bq1_qp_code7 on the extracted B1 at tt.
    * - L4
      - The triode devices of the two halves under different gate lines or in different places see different thresholds.
@@ -213,8 +213,8 @@ a cost with no row at stake.
    * - L6
      - Z and A tracks that cross the whole layout load the high-impedance nodes (723 fF on A and 653 fF on Z in the first drawing).
      - blocks bq1_qp
-     - Z and A run on metal5 trunks beside the axis, so that their tracks end at their own devices, and C2 is drawn 23% smaller to take up the rest at the 40 MHz setting (design notes, "Wiring capacitance of the drawn B1"). The wiring does not scale with the code, so qp at codes 0 and 7 still misses.
-     - bq1_fp_drawn (missed, pending) and bq1_qp_drawn of ``signoff run signoff/brivel_bq1.toml``; bq1_qp, bq1_qp_code0 and bq1_qp_code7 (the last two missed, pending) of ``signoff run signoff/brivel.toml``.
+     - Z and A run on metal5 trunks beside the axis, so that their tracks end at their own devices. The wiring that is left does not follow the code, so it comes out of the base units of the banks, which have a side of their own: C2's base units are 7.0 um, and every C1 unit 21.49 um (design notes, "Base units for the wiring of the drawn B1"). qp reads 0.949 and 1.001 at codes 0 and 7. The pole pair still sits higher against the -90 degree point than on the schematic, from the drawn amplifier's excess phase.
+     - bq1_fp_drawn (missed at ss_hot and ff_hot, pending) and bq1_qp_drawn of ``signoff run signoff/brivel_bq1.toml``; bq1_qp, bq1_qp_code0 and bq1_qp_code7 of ``signoff run signoff/brivel.toml``.
    * - L7
      - A dummy tied to a signal net is an extra device that simulates as a leak.
      - minor
