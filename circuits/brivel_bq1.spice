@@ -11,9 +11,10 @@
 * buffer then carry 1.25 times the current of S1
 Xamp vdd vss ip in zp zn vbn vbnc vbp vbpc va brivel_amp wo=45.8
 
-* network, C1 2.15 pF and C2 0.83 pF
-* The base units of both banks are drawn smaller than the fitted sides, by the wiring
-* that the extraction of layout/brivel_bq1.tcl puts on A and on Z and that does not
-* follow the code, so the drawn banks match the fit at every code
+* network, C1 1.87 pF and C2 0.83 pF at code 0 (C2 as the fit sets it)
+* The C2 base units are drawn at 7.0 um, because the fixed wiring that the extraction
+* of layout/brivel_bq1.tcl leaves on Z, and A's wiring to ground, stand in for the rest.
+* The C1 units are 13% smaller than the fit, for the plate fringe that each drawn unit
+* adds. The sizes hold the extracted qp at 0.95 to 1.00 over the code at tt.
 Xnet ip in zp zn ap an op on vc va vss range0 range1 range2 brivel_sk c1=21.49 c2=14.29 w1=43.1 w2=10.4 c1b=21.49 c2b=7.00
 .ends brivel_bq1
