@@ -1,18 +1,4 @@
-# Brivel biquad B1 with its current amplifier, drawn from the kit's device generators
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/brivel_bq1.tcl
-# Writes build/gds/brivel_bq1.gds. Every device is a generator cell (magic::gencell_makecell
-# with the sky130 procedures); every wire is an explicit rectangle placed below.
-#
-# Floor plan, bottom to top: the C2 array, the C1 array, the triode row, and the amplifier
-# inside a substrate guard ring (resistors, input sinks, NMOS mirrors, common-gate row,
-# PMOS cascodes, PMOS diodes and outputs). Each transistor finger is a unit of its own.
-# A row is given for the p half, from its outer end towards the axis x = 0, and the n half
-# is its mirror image with the p and n nets swapped, so the two halves carry the same
-# wiring. Above each row its drains and sources reach horizontal metal3 tracks through
-# metal2; below it the gates reach the tracks of the channel below through metal4. Nets
-# that meet in more than one channel run on metal2 trunks at both outer sides, mirrored.
+# Brivel biquad B1 with its current amplifier
 
 set cell brivel_bq1
 set gds_out build/gds/$cell.gds
@@ -31,9 +17,7 @@ proc mirror_net {n} {
     return $n
 }
 
-# ------------------------------------------------------------------------------------
 # Drawing primitives, in microns on the 5 nm grid
-# ------------------------------------------------------------------------------------
 
 proc grid {v} { return [expr {round($v * 200.0)}] }
 proc rect {layer x1 y1 x2 y2} {
@@ -93,9 +77,7 @@ proc vtap {kind x y1 y2} {
     rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
 }
 
-# ------------------------------------------------------------------------------------
 # Generator cells, made once for each set of parameters
-# ------------------------------------------------------------------------------------
 
 array set made {}
 proc devcell {dev args} {
@@ -128,9 +110,7 @@ proc res_cell {w l} {
     return [devcell sky130_fd_pr__res_high_po_$tag w $w l $l m 1 nx 1 guard 0]
 }
 
-# ------------------------------------------------------------------------------------
 # Terminals: each row collects stubs that reach the channel above (up) or below (down)
-# ------------------------------------------------------------------------------------
 
 # a stub: net x y layer, where y is where it leaves its device
 set stubs_up {}
@@ -171,9 +151,7 @@ proc res_terms {w l x y ntop nbot} {
     stub_dn $nbot $x [expr {$yb - 1.1}]
 }
 
-# ------------------------------------------------------------------------------------
 # Rows of transistors and resistors
-# ------------------------------------------------------------------------------------
 
 # unit kinds: {mos TYPE W L NETL NETR NETG} or {res W L NETTOP NETBOT}
 proc unit_width {u} {
@@ -229,10 +207,8 @@ proc row_place {units y gap axisgap} {
 # n copies of a unit
 proc rep {n args} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l {*}$args }; return $l }
 
-# ------------------------------------------------------------------------------------
 # Capacitor arrays: two rows of nine units in common centroid, a ring of dummy units,
 # each range switch in the column gap on the left of its unit
-# ------------------------------------------------------------------------------------
 
 # MIM unit of side s, placed by its centre; its generator centres the bottom plate
 proc mim_geom {s} {
@@ -364,9 +340,7 @@ proc cap_stub {dir net x y} {
     if {$dir > 0} { stub_up $net $x $y metal2 } else { stub_dn $net $x $y metal2 }
 }
 
-# ------------------------------------------------------------------------------------
 # Rows are built as cells of their own at y = 0, then stacked in the top cell
-# ------------------------------------------------------------------------------------
 
 # rows: list of {cellname up-stubs down-stubs left right top bottom}, bottom row first
 set rows {}
@@ -407,9 +381,7 @@ proc mos_row {kind units gap taphalf} {
     return [list [expr {-$taphalf}] $taphalf [expr {$yt + 0.5}] $bot]
 }
 
-# ====================================================================================
 # The rows
-# ====================================================================================
 
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
@@ -508,12 +480,10 @@ row_build bq1_pmos {
 # rows of the amplifier, inside the guard ring
 set amp_rows {bq1_res bq1_sink bq1_mirror bq1_cgate bq1_pcasc bq1_pmos}
 
-# ====================================================================================
 # Channels: one below each row and one above the last. A channel holds the drains and
 # sources of the row below and the gates of the row above on shared metal3 tracks,
 # except between two capacitor arrays, whose stubs are both metal2: there each row has
 # a group of tracks of its own.
-# ====================================================================================
 
 set nrows [llength $rows]
 # groups: list of {channel index, stubs, side} with side lo (from below) or hi (from above)
@@ -658,9 +628,7 @@ proc chan_bounds {k} {
     return [list [expr {$top - $chan_h($k)}] $top]
 }
 
-# ====================================================================================
 # The top cell
-# ====================================================================================
 
 load $cell -silent
 snap internal

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
-"""Layout picture
+"""Layout picture from a GDS file"""
 
-Draws a GDS file as a small PNG with KLayout's Python module: metal1 to metal5, the
-MIM top plate, poly and diffusion, each a flat colour, on a white ground. Run it with
-a Python that has the klayout module (make layout finds one).
-"""
 import argparse
 import sys
 

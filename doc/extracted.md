@@ -3,8 +3,17 @@
 Each row of signoff/brivel.toml, worst over its corners, with B1 as a schematic and
 with B1 as its extracted layout (layout/brivel_bq1.tcl, capacitance only, C1 units
 at 21.49 um, C2 switched units at 14.29 um and C2 base units at 7.0 um). Every other
-block is a schematic in both columns. Written by hand
-from the runs named below; no script makes this table.
+block is a schematic in both columns. The figures are copied from the runs named
+below; no script makes this table.
+
+B1 is drawn, bottom to top, as the C2 array, the C1 array, the triode row and the
+amplifier inside a substrate guard ring (resistors, input sinks, NMOS mirrors,
+common-gate row, PMOS cascodes, PMOS diodes and outputs). Each transistor finger is
+a unit of its own. The n half is the mirror image of the p half about the vertical
+axis, with the p and n nets swapped, so both halves carry the same wiring. Sources
+and drains reach horizontal metal3 tracks above each row through metal2, and gates
+reach the tracks of the channel below through metal4. Z and A run on metal5 trunks
+near the axis.
 
 Runs:
 
