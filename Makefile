@@ -115,11 +115,11 @@ budget:
 crossings:
 	$(PYTHON) scripts/crossings.py --output doc/crossings.md
 
-# Electrical table and curves of doc/datasheet.md, from the last `make check`
+# Tables and curves of doc/datasheet.md and the README, from the last `make check`
 SPEC_RUN ?= build/signoff/brivel/spec
 datasheet: $(PLOTS)/python
 	$$(cat $(PLOTS)/python) scripts/datasheet.py --spec $(SPEC_RUN) --config $(CONFIG) \
-		--pending signoff/pending --datasheet doc/datasheet.md --plots doc
+		--pending signoff/pending --datasheet doc/datasheet.md --readme README.md --plots doc
 
 # Outside CI: the model bench at every corner, then the model's long records over the
 # tuning range, written to doc/model_records.md even when a corner fails.

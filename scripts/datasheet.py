@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -18,9 +19,12 @@ TABLE_BEGIN = "<!-- electrical table begin -->"
 TABLE_END = "<!-- electrical table end -->"
 RANGE_BEGIN = "<!-- range table begin -->"
 RANGE_END = "<!-- range table end -->"
+LAYOUT_BEGIN = "<!-- layout table begin -->"
+LAYOUT_END = "<!-- layout table end -->"
 LAW_NAME = re.compile(r"^code(\d)_vc(\d+)_(v|mhz)$")
 SPAN_NAME = re.compile(r"^code(\d)_(low|high)_mhz$")
 CODES = 8
+NAMES = {"brivel_bq1": "B1"}
 
 
 class DatasheetError(Exception):
@@ -46,6 +50,12 @@ def read_rows(config_path):
     if not rows:
         raise DatasheetError(f"{config_path} holds no rows")
     return rows
+
+
+def drawn_cells(config_path):
+    """Cells that a configuration simulates from their extracted layout."""
+    config = load_toml(config_path)
+    return [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
 
 
 def read_values(path):
@@ -109,20 +119,21 @@ def limit_text(row, unit):
     return f"at most {row['max']:g}{unit}"
 
 
-def source(row, netlist):
+def source(row, drawn):
     if row["figure"].startswith("model."):
         return "model"
-    if "extracted" in netlist or "layout" in netlist:
-        return "extracted B1"
+    if drawn:
+        return "extracted " + ", ".join(NAMES.get(cell, cell) for cell in drawn)
     return "schematic"
 
 
-def table(rows, values, pending):
-    lines = ["| Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+def table(rows, values, pending, drawn, brief=False):
+    """Rows with limit, typical and worst figure; brief leaves out the condition and typical."""
+    header = ["Row", "Condition", "Limit", "Typical (tt)", "Worst", "Corner", "From", "Status"]
+    table_rows = []
     for row in rows:
         name = row["name"]
-        status_extra = " (stretch)" if row.get("stretch") else ""
+        stretch = " (stretch)" if row.get("stretch") else ""
         figures = values.get(name)
         if not figures:
             if name in pending:
@@ -131,8 +142,8 @@ def table(rows, values, pending):
                 status = "no figure in this run"
             else:
                 raise DatasheetError(f"row {name} has no figure and is not pending")
-            lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row, row.get('unit', ''))} | | | | | "
-                         f"{status}{status_extra} |")
+            table_rows.append([name, row.get("about", ""), limit_text(row, row.get("unit", "")), "", "", "", "",
+                               status + stretch])
             continue
         unit = figures[0][2] or row.get("unit", "")
         typical = [one for one in figures if one[0].split(",")[0] == "tt"]
@@ -141,9 +152,16 @@ def table(rows, values, pending):
         status = "met" if met else "unmet"
         if name in pending:
             status = f"unmet: {pending[name]}"
-        typical_text = f"{typical[0][1]:.4g}" if typical else ""
-        lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row, unit)} | {typical_text} | {bad[1]:.4g} | {bad[0]} | "
-                     f"{source(row, bad[3])} | {status}{status_extra} |")
+        suffix = f" {unit}" if unit else ""
+        table_rows.append([name, row.get("about", ""), limit_text(row, unit),
+                           f"{typical[0][1]:.4g}{suffix}" if typical else "", f"{bad[1]:.4g}{suffix}", bad[0],
+                           source(row, drawn), status + stretch])
+
+    # drop the condition and typical columns for the brief form
+    keep = [0, 2, 4, 5, 6, 7] if brief else list(range(len(header)))
+    lines = ["| " + " | ".join(header[index] for index in keep) + " |", "|" + "---|" * len(keep)]
+    for cells in table_rows:
+        lines.append("| " + " | ".join(cells[index] for index in keep) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -160,6 +178,33 @@ def splice(document_path, text, begin=TABLE_BEGIN, end=TABLE_END):
     with open(document_path, "w") as handle:
         handle.write(f"{head}{begin}\n{text}{end}{tail}")
     print(f"datasheet: wrote a table into {document_path}")
+
+
+def layout_table(report_path, cell):
+    """Checks and figures of a drawn cell from its configuration's report."""
+    try:
+        with open(report_path) as handle:
+            report = json.load(handle)
+        checks, figures = report["checks"], report["figures"]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {report_path}: {error.strerror}")
+    except (ValueError, KeyError, TypeError):
+        raise DatasheetError(f"{report_path} is no sign-off report")
+    lines = ["| Check or figure | Result |", "|---|---|"]
+    for name, label in (("drc", "DRC, Magic and KLayout"), ("lvs", "LVS"), ("faults", "Planted layout fault")):
+        items = checks.get(name, {}).get("items", [])
+        if not items:
+            raise DatasheetError(f"{report_path} holds no {name} check")
+        lines.append(f"| {label} | {checks[name]['status']}: {'; '.join(item['text'] for item in items)} |")
+    for name, label, unit in (("area_um2", "Area", "um2"), ("wiring_fF", "Wiring capacitance", "fF")):
+        value = figures.get(f"{cell}.{name}")
+        if not isinstance(value, (int, float)):
+            raise DatasheetError(f"{report_path} holds no {cell}.{name}")
+        lines.append(f"| {label} | {value:.0f} {unit} |")
+    for item in checks.get("spec", {}).get("items", []):
+        if item["name"] != "corners":
+            lines.append(f"| {item['name']} | {item['status']}: {item['text']} |")
+    return "\n".join(lines) + "\n"
 
 
 def read_spans(log_path):
@@ -238,7 +283,7 @@ def pyplot():
     return plt
 
 
-def plot_law(spec, corners, output):
+def plot_law(spec, corners, output, label):
     plt = pyplot()
     figure, axes = plt.subplots(1, len(corners), sharey=True, figsize=(3 * len(corners), 3.6))
     for axis, corner in zip(axes, corners):
@@ -253,6 +298,7 @@ def plot_law(spec, corners, output):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("edge (MHz)")
     axes[-1].legend(fontsize=7)
+    figure.suptitle(f"Edge against vc for every range code ({label})")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
@@ -324,7 +370,7 @@ def plot_linearity(spec, output):
     print(f"datasheet: wrote {output}")
 
 
-def plot_responses(spec, output):
+def plot_responses(spec, output, label):
     plt = pyplot()
     figure, (gain_axis, delay_axis) = plt.subplots(2, 1, sharex=True, figsize=(6.5, 5.5))
     for bench, label in (("atten25", "25 MHz"), ("gd40", "40 MHz"), ("atten50", "50 MHz")):
@@ -342,7 +388,7 @@ def plot_responses(spec, output):
     delay_axis.set_xlabel("frequency (Hz)")
     delay_axis.set_ylim(bottom=0)
     delay_axis.grid(True, which="both", alpha=0.3)
-    figure.suptitle("Tuned responses at tt")
+    figure.suptitle(f"Tuned responses at tt ({label})")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     plt.close(figure)
@@ -355,6 +401,9 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/brivel.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", help="a second document that takes the table without conditions")
+    parser.add_argument("--drawn-run", default="build/signoff/brivel_bq1",
+                        help="the sign-off run of the drawn cell's own configuration")
     parser.add_argument("--plots", help="folder for the plots; none are drawn without it")
     parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_hot,ff_cold")
     options = parser.parse_args(argv)
@@ -364,18 +413,22 @@ def main(argv=None):
         values = read_values(os.path.join(options.spec, "values.csv"))
         pending = read_pending(options.pending)
         corners = options.corners.split(",")
-        splice(options.datasheet, table(rows, values, pending))
+        drawn = drawn_cells(options.config)
+        splice(options.datasheet, table(rows, values, pending, drawn))
+        if options.readme:
+            splice(options.readme, table(rows, values, pending, drawn, brief=True))
         splice(options.datasheet, range_table(options.spec, corners), RANGE_BEGIN, RANGE_END)
+        splice(options.datasheet, layout_table(os.path.join(options.drawn_run, "report.json"), "brivel_bq1"),
+               LAYOUT_BEGIN, LAYOUT_END)
         if options.plots:
             os.makedirs(options.plots, exist_ok=True)
-            plot_law(options.spec, corners, os.path.join(options.plots, "datasheet_law.png"))
-            plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"))
+            label = source({"figure": "tune.edge_low_mhz"}, drawn)
+            plot_law(options.spec, corners, os.path.join(options.plots, "datasheet_law.png"), label)
+            plot_responses(options.spec, os.path.join(options.plots, "datasheet_response.png"), label)
             plot_linearity(options.spec, os.path.join(options.plots, "datasheet_linearity.png"))
             import plot
-            eye_source = source(next(row for row in rows if row["name"] == "function_tt"),
-                                values["function_tt"][0][3])
             plot.plot_eye(os.path.join(options.spec, "func", "tt", "eye.txt"), 10e-9, 300e-9,
-                          os.path.join(options.plots, "datasheet_eye.png"), eye_source)
+                          os.path.join(options.plots, "datasheet_eye.png"), label)
     except DatasheetError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1

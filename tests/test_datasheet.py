@@ -60,29 +60,47 @@ class Table(Folder):
                           "thd_25,tt,-52.2,dB,schematic\nthd_25,ss_hot,-38.0,dB,schematic\n")
         rows = [{"name": "power", "figure": "power.total_mw", "max": 40},
                 {"name": "thd_25", "figure": "thd25.thd_db", "max": -40}]
-        text = datasheet.table(rows, datasheet.read_values(path), {})
+        text = datasheet.table(rows, datasheet.read_values(path), {}, [])
         lines = text.splitlines()
-        self.assertIn("| power |  | at most 40 mW | 25.1 | 25.1 | tt | schematic | met |", lines)
-        self.assertIn("| thd_25 |  | at most -40 dB | -52.2 | -38 | ss_hot | schematic | unmet |", lines)
+        self.assertIn("| power |  | at most 40 mW | 25.1 mW | 25.1 mW | tt | schematic | met |", lines)
+        self.assertIn("| thd_25 |  | at most -40 dB | -52.2 dB | -38 dB | ss_hot | schematic | unmet |", lines)
+
+    def test_drawn_cell_is_named_in_the_source(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
+        rows = [{"name": "power", "figure": "power.total_mw", "max": 40}]
+        text = datasheet.table(rows, datasheet.read_values(path), {}, ["brivel_bq1"])
+        self.assertIn("| extracted B1 |", text)
+
+    def test_drawn_cells_come_from_cell_entries_with_a_layout(self):
+        path = self.write("config.toml", '[[cell]]\nname = "brivel_bq1"\nlayout = "x.gds"\n'
+                          '[[cell]]\nname = "brivel_vi"\nschematic = "x.spice"\n')
+        self.assertEqual(datasheet.drawn_cells(path), ["brivel_bq1"])
+
+    def test_brief_table_leaves_out_condition_and_typical(self):
+        path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
+        rows = [{"name": "power", "figure": "power.total_mw", "max": 40, "about": "Power at tt"}]
+        lines = datasheet.table(rows, datasheet.read_values(path), {}, [], brief=True).splitlines()
+        self.assertEqual(lines[0], "| Row | Limit | Worst | Corner | From | Status |")
+        self.assertEqual(lines[2], "| power | at most 40 mW | 25.1 mW | tt | schematic | met |")
 
     def test_model_rows_say_model(self):
         path = self.write("values.csv", HEADER + "model_edge,tt,1.5,%,schematic\n")
         rows = [{"name": "model_edge", "figure": "model.edge_err_pct", "max": 4}]
-        text = datasheet.table(rows, datasheet.read_values(path), {})
+        text = datasheet.table(rows, datasheet.read_values(path), {}, [])
         self.assertIn("| model |", text)
 
     def test_pending_row_without_figure_gives_its_reason(self):
         path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
         rows = [{"name": "power", "figure": "power.total_mw", "max": 40},
                 {"name": "model_edge", "figure": "model.edge_err_pct", "max": 4, "unit": "%"}]
-        text = datasheet.table(rows, datasheet.read_values(path), {"model_edge": "not built"})
+        text = datasheet.table(rows, datasheet.read_values(path), {"model_edge": "not built"}, [])
         self.assertIn("unmet: not built", text)
 
     def test_row_without_figure_that_is_not_pending_fails(self):
         path = self.write("values.csv", HEADER + "power,tt,25.1,mW,schematic\n")
         rows = [{"name": "gain", "figure": "ac.gain_db", "min": 1}]
         with self.assertRaises(datasheet.DatasheetError):
-            datasheet.table(rows, datasheet.read_values(path), {})
+            datasheet.table(rows, datasheet.read_values(path), {}, [])
 
     def test_garbled_value_fails(self):
         path = self.write("values.csv", HEADER + "power,tt,25.1x,mW,schematic\n")
@@ -155,6 +173,51 @@ def law_log(codes=range(8), points=3, skip=None):
             lines.append(f"code{code}_vc{index}_v = {0.9 + 0.45 * index}")
             lines.append(f"code{code}_vc{index}_mhz = {(60 - 5 * code) * (1 + index)}")
     return "\n".join(lines) + "\n"
+
+
+REPORT = {
+    "checks": {
+        "drc": {"status": "pass", "items": [{"name": "cell", "status": "pass", "text": "no violation"}]},
+        "lvs": {"status": "pass", "items": [{"name": "cell", "status": "pass", "text": "96 devices match"}]},
+        "faults": {"status": "pass", "items": [{"name": "dummy", "status": "pass", "text": "caught by lvs"}]},
+        "spec": {"status": "open", "items": [{"name": "fp", "status": "fail", "text": "105 MHz at ss_hot"},
+                                             {"name": "corners", "status": "pass", "text": "tt"}]},
+    },
+    "figures": {"cell.area_um2": 160088.4, "cell.wiring_fF": 5388.0},
+}
+
+
+class Layout(Folder):
+
+    def report(self, data):
+        import json
+        return self.write("report.json", json.dumps(data))
+
+    def test_known_report_gives_checks_and_figures(self):
+        lines = datasheet.layout_table(self.report(REPORT), "cell").splitlines()
+        self.assertIn("| DRC, Magic and KLayout | pass: no violation |", lines)
+        self.assertIn("| Area | 160088 um2 |", lines)
+        self.assertIn("| Wiring capacitance | 5388 fF |", lines)
+        self.assertIn("| fp | fail: 105 MHz at ss_hot |", lines)
+        self.assertFalse(any(line.startswith("| corners") for line in lines))
+
+    def test_missing_check_fails(self):
+        import copy
+        data = copy.deepcopy(REPORT)
+        del data["checks"]["lvs"]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.layout_table(self.report(data), "cell")
+
+    def test_missing_figure_fails(self):
+        import copy
+        data = copy.deepcopy(REPORT)
+        del data["figures"]["cell.wiring_fF"]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.layout_table(self.report(data), "cell")
+
+    def test_garbled_report_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.layout_table(self.write("report.json", "{not json"), "cell")
 
 
 def span_log(spans):

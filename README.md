@@ -25,6 +25,10 @@ pole frequency and qp against the edge), and the buffer ends B3 on a
 common-gate input held at va, converts the current on res_high_po loads and drives
 the slicer's 200 fF through NMOS source followers.
 
+B1, the section with the highest Q, is drawn with its amplifier:
+
+![Layout of B1, drawn by make layout](doc/brivel_bq1_layout.png)
+
 ## Pins
 
 | Pin | Range | Use |
@@ -51,41 +55,51 @@ the code follows temperature in use.
 
 ## Results
 
-The figures below come from `signoff run signoff/brivel.toml` (the CI run) at
-an earlier commit, on the schematic netlists of every block with estimated wire
-loads. B1 is now drawn (layout/brivel_bq1.tcl, picture in doc/brivel_bq1_layout.png),
-and every whole-filter bench simulates its extracted netlist; the document
-"Extracted B1 against the schematic" gives each row's worst figure both ways,
-with the runs that made them. Each row below gives the worst
-value over the five corners, where it occurs and the code that the rule used there.
+The table below is written by `make datasheet` from the last run of
+`signoff run signoff/brivel.toml`, the run that `make check` and CI make. Each
+row gives the worst figure over the five corners (or over the corners that the
+row names) and where it occurs. B1 is drawn (layout/brivel_bq1.tcl), and every
+whole-filter bench simulates its extracted netlist with the other blocks as
+schematics, so every transistor figure below comes from the extracted B1 (From
+column). The model rows come from the real-number model. doc/extracted.md gives
+each row's worst figure on the schematic beside the extracted one, and
+doc/datasheet.md gives the typical figures, the conditions and the curves.
 
-| Row | Limit | Worst | Where | Code | Status |
+<!-- electrical table begin -->
+| Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| edge_low (lowest working edge, every code) | at most 25 MHz | 12.7 MHz | ff_cold | 7 | met |
-| edge_high (edge at vc = vdd) | at least 50 MHz | 60.7 MHz | ss_hot | 0 | met |
-| edge_high_60 (stretch) | at least 60 MHz | 60.7 MHz | ss_hot | 0 | met |
-| group_delay, 40 MHz setting | at most 10% | 3.5% | ff_cold | 5 | met |
-| thd_25 | at most -40 dB | -48.3 dB | ss_hot | 3 | met |
-| thd_50 | at most -40 dB | -49.4 dB | ss_hot | 0 | met |
-| snr_25 | at least 42 dB | 46.9 dB | ss_cold | 5 | met |
-| snr_50 | at least 42 dB | 45.0 dB | ss_hot | 0 | met |
-| atten_25 | at least 30 dB | 46.1 dB | ss_cold | 5 | met |
-| atten_50 | at least 30 dB | 47.1 dB | ss_cold | 1 | met |
-| edge_sigma, 30 mismatch samples | at most 0.03 | 0.0151 | tt | 2 | met |
-| power | at most 40 mW | 25.1 mW | tt | 2 | met |
-| function_tt (eye, 100 MBd PRBS7) | at least 60% | 71.5% | tt | 2 | met |
-| function | at least 60% | 70.0% | ff_cold | 5 | met |
-| stability (step overshoot at vc = vdd) | at most 10% | 2.9% | ff_cold | 0 | met |
-| model_edge (model against transistors) | at most 4% | 1.02% | ss_hot | 0 | met |
-| model_snr_48 (stretch, SNR at 1% THD on the model) | at least 48 dB | 49.4 dB | ss_hot | 0 | met |
-| bq1_qp (project row, fitted pole pair) | 0.886 to 1.040 | 0.912 | ss_cold | 2 | met |
-| bq1_qp_code0, bq1_qp_code7 (project rows, tt) | 0.886 to 1.040 | 0.896, 1.002 | tt | 0, 7 | met |
-| stability_25 (project row) | at most 10% | 1.1% | ff_hot | 6 | met |
-| output_cm (project row) | 0.55 to 0.9 V | 0.558 V at vc = 0.9 V | ss_cold | | met |
-| gain_spread (project row) | at most 2 dB | 0.67 dB | ff_hot | | met |
-| code_overlap (project row) | at least 15% | 36.7% | ff_hot | | met |
-| startup (project row, supply ramp, code and vc steps) | at most 3% | 1.66% | ss_hot | 4, then 1 | met |
-| model_noise (project row, model noise against the whole filter's .noise) | at most 1 dB | 0.19 dB | ss_hot | 0 | met |
+| edge_low | at most 25 MHz | 12.61 | ff_cold | extracted B1 | met |
+| edge_high | at least 50 MHz | 61.56 | ss_hot | extracted B1 | met |
+| edge_high_60 | at least 60 MHz | 61.56 | ss_hot | extracted B1 | met (stretch) |
+| group_delay | at most 10 % | 3.913 | ff_cold | extracted B1 | met |
+| thd_25 | at most -40 dB | -48.28 | ss_hot | extracted B1 | met |
+| thd_50 | at most -40 dB | -48.97 | ss_hot | extracted B1 | met |
+| snr_25 | at least 42 dB | 46.91 | ss_cold | extracted B1 | met |
+| snr_50 | at least 42 dB | 44.97 | ss_hot | extracted B1 | met |
+| atten_25 | at least 30 dB | 46.12 | ss_cold | extracted B1 | met |
+| atten_50 | at least 30 dB | 48.25 | ss_cold | extracted B1 | met |
+| edge_sigma | at most 0.03 | 0.01356 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | at most 40 mW | 25.07 | tt | extracted B1 | met |
+| function_tt | at least 60 % | 71.28 | tt | extracted B1 | met |
+| function | at least 60 % | 69.65 | ff_hot | extracted B1 | met |
+| stability | at most 10 % | 3.829 | ff_cold | extracted B1 | met |
+| model_edge | at most 4 % | 0.7685 | ff_hot | model | met |
+| model_snr_48 | at least 48 dB | 49.28 | ss_hot | model | met (stretch) |
+| bq1_qp | 0.886 to 1.04 | 0.9923 | ff_hot | extracted B1 | met |
+| bq1_qp_code0 | 0.886 to 1.04 | 0.9494 | tt | extracted B1 | met |
+| bq1_qp_code7 | 0.886 to 1.04 | 1.001 | tt | extracted B1 | met |
+| stability_25 | at most 10 % | 1.154 | ff_hot | extracted B1 | met |
+| output_cm | 0.55 to 0.9 V | 0.8881 | ff_hot | extracted B1 | met |
+| output_cm_vc09 | 0.55 to 0.9 V | 0.5581 | ss_cold | extracted B1 | met |
+| tuning_monotonic | at least 0 % | 4.963 | ff_cold | extracted B1 | met |
+| gain_spread | at most 2 dB | 0.6972 | ff_hot | extracted B1 | met |
+| code_overlap | at least 15 % | 35.77 | ff_hot | extracted B1 | met |
+| group_delay_code0 | at most 10 % | 0.6255 | tt | extracted B1 | met |
+| group_delay_code7 | at most 10 % | 3.621 | tt | extracted B1 | met |
+| mc40_setting | at most 3 % | 0.7946 | tt | extracted B1 | met |
+| startup | at most 3 % | 1.661 | ss_hot | extracted B1 | met |
+| model_noise | at most 1 dB | 0.181 | ss_hot | model | met |
+<!-- electrical table end -->
 
 Every open item, with its reason, is in signoff/pending, which CI prints at the
 end of its run. The operating point of every block at every corner is in
@@ -94,9 +108,10 @@ samples in doc/mismatch.md.
 
 ## Commands
 
-You need ngspice, Python 3.11 or later with NumPy, GNU make, Verilator with a
-C++ compiler (for the model), the sky130A PDK under `$PDK_ROOT`, and `signoff`,
-the sign-off tool of this project. The last
+You need ngspice, Python 3.11 or later with NumPy, GNU make, Magic (for B1's
+layout), Verilator with a C++ compiler (for the model), the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool of this project. `make layout` and
+`make datasheet` also need KLayout's Python module and matplotlib. The last
 line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every check that failed is on the pending
 list.
@@ -112,6 +127,7 @@ list.
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
 | `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
+| `make datasheet` | After `make check`: writes the tables of doc/datasheet.md and of this page, and the datasheet's plots in doc/, from the runs of `make check` |
 | `make records` | The model bench at the five corners, then the model's long records over the tuning range (SNR at 1% THD, THD against level, eye), written to doc/model_records.md (not run by CI) |
 
 To simulate one bench at one corner while you work, run
@@ -125,9 +141,10 @@ To simulate one bench at one corner while you work, run
 | benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
 | benches/ramp.sp | The supply ramp of the whole filter with a 5 MHz tone, a code change and a vc step, for the startup row |
 | benches/crossings/ | The crossings configuration, which includes signoff/brivel.toml, and the bench that picks the code cold and runs it hot |
-| signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), pending |
+| signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), brivel_bq1.toml (kind analog, the drawn B1), pending |
+| layout/ | The Magic script that draws B1 with its amplifier |
 | design/ | The section solver and the whole-filter capacitor fit |
 | scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the mismatch summary, the B1 error terms with the budget tables, the crossings page, the plots, and the model bench with its fits and long records |
 | model/ | The real-number SystemVerilog model (brivel.sv) and its Verilator harness, described in doc/model.rst |
 | tests/ | Tests of the measurement scripts, the model's fits and the ramp bench's tone fragment (cases/ holds their inputs), and the planted faults (faults/) |
-| doc/ | The design review table, the design failure notes, the dynamic range, the operating-point table, the mismatch samples, the error budget and the crossings |
+| doc/ | The datasheet with its plots, the design review table, the design failure notes, the dynamic range, the operating-point table, the mismatch samples, the error budget, the crossings, the extracted B1 against the schematic, the model and its long records, and the layout picture |

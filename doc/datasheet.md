@@ -1,0 +1,240 @@
+# Brivel datasheet
+
+Brivel is a seventh-order Bessel low-pass filter for SKY130 (sky130A). You tune
+its -3 dB edge from 25 to 50 MHz with the voltage on pin vc, inside a range that
+you pick with three static code pins. Its group delay is flat to 0.8 times the
+edge, so it suits the receive path ahead of the slicer and CDR of a 62.5 to
+125 MBd optical link. The signal is differential from input to output.
+
+Each section is a MOSFET-C current-mode Sallen-and-Key network of nfet_01v8_lvt
+triode devices and cap_mim_m3_1 banks around a differential current amplifier
+with no feedback. The two halves of every section are identical, so the
+even-order error of the triode devices cancels.
+
+## Block diagram
+
+```
+                 vc (0.9 V to vdd, gates of every triode device)
+                  |        range0 range1 range2 (capacitor banks of S1 to B3)
+                  |          |
+ inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outp
+       +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->| buf |---+
+ inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outn
+                      1.687     2.053, 1.13      1.719, 0.53      1.825, 0.66
+ ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
+```
+
+The figures under the sections are the normalised pole frequency and the pole
+Q. The V-I converter drives the input through 1.2 kohm res_high_po resistors into
+its own current amplifier. The buffer converts B3's output current on
+res_high_po loads and drives the slicer through NMOS source followers.
+
+B1, the section with the highest Q, is drawn (below, from `make layout`, which
+draws doc/brivel_bq1_layout.png from the GDS with scripts/layout_png.py). Its two
+halves are mirror images about the vertical axis, and C1 and C2 sit below the
+amplifier as arrays of equal MIM units in common centroid with a ring of dummy
+units. The other blocks are schematics.
+
+![Layout of B1 with its amplifier](brivel_bq1_layout.png)
+
+The checks and figures of the drawn B1 come from the last run of
+`signoff run signoff/brivel_bq1.toml`, which `make check` also makes. Its rows hold
+B1 alone, at the tt 40 MHz setting's code and vc, within the bands that the
+schematic meets.
+
+<!-- layout table begin -->
+| Check or figure | Result |
+|---|---|
+| DRC, Magic and KLayout | pass: no violation |
+| LVS | pass: 96 devices and 15 ports match |
+| Planted layout fault | pass: caught by lvs:brivel_bq1: nfet_01v8_lvt: 10 in the layout, 8 in the schematic (parallel ones as one); in the layout, port vss also has 2 nfet_01v8_lvt body, 2 nfet_01v8_lvt gate, 2 nfet_01v8_lvt source/drain; in the layout, port op also has 1 nfet_01v8_lvt source/drain; in the layout, port on also has 1 nfet_01v8_lvt source/drain |
+| Area | 160088 um2 |
+| Wiring capacitance | 5388 fF |
+| bq1_fp_drawn | fail: 105.383 MHz (at least 83, at most 101) at ss_hot; 5 values from 95.027 to 105.38, 2 outside |
+| bq1_qp_drawn | pass: 0.992323 (at least 0.886, at most 1.04) at ff_hot; 5 values from 0.95148 to 0.99232 |
+<!-- layout table end -->
+
+## Pins
+
+| Pin | Direction | Range | Use |
+|---|---|---|---|
+| vdd | supply | 1.71 to 1.89 V | supply |
+| vss | supply | 0 V | ground and substrate |
+| inp, inn | input | 400 mVppd differential, common mode 0.35 to 0.55 V | signal input |
+| outp, outn | output | common mode 0.55 to 0.9 V | signal output, 200 fF to ground on each side |
+| vc | input | 0.9 V to vdd | tuning voltage, gates only |
+| ibias | input | 50 uA into the pin | bias current |
+| range0, range1, range2 | input | 0 V or vdd, static | capacitor range code |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -20 to 85 C |
+| Bias current into ibias | 50 uA |
+| Input common mode | 0.35 to 0.55 V |
+| Input level | 400 mVppd differential |
+| Source resistance | 100 ohm on each input |
+| Load | 200 fF to ground on each output |
+| vc | 0.9 V to vdd, through up to 1 kohm |
+| range0 to range2 | 0 V or vdd, changed only while the filter may settle |
+
+The five corners of every figure below pair the transistors with the passives that
+hurt the same rows: tt at 1.8 V and 27 C, ss with high resistors and capacitors
+at 1.71 V and -20 C (ss_cold) and at 1.71 V and 85 C (ss_hot), and ff with low
+resistors and capacitors at 1.89 V and 85 C (ff_hot) and at 1.89 V and -20 C
+(ff_cold).
+
+## Electrical characteristics
+
+The table is written by `make datasheet` (scripts/datasheet.py) from the last
+run of `signoff run signoff/brivel.toml`, the run that `make check` and CI make.
+Typical is the tt figure, and worst is the figure nearest its limit over the
+five corners, or over the corners that the row names. The From column says what
+was simulated. "extracted B1" is the whole filter with B1 from its extracted
+layout (capacitance only) and every other block from its schematic with
+estimated wire loads. "model" is the real-number model, fitted at the same
+corner from block benches. The rows below the model's are the project's own.
+A stretch row is printed and gates nothing.
+
+<!-- electrical table begin -->
+| Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |
+|---|---|---|---|---|---|---|---|
+| edge_low | Lowest edge of a working filter in the vc range: the lowest edge at which the passband gain is within 3 dB of its value at the 40 MHz setting | at most 25 MHz | 9.05 | 12.61 | ff_cold | extracted B1 | met |
+| edge_high | Edge at the highest tuning voltage, vc = vdd | at least 50 MHz | 87.89 | 61.56 | ss_hot | extracted B1 | met |
+| edge_high_60 | Edge at vc = vdd, stretch | at least 60 MHz | 87.89 | 61.56 | ss_hot | extracted B1 | met (stretch) |
+| group_delay | Group delay deviation from its low-frequency value up to 0.8 times the edge, 40 MHz setting | at most 10 % | 0.8688 | 3.913 | ff_cold | extracted B1 | met |
+| thd_25 | THD, 400 mVppd at 5 MHz, 25 MHz setting | at most -40 dB | -52.2 | -48.28 | ss_hot | extracted B1 | met |
+| thd_50 | THD, 400 mVppd at 5 MHz, 50 MHz setting | at most -40 dB | -51.84 | -48.97 | ss_hot | extracted B1 | met |
+| snr_25 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 25 MHz setting | at least 42 dB | 47.79 | 46.91 | ss_cold | extracted B1 | met |
+| snr_50 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 50 MHz setting | at least 42 dB | 45.76 | 44.97 | ss_hot | extracted B1 | met |
+| atten_25 | Attenuation from four times the edge to 500 MHz, 25 MHz setting | at least 30 dB | 49.23 | 46.12 | ss_cold | extracted B1 | met |
+| atten_50 | Attenuation from four times the edge to 500 MHz, 50 MHz setting | at least 30 dB | 50.4 | 48.25 | ss_cold | extracted B1 | met |
+| edge_sigma | Edge sigma over mean under mismatch, fixed vc near the 40 MHz setting, before tuning | at most 0.03 | 0.01356 | 0.01356 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | Power from every supply and the bias input | at most 40 mW | 25.07 | 25.07 | tt | extracted B1 | met |
+| function_tt | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting, typical corner | at least 60 % | 71.28 | 71.28 | tt | extracted B1 | met |
+| function | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting | at least 60 % | 71.28 | 69.65 | ff_hot | extracted B1 | met |
+| stability | Step-response overshoot at vc = vdd, where the sections run fastest; 10% is a uniform qp rise of about 20% | at most 10 % | 3.01 | 3.829 | ff_cold | extracted B1 | met |
+| model_edge | Model edge against the transistors' edge, worst over the tuning range | at most 4 % | 0.2413 | 0.7685 | ff_hot | model | met |
+| model_snr_48 | SNR at 1% THD on the model, worst over the tuning range | at least 48 dB | 51.57 | 49.28 | ss_hot | model | met (stretch) |
+| bq1_qp | B1 alone, qp of its fitted pole pair within 8% of 0.963, its value at the tt 40 MHz setting (code 2, fp 100 MHz at the -90 degree point) | 0.886 to 1.04 | 0.9894 | 0.9923 | ff_hot | extracted B1 | met |
+| bq1_qp_code0 | B1 alone at code 0, fp at 112 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9494 | 0.9494 | tt | extracted B1 | met |
+| bq1_qp_code7 | B1 alone at code 7, fp at 34 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 1.001 | 1.001 | tt | extracted B1 | met |
+| stability_25 | Step overshoot at the 25 MHz setting | at most 10 % | 1.028 | 1.154 | ff_hot | extracted B1 | met |
+| output_cm | Output common mode at vc = vdd, within the port table's window | 0.55 to 0.9 V | 0.7177 | 0.8881 | ff_hot | extracted B1 | met |
+| output_cm_vc09 | Output common mode at vc = 0.9 V, within the port table's window | 0.55 to 0.9 V | 0.7079 | 0.5581 | ss_cold | extracted B1 | met |
+| tuning_monotonic | Smallest rise of the edge between adjacent vc points, seven points from the floor to vdd at every code, so that a tuning loop can steer by the sign of its error | at least 0 % | 6.324 | 4.963 | ff_cold | extracted B1 | met |
+| gain_spread | Passband gain at 1 kHz over the 25, 40 and 50 MHz settings, largest difference, so that the Z paths take no signal current from the later sections | at most 2 dB | 0.4648 | 0.6972 | ff_hot | extracted B1 | met |
+| code_overlap | Overlap of adjacent range codes, the top of the larger code over the lowest working edge of the smaller, as a share of that top | at least 15 % | 47.93 | 35.77 | ff_hot | extracted B1 | met |
+| group_delay_code0 | Group delay deviation up to 0.8 times the edge at code 0, 60 MHz edge | at most 10 % | 0.6255 | 0.6255 | tt | extracted B1 | met |
+| group_delay_code7 | Group delay deviation up to 0.8 times the edge at code 7, 15 MHz edge | at most 10 % | 3.621 | 3.621 | tt | extracted B1 | met |
+| mc40_setting | Nominal edge of the mismatch bench against 40 MHz | at most 3 % | 0.7946 | 0.7946 | tt | extracted B1 | met |
+| startup | Settled tone amplitude after the supply ramp, a code change and a vc step, against the AC amplitude at each setting, worst of the three | at most 3 % | 0.7493 | 1.661 | ss_hot | extracted B1 | met |
+| model_noise | Model output noise, from 10 kHz to twice the edge in the record that gives snr_db, against the whole filter's .noise at the 25 and 50 MHz settings, worst difference; the model's SNR at 1% THD moves with it dB for dB, so this holds that estimate within 1 dB | at most 1 dB | 0.1151 | 0.181 | ss_hot | model | met |
+<!-- electrical table end -->
+
+A row marked unmet is listed in signoff/pending with the same reason, and CI
+prints that list at the end of its run.
+
+The passband gain at 1 kHz lies between -0.2 and -1.4 dB at the 25, 40 and 50 MHz
+settings over the five corners (tune bench of the same run), so the output swing
+is close to the input's. At the tt 40 MHz setting the filter draws 13.9 mA from
+vdd, and the power row counts the bias input too.
+
+## Range codes and tuning
+
+Every network capacitor is a bank of nine equal MIM units. Two are always in,
+and one, two and four sit behind range0, range1 and range2, so the capacitance is
+C0 (1 + code / 2) with code = range0 + 2 range1 + 4 range2. A switched unit's
+NMOS switch is driven straight from its pin, so the pins need full logic levels
+and no clock. Within a code, vc sets the conductance of every triode device, so
+the edge rises with vc.
+
+<!-- range table begin -->
+| Code | C / C0 | Edge at tt (MHz) | Edge at every corner (MHz) |
+|---|---|---|---|
+| 0 | 1 | 33.7 to 87.9 | 46.4 to 61.6 |
+| 1 | 1.5 | 24.3 to 64.8 | 33.7 to 44.8 |
+| 2 | 2 | 19.0 to 51.1 | 26.4 to 35.0 |
+| 3 | 2.5 | 15.6 to 42.1 | 21.7 to 28.7 |
+| 4 | 3 | 13.2 to 35.8 | 18.4 to 24.4 |
+| 5 | 3.5 | 11.5 to 31.1 | 16.0 to 21.1 |
+| 6 | 4 | 10.1 to 27.5 | 14.1 to 18.6 |
+| 7 | 4.5 | 9.1 to 24.7 | 12.6 to 16.7 |
+<!-- range table end -->
+
+The lowest edge of a code is the edge at the lowest vc at which the passband gain
+is still within 3 dB of its value at the 40 MHz setting, because the triode
+devices turn off below it and the Z paths take the signal. The last column is the
+span that a code reaches at every corner. Adjacent codes overlap at every corner
+(row code_overlap), so every edge from 25 to 50 MHz can be reached.
+
+Pick the code with the rule that every bench uses: the largest code whose edge at
+vc = vdd - 0.1 V reaches your target, or code 0 when none does, then set vc. The
+edge moves with temperature, so a tuning loop must be able to step the code while
+it runs. A code picked at -20 C may need two steps at 85 C at the ss corner near
+25 MHz and at the ff corner near 50 MHz (listed under crossings in
+signoff/pending). The edge rises with vc at every code and corner (row
+tuning_monotonic), so a loop can steer by the sign of its error.
+
+![Edge against vc for every range code at the five corners](datasheet_law.png)
+
+## Curves
+
+The curves come from the same run as the table. The responses are at tt, each at
+the code and vc that the rule picks for 25, 40 and 50 MHz. The group delay is
+flat to beyond the edge.
+
+![Magnitude and group delay at the 25, 40 and 50 MHz settings](datasheet_response.png)
+
+The eye is the whole filter's output for a 100 MBd PRBS7 input of 400 mVppd at the
+40 MHz setting at tt, after 300 ns of settling. The opening is the smallest
+vertical opening at the best sampling phase, as a share of the largest swing.
+
+![PRBS7 eye at tt](datasheet_eye.png)
+
+THD and SNR against input level come from the model at tt, because the records
+are too long for ngspice. THD is that of a 5 MHz tone, and SNR counts the noise
+from 10 kHz to twice the edge. At the specification's 400 mVppd the transistors'
+own figures are in the table above (thd_25, thd_50, snr_25, snr_50).
+
+![THD and SNR against input level, model, tt](datasheet_linearity.png)
+
+## Model
+
+model/brivel.sv is a real-number SystemVerilog model of the whole filter, with
+the inputs vc, range_code and vin and the output vout, stepped at 20 ps. The
+`model` bench of signoff/brivel.toml fits it at each corner from ngspice runs of
+the blocks and builds it with Verilator. doc/model.rst gives its equations,
+ports and parameters, and doc/model_records.md its long records over the tuning
+range at the five corners (`make records`). Its edge agrees with the transistors'
+within the limit of row model_edge.
+
+## Known limits
+
+Every binding row of the specification is met. These items are still open, and
+signoff/pending gives each with its figures:
+
+- B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
+  -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
+  ss_hot and ff_hot. The drawn amplifier's devices and wiring add phase lag. B1's
+  qp holds its band at every code and corner, and the whole filter meets every row.
+- B1 exceeds three allowances of the error budget in doc/error_budget.rst: the
+  amplifier's excess phase at the top of the range, the output capacitance at
+  code 0, and the on-resistance of the closed C1 switches at code 7.
+- A code picked at -20 C and run at 85 C may need two code steps (see Range
+  codes and tuning).
+- The model's THD is 3 to 5 dB better than the transistors' at the 25 MHz
+  setting, so its THD and SNR curves against input level are optimistic there
+  (doc/design_notes.rst, "Model THD against the setting").
+- With the triode devices on, the mismatch of the five amplifiers gives a
+  differential output offset with a sigma of 36 mV at vc = vdd (30 samples of the
+  op bench at tt, schematic). The specification sets no limit on it, and the
+  slicer must take it.
+
+## Making this datasheet
+
+Run `make check`, then `make datasheet`, which rewrites the two tables and the
+plots of this page from build/signoff/brivel/spec. `make layout` draws the
+layout picture.
