@@ -43,7 +43,7 @@ $(PLOTS)/python:
 		echo build/venv/bin/python > $@; \
 	fi
 
-plots: $(PLOTS)/python
+plots: $(PLOTS)/python gds
 	@echo "plots: tuned response at tt"
 	signoff sim $(CONFIG) gd40 --corner tt --out $(PLOTS)/gd40 -j 1
 	@echo "plots: PRBS7 eye at tt"
@@ -51,7 +51,7 @@ plots: $(PLOTS)/python
 	$$(cat $(PLOTS)/python) scripts/plot.py \
 		--response $(PLOTS)/gd40/spec/gd40/tt/response.txt \
 		--eye $(PLOTS)/func/spec/func/tt/eye.txt \
-		--period 10e-9 --skip 300e-9 --out $(PLOTS) --source schematic
+		--period 10e-9 --skip 300e-9 --out $(PLOTS) --source "extracted B1"
 
 test:
 	$(PYTHON) tests/run.py
@@ -84,7 +84,7 @@ check: test gds
 	@echo "Pending items (signoff/pending)"
 	@if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi
 
-op:
+op: gds
 	@mkdir -p build/op doc
 	@corners=$$($(PYTHON) scripts/op_table.py --corners); \
 	echo "op: corners $$corners, $(OP_JOBS) at a time"; \
@@ -95,7 +95,7 @@ op:
 	$(PYTHON) scripts/op_table.py --logs build/op --config $(CONFIG) --output doc/op_table.md
 
 # Run the mismatch samples of mc40 and of the op bench at tt and summarise them.
-mismatch:
+mismatch: gds
 	@mkdir -p build/mismatch doc
 	signoff sim $(CONFIG) mc40 --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/edge
 	signoff sim $(CONFIG) op --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/nodes
@@ -103,16 +103,18 @@ mismatch:
 		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" --output doc/mismatch.md
 
 # Print the figures even when a row of gd40 or step is missed, then fail.
+# The copies of B1 are made from its schematic, so every bench of the budget runs on
+# the schematics.
 budget:
 	@mkdir -p build/budget
-	@echo "budget: b1_terms, gd40 and step at $(BUDGET_CORNERS), two at a time"
+	@echo "budget: b1_terms, gd40 and step at $(BUDGET_CORNERS) on the schematics, two at a time"
 	@status=0; \
-	signoff sim $(CONFIG) b1_terms gd40 step --corner $(BUDGET_CORNERS) -j 2 --out build/budget || status=$$?; \
+	signoff sim $(CONFIG) b1_terms gd40 step --corner $(BUDGET_CORNERS) -j 2 --schematic --out build/budget || status=$$?; \
 	$(PYTHON) scripts/budget.py --runs build/budget/spec --corners $(BUDGET_CORNERS); \
 	exit $$status
 
 # Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
-crossings:
+crossings: gds
 	$(PYTHON) scripts/crossings.py --output doc/crossings.md
 
 # Tables and curves of doc/datasheet.md and the README, from the last `make check`
@@ -123,11 +125,12 @@ datasheet: $(PLOTS)/python
 
 # Outside CI: the model bench at every corner, then the model's long records over the
 # tuning range, written to doc/model_records.md even when a corner fails.
-records:
+records: gds
 	@mkdir -p build/records
 	@status=0; \
 	signoff sim $(CONFIG) model --corner $(RECORD_CORNERS) -j $(RECORD_JOBS) --out build/records/signoff || status=$$?; \
 	$(PYTHON) scripts/model_records.py --runs build/records/signoff/spec/model --corners $(RECORD_CORNERS) \
 		--command "make records RECORD_CORNERS=$(RECORD_CORNERS)" --jobs $(RECORD_JOBS) --output doc/model_records.md \
+		--config $(CONFIG) \
 		|| status=$$?; \
 	exit $$status
