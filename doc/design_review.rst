@@ -178,8 +178,8 @@ a cost with no row at stake.
    * - H4
      - The model and the mismatch bench must know the code.
      - minor
-     - mc40 holds the code and vc of the tt 40 MHz setting, and the row mc40_setting holds its edge within 3% of 40 MHz. The model is not built yet.
-     - mc40_setting at tt.
+     - mc40 holds the code and vc of the tt 40 MHz setting, and the row mc40_setting holds its edge within 3% of 40 MHz. The model bench runs the transistors at each setting with the code rule of the other benches, and the model at the same code and vc.
+     - mc40_setting at tt; model_edge at every corner.
    * - H5
      - The plan gave the last code step as 1.11 instead of 9/8.
      - minor

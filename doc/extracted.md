@@ -25,8 +25,16 @@ Runs:
   netlist has (`xdut.xb1.xnet.ap`), and gave no value in S1.
 - **E1**: `signoff run signoff/brivel.toml -j 3` with the extracted B1 at commit
   faf99d0 (C2 units of 12.5 um, 9 min 18 s).
+- **S3**: `signoff run signoff/brivel.toml -j 2` at commit 5b7a3ec, every block a
+  schematic, for the tuning law.
+- **M1**: `make records` at commit 5051456, the model bench at the five corners
+  on the schematics of every block.
 - **E2**: `signoff run signoff/brivel.toml -j 3` with the extracted B1 and the base
-  units of their own size (this commit's circuits and layout, SIGNOFF PASS).
+  units of their own size (the present circuits and layout, SIGNOFF PASS).
+- **E3**: `signoff run signoff/brivel.toml` on the same circuits and layout with the
+  model's noise taken from the whole filter's .noise (SIGNOFF PASS, 14 min 45 s on
+  8 cores with signoff/brivel_bq1.toml). The model rows come from this run; every
+  other row of E3 repeats E2's figure.
 
 | Row | Limit | Schematic, worst | Run | Extracted B1, worst | Run | Shift |
 |---|---|---|---|---|---|---|
@@ -45,7 +53,9 @@ Runs:
 | function_tt | at least 60% | 71.5%, tt | S1 | 71.3%, tt | E2 | -0.2 points |
 | function | at least 60% | 69.9%, ff_cold | S1 | 69.7%, ff_hot | E2 | -0.2 points |
 | stability | at most 10% | 2.92%, ff_cold | S1 | 3.83%, ff_cold | E2 | +0.91 points |
-| model_edge | at most 4% | no model yet | S1 | 0.77%, ff_hot | E2 |  |
+| model_edge | at most 4% | 1.02%, ss_hot | M1 | 0.77%, ff_hot | E3 | -0.25 points |
+| model_snr_48 (stretch) | at least 48 dB | 49.45 dB, ss_hot | M1 | 49.28 dB, ss_hot | E3 | -0.17 dB |
+| model_noise | at most 1 dB | 0.19 dB, ss_hot | M1 | 0.18 dB, ss_hot | E3 | -0.01 dB |
 | bq1_qp | 0.886 to 1.040 | 0.916, ss_cold (to 1.002) | S1 | 0.952, ss_cold (to 0.992) | E2 | +0.036 |
 | bq1_qp_code0 | 0.886 to 1.040 | 0.906, tt | S1 | 0.949, tt | E2 | +0.043 |
 | bq1_qp_code7 | 0.886 to 1.040 | 1.006, tt | S1 | 1.001, tt | E2 | -0.005 |
@@ -58,7 +68,7 @@ Runs:
 | group_delay_code7 | at most 10% | 3.37%, tt | S1 | 3.62%, tt | E2 | +0.25 points |
 | mc40_setting | at most 3% | 0.13%, tt | S1 | 0.79%, tt | E2 | +0.66 points |
 | startup | at most 3% | 1.66%, ss_hot | S1 | 1.66%, ss_hot | E2 | 0.00 points |
-| tuning_monotonic | at least 0% | not run | | 4.96%, ff_cold | E2 | |
+| tuning_monotonic | at least 0% | 5.45%, ff_cold | S3 | 4.96%, ff_cold | E2 | -0.49 points |
 
 Every row of signoff/brivel.toml holds with the extracted B1, the stretch row
 edge_high_60 included, and E2 ends in SIGNOFF PASS.
