@@ -6,9 +6,18 @@ qp, 1.13, so every error that moves a section's pole is largest there. This
 document measures each such error on B1 alone, with a copy of B1 that lacks
 that one term, and relates it to the group delay, step overshoot and edge of
 the whole filter. The allowances are those of the error budget in the Brivel
-architecture (section Budgets). Every figure comes from ngspice on the
-schematic netlists with their estimated wire loads, since no block is drawn
-yet.
+architecture (section Budgets). Every figure in the tables below comes from
+ngspice on the schematic netlists with their estimated wire loads, run before
+B1 was drawn.
+
+B1 is now drawn, and its schematic's base units are sized for the wiring of the
+drawn B1 (C2's base units at 7.0 um, every C1 unit at 21.49 um), which the
+schematic does not hold. The copies of B1 need its hierarchy, so ``make budget``
+now runs on the schematics (``signoff sim --schematic``), and on them C2 at code
+0 is 0.26 pF where the drawn B1 carries about 265 fF more on Z. Its output
+capacitance then reads 28.6% of C2 at code 0 (tt), which says nothing about the
+drawn B1. The tables below are therefore kept from the run before B1 was drawn,
+and the budget of the drawn B1 is not measured.
 
 Running the budget
 ------------------
@@ -35,8 +44,9 @@ code 7, vc = vdd. You read fp and qp from one response with
 when the phase reaches -90 degrees.
 
 The bench builds its copies from the netlist that signoff hands it. New
-capacitor sizes, amplifier widths and switch sizes, and later an extracted
-B1, therefore reach every copy without an edit. The bench finds its way by
+capacitor sizes, amplifier widths and switch sizes therefore reach every copy
+without an edit. The flat extracted B1 holds no amplifier instance to copy, so
+the bench stops with an error when it is given one. The bench finds its way by
 names: brivel_bq1 with one brivel_amp and one brivel_sk, four brivel_cbank
 instances in brivel_sk with their bottom plates at X or vss, switches that are
 kit MOSFETs gated by range0 to range2, one brivel_bq1 in the top cell
