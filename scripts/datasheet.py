@@ -207,8 +207,8 @@ def layout_table(report_path, cell):
     return "\n".join(lines) + "\n"
 
 
-def read_spans(log_path):
-    """Lowest working edge and edge at vdd of every code, as {code: (low, high)} in MHz."""
+def log_figures(log_path, pattern):
+    """Figures of a bench log whose names match pattern, each printed once."""
     try:
         with open(log_path) as handle:
             lines = handle.read().splitlines()
@@ -217,8 +217,14 @@ def read_spans(log_path):
     figures = {}
     for number, line in enumerate(lines, start=1):
         match = op_table.FIGURE_LINE.match(line)
-        if match and SPAN_NAME.match(match.group(1)):
+        if match and pattern.match(match.group(1)):
             op_table.add_figure(figures, line, f"{log_path}:{number}", DatasheetError)
+    return figures
+
+
+def read_spans(log_path):
+    """Lowest working edge and edge at vdd of every code, as {code: (low, high)} in MHz."""
+    figures = log_figures(log_path, SPAN_NAME)
     spans = {}
     for code in range(CODES):
         low, high = figures.get(f"code{code}_low_mhz"), figures.get(f"code{code}_high_mhz")
@@ -245,18 +251,7 @@ def range_table(spec, corners):
 
 def read_law(log_path):
     """Edge against vc of every code from a tune bench log, as {code: (vc, MHz)}."""
-    try:
-        with open(log_path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {log_path}: {error.strerror}")
-
-    # keep the law's own figures, each once
-    figures = {}
-    for number, line in enumerate(lines, start=1):
-        match = op_table.FIGURE_LINE.match(line)
-        if match and LAW_NAME.match(match.group(1)):
-            op_table.add_figure(figures, line, f"{log_path}:{number}", DatasheetError)
+    figures = log_figures(log_path, LAW_NAME)
     points = {}
     for name, value in figures.items():
         match = LAW_NAME.match(name)
