@@ -5,13 +5,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import b1_copies
+import ngspice_run
 import response
 from b1_copies import CAP_STEP, MATCH, MIM_DW_UM, TERMS, applies
 
@@ -125,26 +125,12 @@ def amp_deck(paths, b1, codes, vdd):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                        r"unable to open|undefined parameter|too (few|many) parameters|unknown subckt|"
-                        r"not a valid|could not find", re.I | re.M)
-
 
 def run(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    print(f"b1_terms: running {name}", flush=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    found = ERROR_LINE.search(output)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BudgetError(f"ngspice failed on {name} ({reason}); see {log}")
-    return output
+    try:
+        return ngspice_run.run(folder, name, text, lambda line: print(f"b1_terms: {line}", flush=True))
+    except ngspice_run.SpiceError as error:
+        raise BudgetError(str(error))
 
 
 def figure(text, name):

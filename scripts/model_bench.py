@@ -16,6 +16,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 import eye
 import model_fit
+import ngspice_run
 import noise_groups
 import response
 from model_fit import FitError
@@ -77,10 +78,6 @@ SNR_START_HZ = 10e3
 SETTLE = 2e-6
 EYE_PATTERNS = 40
 SEED = 1
-
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                        r"unable to open|undefined parameter|too (few|many) parameters|unknown subckt|"
-                        r"not a valid|could not find|singular matrix", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -210,20 +207,10 @@ def filter_deck(paths):
 
 
 def run(folder, name, text):
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    say(f"running {name}")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    found = ERROR_LINE.search(output)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed on {name} ({reason}); see {log}")
-    return output
+    try:
+        return ngspice_run.run(folder, name, text, say)
+    except ngspice_run.SpiceError as error:
+        raise BenchError(str(error))
 
 
 # Reading
