@@ -114,8 +114,10 @@ def limit_rows(config, root):
 # Runs
 
 def command(config, bench, corners, runs):
+    # B1's device margins need the names of its schematic, which its extraction lacks
+    netlists = ["--schematic"] if bench == "op" else []
     return ["signoff", "sim", config, bench, "--corner", ",".join(corners),
-            "-j", str(JOBS), "--out", f"{runs}/{bench}"]
+            "-j", str(JOBS), *netlists, "--out", f"{runs}/{bench}"]
 
 
 def plan(config, root, runs):
@@ -463,8 +465,10 @@ def document(config, runs, steps, crossings, every, logs, rows):
         "every block's shortest bench runs at each of them. The op bench stands for the "
         "operating point of every block, tune for the tuning range, thd25 and thd50 for "
         "linearity, gd40 for the shape of the response, bq1 for B1 alone, and power for the "
-        "supply current. Every figure comes from the schematic netlists of every block with "
-        "estimated wire loads, as run by `make crossings`.",
+        "supply current. Every figure comes from B1's extracted layout and the schematic netlists "
+        "of the other blocks with estimated wire loads, as run by `make crossings`, except the op "
+        "bench's, which runs every block's schematic because B1's devices carry their names only "
+        "there.",
         "",
         f"The crossings are the corners of {config}, which includes signoff/brivel.toml, so that "
         "the benches and the rows are those of the sign-off. They are run only by "

@@ -210,7 +210,9 @@ class KnownPage(Fixture):
 
     def test_commands_name_every_crossing(self):
         self.assertIn("`signoff sim crossings.toml op --corner ss_hv,ss_rclow_lv,ss_rclow_hv "
-                      "-j 2 --out runs/op`", self.text)
+                      "-j 2 --schematic --out runs/op`", self.text)
+        self.assertIn("`signoff sim crossings.toml tune --corner ss_hv,ss_rclow_lv,ss_rclow_hv "
+                      "-j 2 --out runs/tune`", self.text)
         self.assertIn("`signoff sim crossings.toml codetemp --corner ss_cold,ff_cold -j 2 "
                       "--out runs/codetemp`", self.text)
 
