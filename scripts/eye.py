@@ -109,7 +109,7 @@ def align(samples):
     return candidates[shifts], settled_pattern[index][shifts]
 
 
-def openings(samples, bits, settled):
+def openings(samples, bits, settled, threshold=None):
     ones = bits == 1
     zeros = ~ones
     if not (ones.any(axis=1).all() and zeros.any(axis=1).all()):
@@ -127,16 +127,21 @@ def openings(samples, bits, settled):
     swing = high - low
     result = np.full(samples.shape[0], -np.inf)
     valid = swing > 0
-    result[valid] = 100 * (lowest_one[valid] - highest_zero[valid]) / swing[valid]
+    if threshold is None:
+        result[valid] = 100 * (lowest_one[valid] - highest_zero[valid]) / swing[valid]
+    else:
+        # A slicer at the threshold sees twice its smaller margin to the eye's edges.
+        margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+        result[valid] = 100 * 2 * margin[valid] / swing[valid]
     if not valid.any():
         raise EyeError("no phase has its settled ones above its settled zeros")
     return result
 
 
-def measure(time, value, period, skip, phases=200):
+def measure(time, value, period, skip, phases=200, threshold=None):
     offsets, samples = fold(time, value, period, skip, phases)
     bits, settled = align(samples)
-    opening = openings(samples, bits, settled)
+    opening = openings(samples, bits, settled, threshold)
     best = int(np.argmax(opening))
     phase = (skip / period + offsets[best]) % 1.0
     return opening[best], phase
@@ -147,6 +152,8 @@ def main(argv=None):
     parser.add_argument("--period", type=float, required=True, help="bit period in s")
     parser.add_argument("--skip", type=float, default=0.0, help="start-up time to drop in s")
     parser.add_argument("--phases", type=int, default=200, help="sampling phases a bit")
+    parser.add_argument("--threshold", type=float,
+                        help="slicer threshold in V; adds the opening about it")
     parser.add_argument("--file", help="wrdata file, default $SIGNOFF_DIR/eye.txt")
     options = parser.parse_args(argv)
 
@@ -158,15 +165,26 @@ def main(argv=None):
             return 2
         path = os.path.join(folder, "eye.txt")
 
+    if options.threshold is not None and not np.isfinite(options.threshold):
+        print("eye: error: the threshold is not a finite number", file=sys.stderr)
+        return 2
+
     print(f"eye: reading {path}")
     try:
         time, value = read_waveform(path)
         opening, phase = measure(time, value, options.period, options.skip, options.phases)
+        if options.threshold is not None:
+            sliced, sliced_phase = measure(time, value, options.period, options.skip,
+                                           options.phases, options.threshold)
     except EyeError as error:
         print(f"eye: error: {error}", file=sys.stderr)
         return 2
     print(f"eye_pct = {opening:.3f}")
     print(f"eye_phase_ui = {phase:.3f}")
+    if options.threshold is not None:
+        print(f"eye_threshold_v = {options.threshold:g}")
+        print(f"eye_at_threshold_pct = {sliced:.3f}")
+        print(f"eye_at_threshold_phase_ui = {sliced_phase:.3f}")
     return 0
 
 

@@ -155,6 +155,68 @@ class KnownAnswers(unittest.TestCase):
                 self.assertTrue(lower <= phase < lower + 0.5, phase)
 
 
+class Threshold(unittest.TestCase):
+
+    def offset_eye(self, offset):
+        # Settled levels +-0.2 V, first bits 0.16 and -0.1: centre 0.03 V, swing 0.4 V.
+        levels = level_rule(prbs_bits(), 0.2, 0.16, -0.2, -0.1) + offset
+        return stepped(levels, PERIOD)
+
+    def test_threshold_at_the_centre_is_the_opening(self):
+        time, value = self.offset_eye(0.0)
+        opening, _ = eye.measure(time, value, PERIOD, SKIP)
+        centred, _ = eye.measure(time, value, PERIOD, SKIP, threshold=0.03)
+        self.assertAlmostEqual(opening, 65.0, places=6)
+        self.assertAlmostEqual(centred, 65.0, places=6)
+
+    def test_known_offset_in_both_signs(self):
+        # The eye spans -0.1 to 0.16 V plus the offset; a slicer at 0 V keeps twice
+        # the smaller margin of the 0.4 V swing.
+        for offset, expected in ((0.05, 25.0), (-0.05, 55.0), (0.0, 50.0)):
+            with self.subTest(offset=offset):
+                time, value = self.offset_eye(offset)
+                sliced, _ = eye.measure(time, value, PERIOD, SKIP, threshold=0.0)
+                self.assertAlmostEqual(sliced, expected, places=6)
+
+    def test_threshold_in_both_signs(self):
+        time, value = self.offset_eye(0.0)
+        for threshold, expected in ((0.08, 40.0), (-0.08, 10.0), (0.2, -20.0)):
+            with self.subTest(threshold=threshold):
+                sliced, _ = eye.measure(time, value, PERIOD, SKIP, threshold=threshold)
+                self.assertAlmostEqual(sliced, expected, places=6)
+
+    def test_command_line_threshold(self):
+        time, value = self.offset_eye(-0.05)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_wave(folder, time, value)
+            code, output, errors = run_main(["--period", "10e-9", "--skip", "300e-9",
+                                             "--file", path, "--threshold", "0"])
+        self.assertEqual(code, 0, errors)
+        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        self.assertAlmostEqual(float(figures["eye_pct"]), 65.0, places=2)
+        self.assertAlmostEqual(float(figures["eye_at_threshold_pct"]), 55.0, places=2)
+
+    def test_threshold_on_a_missing_or_garbled_waveform(self):
+        for name, words in (("no_such_eye.txt", "cannot read"), ("eye_garbled.txt", "not numeric")):
+            with self.subTest(case=name):
+                code, output, errors = run_main(["--period", "10e-9", "--skip", "300e-9",
+                                                 "--file", os.path.join(CASES, name),
+                                                 "--threshold", "0"])
+                self.assertNotEqual(code, 0)
+                self.assertNotIn("eye_at_threshold_pct", output)
+                self.assertIn(words, errors)
+
+    def test_threshold_not_a_number(self):
+        time, value = self.offset_eye(0.0)
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_wave(folder, time, value)
+            code, output, errors = run_main(["--period", "10e-9", "--skip", "300e-9",
+                                             "--file", path, "--threshold", "nan"])
+        self.assertNotEqual(code, 0)
+        self.assertNotIn("eye_pct", output)
+        self.assertIn("threshold", errors)
+
+
 class CommandLine(unittest.TestCase):
 
     def test_signoff_interface(self):
