@@ -66,7 +66,8 @@ def read_log(path):
 # Offsets with no number of their own are marked where they are largest.
 RULES = [
     (r"_vds_margin_v_", "at least 50 mV", lambda value: value - 0.05, 1000),
-    (r"_z_offset_v_", "within 20 mV", lambda value: 0.02 - abs(value), 1000),
+    (r"_z_offset_v_vcdd$", "within 20 mV", lambda value: 0.02 - abs(value), 1000),
+    (r"_z_offset_v_vc09$", "none, triode off", lambda value: -abs(value), 1000),
     (r"_(x|a)_offset_v_", "smallest", lambda value: -abs(value), 1000),
     (r"^va_v_", "0.40 to 0.50 V", lambda value: 0.05 - abs(value - 0.45), 1),
     (r"^out_cm_v_", "0.55 to 0.90 V", lambda value: min(value - 0.55, 0.9 - value), 1),
@@ -127,6 +128,12 @@ def document(rows, config):
         "A less va, taken from the worse side of the pair. In every row the corner with the "
         "smallest margin to its limit is in bold, and offsets with no limit of their own are "
         "marked where they are largest.",
+        "",
+        "The Z offsets are held within 20 mV at vc = vdd, where the triode devices conduct "
+        "and a Z offset flows on into the next X. At vc = 0.9 V the triode devices are off, "
+        "so each Z rests on its 20 kohm path to va and sits at that path's share of the Z "
+        "current imbalance, 2 to 4 uA. Those rows carry no limit, and the vds margins of "
+        "the same table hold the headroom there.",
         "",
     ]
     return "\n".join(text + rows) + "\n"

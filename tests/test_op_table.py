@@ -54,7 +54,7 @@ class KnownTable(unittest.TestCase):
 
     def test_corner_columns_in_limits_order(self):
         self.assertIn("| Figure | Unit | Limit | " + " | ".join(CORNERS) + " |", self.text)
-        self.assertEqual(len(self.rows), 5)
+        self.assertEqual(len(self.rows), 6)
 
     def test_smallest_vds_margin_marked(self):
         self.assertEqual(self.rows["b1_vds_margin_v_vc09"],
@@ -64,6 +64,14 @@ class KnownTable(unittest.TestCase):
         # -18 mV at ss_cold is nearer zero than 19 mV at ff_hot
         self.assertEqual(self.rows["b1_z_offset_v_vcdd"],
                          ["5.0", "-18.0", "10.0", "**19.0**", "-2.0"])
+
+    def test_z_offset_limit_only_where_the_triode_devices_conduct(self):
+        # At vc = 0.9 V the largest magnitude is marked, with no limit.
+        lines = {line.split("|")[1].strip(): line for line in self.text.splitlines() if line.startswith("| b1_z")}
+        self.assertIn("| within 20 mV |", lines["b1_z_offset_v_vcdd"])
+        self.assertIn("| none, triode off |", lines["b1_z_offset_v_vc09"])
+        self.assertEqual(self.rows["b1_z_offset_v_vc09"],
+                         ["54.0", "66.0", "**-72.0**", "41.0", "49.0"])
 
     def test_negative_x_offset_marked(self):
         self.assertEqual(self.rows["b1_x_offset_v_vcdd"],
@@ -119,6 +127,11 @@ class BadLogs(unittest.TestCase):
     def test_unknown_figure(self):
         for corner in CORNERS:
             self.edit(corner, "va_v_vc09", "vb_v_vc09")
+        self.assert_fails("no limit is known")
+
+    def test_z_offset_at_an_unknown_setting(self):
+        for corner in CORNERS:
+            self.edit(corner, "b1_z_offset_v_vc09", "b1_z_offset_v_vc12")
         self.assert_fails("no limit is known")
 
     def test_log_without_figures(self):
