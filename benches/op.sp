@@ -78,17 +78,19 @@ foreach tag vc09 vcdd
 
   * bias margins
   let margin = 10
-  let vds_excess = abs(@m.xdut.xbias.xmls.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmls.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  if vds_excess < margin
-    let margin = vds_excess
+  foreach dev xmls xmr xmf
+    let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+    if vds_excess < margin
+      let margin = vds_excess
+    end
   end
-  foreach dev xmin xmn1 xmn2
+  foreach dev xmin xmn1 xmn2 xmsk
     let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
     if vds_excess < margin
       let margin = vds_excess
     end
   end
-  foreach dev xmp1 xmp2 xmp4
+  foreach dev xmp1 xmp2 xmp4 xmpr
     let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if vds_excess < margin
       let margin = vds_excess

@@ -32,11 +32,35 @@ XCbpca vbpc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCbpcb vbpc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
 * signal common mode va
-* a poly divider from vdd, because every mirror in a current-times-resistor va put
-* its mismatch straight into the triode overdrive; 150 ohm seen from va absorbs the
-* level shifter's 200 uA and the DC currents of the Z paths
-XRvu vdd va vss sky130_fd_pr__res_high_po w=5.73 l=9.83
-XRvd va vss vss sky130_fd_pr__res_high_po w=5.73 l=2.16
+* va must stay a ratio of vdd, because the buffer's sinks are va over poly and centre
+* the output common mode on it. A PMOS follower could sink the level shifter's current
+* for free, but needs its gate below vss at ss_cold, so an NMOS follower drives va from
+* one VGS above a high divider, and a sink takes the current.
+
+* divider, 16.3 kohm in all
+* 3 kohm seen from vr; the diode's 10 uA lifts vr by 30 mV, as the level shifter's
+* 200 uA lifted the former 150 ohm divider, so va keeps its corners
+XRvu vdd vr vss sky130_fd_pr__res_high_po w=1.41 l=53
+XRvd vr vss vss sky130_fd_pr__res_high_po w=1.41 l=15.29
+
+* reference diode, vg = vr + VGS
+* 10 uA, a twentieth of the reference branch; the type, length and density of the
+* follower at vc = vdd, so that the two VGS cancel
+XMpr vg vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.4 ad=1.68 as=1.68 pd=11.8 ps=11.8
+XMr vg vg vr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=3 as=6 pd=21.6 ps=43.2
+* about 8 kohm at vg, so these and the follower's gate filter the noise of the divider
+* and the diode above about 6 MHz
+XCga vg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCgb vg vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+
+* follower and sink
+* The sink is seven units (350 uA). It takes the level shifter's 200 uA and the Z
+* paths' current, and the follower gives the rest, 115 to 145 uA over the corners.
+* W/L is 14 times the diode's, wide for gm near 2.5 mS, so va sees about 400 ohm. The
+* Z paths add about 20 uA at vc = 0.9 V, which raises va by about 6 mV there.
+XMf vdd vg va vss sky130_fd_pr__nfet_01v8_lvt w=280 l=1 nf=28 ad=42 as=45 pd=290 ps=310
+XMsk va vbn sk vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 nf=7 ad=8.4 as=9.6 pd=61 ps=70
+XRsk sk vss vss sky130_fd_pr__res_high_po w=2.85 l=2.3
 XCvaa va vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XCvab va vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
