@@ -45,12 +45,14 @@ foreach tag lv hv
   destroy $curplot
 end
 
-* edge change for 100 mV of supply, against the mean of both edges
+* give the edge change for 100 mV of supply, against the mean of both edges
 setplot const
 if edge_lv > 0 & edge_hv > 0
   let edge_mean = (edge_lv + edge_hv) / 2
   let vdd_pct_per_100mv = 100 * (edge_hv - edge_lv) / edge_mean * 0.1 / (1.89 - 1.71)
   echo "vdd_pct_per_100mv = $&vdd_pct_per_100mv"
+else
+  echo "supply: no sensitivity without both edges"
 end
 .endc
 .end

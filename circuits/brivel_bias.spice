@@ -38,8 +38,8 @@ XCbpcb vbpc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * one VGS above a high divider, and a sink takes the current.
 
 * divider, 16.3 kohm in all
-* 3 kohm seen from vr; the diode's 10 uA lifts vr by 30 mV, as the level shifter's
-* 200 uA lifted the former 150 ohm divider, so va keeps its corners
+* 2.9 kohm seen from vr, so the diode's 10 uA lifts vr by about 28 mV, as the level
+* shifter's 200 uA lifted the former 150 ohm divider, and va keeps its corners
 XRvu vdd vr vss sky130_fd_pr__res_high_po w=1.41 l=53
 XRvd vr vss vss sky130_fd_pr__res_high_po w=1.41 l=15.29
 
