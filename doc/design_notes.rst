@@ -563,3 +563,213 @@ without all of them 116.4 against 119.6. The rest, 2% above the schematic, comes
 from the devices as drawn (one-finger units with diffusions of their own), so redrawn
 wiring alone would leave ss_hot near 102.6 MHz, and the row stays pending. The lever
 left is the amplifier's excess phase itself.
+
+A lean va reference
+-------------------
+
+va was a res_high_po divider from vdd, 630 and 195 ohm with the heads, whose 150
+ohm absorbed the level shifter's 200 uA and the DC currents of the Z paths. It drew
+about 2.13 mA from vdd at tt (from the kit's sheet and head resistance at va =
+0.455 V), 3.84 mW of the 25.07 mW that the power bench gave.
+
+va now comes from a divider twenty times higher (16.3 kohm, 110 uA) through an NMOS
+follower. The divider sets vr. A diode-connected nfet_01v8_lvt, fed with 10 uA from
+vbp, stands on vr, and the follower, of the same type and length and 14 times as
+wide, repeats vr at va from the diode's gate, so the two VGS cancel. A sink of seven
+vbn units (350 uA) takes the level shifter's current and that of the Z paths, and the
+follower gives the rest, 113 to 145 uA over the corners and crossings. The diode's
+10 uA lifts vr by about 28 mV through the divider's 2.9 kohm, as the 200 uA lifted the
+former va by about 30 mV through 150 ohm, so va keeps its share of vdd and its
+corners. The reference draws about 257 uA at tt (divider 108 uA, diode 10 uA, follower
+139 uA), which is 0.46 mW, and the power bench reads 21.69 mW (``signoff sim signoff/brivel.toml power --corner
+tt``, extracted B1).
+
+A PMOS follower with its source at va would sink the level shifter's current with no
+supply current of its own, but it cannot be biased here. One pfet_01v8_lvt of W = 200
+um and L = 0.5 um, with its source and well at 0.45 V and its gate at 0 V, carried
+70 uA at tt and 2 uA at ss_cold, against the 220 uA needed (a DC sweep of the single
+device on each corner's models, in a deck that was not kept), so its gate would have
+to sit below vss. A flipped voltage follower would hold va within a few ohms at DC,
+but it is a loop of two high-impedance nodes whose poles both fall near 10 MHz by
+estimate, so it would need compensation and a stability row. It was not built,
+because the open follower holds every row.
+
+The follower's gm is 2.2 to 3.2 mS, so va sees 310 to 460 ohm where the divider gave
+150 ohm. The Z paths carry about 20 uA more into va at vc = 0.9 V than at vc = vdd,
+and va now rises 5 to 7 mV from vc = vdd to vc = 0.9 V, against 2 to 4 mV with the
+divider. That rise lowers output_cm_vc09 at ss_cold, where the row binds, so the
+divider was set to put va 2 to 5 mV under its former value at ss_cold and 5 to 8 mV
+over it at ff_hot. Both output rows then keep more margin than before. The table gives
+each attempt at the five corners of the op bench on the schematics (``signoff sim
+signoff/brivel.toml op --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2
+--schematic``). The follower's current and gm were read at the same operating points
+by a probe deck that was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 15 15 15 15
+
+   * - Attempt
+     - Follower, diode, sink, XRvd
+     - Follower current (uA)
+     - va rise at vc = 0.9 V (mV)
+     - out_cm_v_vc09, ss_cold (V)
+     - va_v_vc09, ff_hot (V)
+   * - 1
+     - W/L 72/2, 8/2, six units, l = 15.9 um
+     - 72 to 100
+     - 12 to 16
+     - 0.5515
+     - 0.501 (miss)
+   * - 2
+     - W/L 280/1, 20/1, seven units, l = 15.9 um
+     - 117 to 146
+     - 5 to 7
+     - 0.5513
+     - 0.497
+   * - 3 (kept)
+     - as 2, l = 15.29 um
+     - 116 to 145
+     - 5 to 7
+     - 0.5599
+     - 0.484
+
+Attempt 1 ran the follower near 2.5 uA a square, where gm/Id is near 13, and its
+current fell by a quarter when the Z paths' current rose. Attempt 2 made it wide enough
+for gm/Id near 20 and gave it one more sink unit. Attempt 3 only lowered the divider's
+ratio by 12 mV at va.
+
+The kept design against the divider, with the same commands at the same corners
+(before: the divider restored in circuits/brivel_bias.spice, or the last ``signoff run
+signoff/brivel.toml`` for edge_high, edge_low, thd at ss_hot, snr_50, startup, bq1_qp
+and power). The op rows and margins come from the schematics, every other row from the
+extracted B1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row or figure
+     - Corner
+     - Divider
+     - Follower
+   * - va_v_vc09, va_v_vcdd (V)
+     - tt
+     - 0.458, 0.455
+     - 0.461, 0.455
+   * - va_v_vc09, va_v_vcdd (V)
+     - ss_cold
+     - 0.441, 0.437
+     - 0.438, 0.432
+   * - va_v_vc09, va_v_vcdd (V)
+     - ss_hot
+     - 0.439, 0.436
+     - 0.443, 0.436
+   * - va_v_vc09, va_v_vcdd (V)
+     - ff_hot
+     - 0.476, 0.474
+     - 0.484, 0.479
+   * - va_v_vc09, va_v_vcdd (V)
+     - ff_cold
+     - 0.479, 0.476
+     - 0.480, 0.474
+   * - output_cm_vc09 (V)
+     - ss_cold
+     - 0.5581
+     - 0.5599
+   * - output_cm (V)
+     - ff_hot
+     - 0.8881
+     - 0.8848
+   * - smallest amplifier vds margin (mV)
+     - ff_hot, vi, vc = 0.9 V
+     - 65.3
+     - 62.1
+   * - bias_vds_margin (mV)
+     - ss_hot
+     - 197.1
+     - 109.4 (the sink)
+   * - edge_sigma, 30 samples
+     - tt
+     - 0.01356
+     - 0.01488
+   * - mc40_setting (%)
+     - tt
+     - 0.795
+     - 0.899
+   * - power (mW)
+     - tt
+     - 25.07
+     - 21.69
+   * - edge_high (MHz)
+     - ss_hot
+     - 61.56
+     - 61.54
+   * - edge_low (MHz)
+     - ff_cold
+     - 12.61
+     - 12.63
+   * - group_delay (%)
+     - tt
+     - 0.869
+     - 0.885
+   * - thd_25 (dB)
+     - ss_hot, ff_cold
+     - -48.28, -48.53
+     - -47.98, -48.01
+   * - thd_50 (dB)
+     - ss_hot, ff_cold
+     - -48.97, -55.48
+     - -48.70, -55.05
+   * - snr_50 (dB)
+     - ss_hot
+     - 44.97
+     - 44.97
+   * - startup (%)
+     - ss_hot
+     - 1.661
+     - 1.702
+   * - bq1_qp, worst
+     - ff_hot
+     - 0.9923
+     - 0.9922
+
+The rows were run with ``signoff sim signoff/brivel.toml BENCH --corner CORNERS -j 2``
+(mc40 with ``--samples 30``). The bias margin now comes from the sink, whose drain sits
+at va. THD is 0.3 to 0.5 dB worse at both corners, which fits the higher resistance
+that va shows to the even-order common-mode currents of the Z paths. In 30 mismatch
+samples of the op bench at tt (``signoff sim signoff/brivel.toml op --corner tt
+--samples 30 -j 2``) the sigma of va is 3.28 mV at vc = vdd and 4.57 mV at vc = 0.9 V,
+against 3.33 and 3.65 mV with the divider.
+
+At the crossings (``signoff sim benches/crossings/brivel_crossings.toml op --corner
+ss_hv_cold,...,tt_vicm055 -j 2 --schematic``, all fourteen) va stays within 0.425 to
+0.491 V (0.430 to 0.485 V before), the output common mode within 0.574 to 0.869 V
+(0.573 to 0.873 V), and the smallest vds margin is 57.5 mV at ff_rchigh_lv_hot in the
+V-I converter at vc = 0.9 V (60.2 mV).
+
+The supply bench holds code 2 and vc = 1.5359 V, the tt 40 MHz setting of the mismatch
+bench, and reads the edge and va at vdd = 1.71 and 1.89 V (``signoff sim
+signoff/brivel.toml supply --corner tt``, extracted B1). It has no row, because the
+tuning of vc takes the supply out in use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Divider
+     - Follower
+   * - edge at 1.71 V, 1.89 V (MHz)
+     - 41.10, 39.38
+     - 41.17, 39.37
+   * - edge per 100 mV of vdd (%)
+     - -2.37
+     - -2.48
+   * - va at 1.71 V, 1.89 V (V)
+     - 0.434, 0.477
+     - 0.432, 0.477
+
+va follows vdd at 0.24 V/V with the divider and 0.25 V/V with the follower, and the
+edge falls as vdd rises, because
+the triode overdrive vc - va - Vth shrinks at fixed vc.
