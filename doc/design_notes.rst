@@ -572,7 +572,7 @@ ohm absorbed the level shifter's 200 uA and the DC currents of the Z paths. It d
 about 2.13 mA from vdd at tt (from the kit's sheet and head resistance at va =
 0.455 V), 3.84 mW of the 25.07 mW that the power bench gave.
 
-va now comes from a divider twenty times higher (16.3 kohm, 110 uA) through an NMOS
+va now comes from a divider twenty times higher (16.3 kohm, 108 uA) through an NMOS
 follower. The divider sets vr. A diode-connected nfet_01v8_lvt, fed with 10 uA from
 vbp, stands on vr, and the follower, of the same type and length and 14 times as
 wide, repeats vr at va from the diode's gate, so the two VGS cancel. A sink of seven
@@ -581,8 +581,8 @@ follower gives the rest, 113 to 145 uA over the corners and crossings. The diode
 10 uA lifts vr by about 28 mV through the divider's 2.9 kohm, as the 200 uA lifted the
 former va by about 30 mV through 150 ohm, so va keeps its share of vdd and its
 corners. The reference draws about 257 uA at tt (divider 108 uA, diode 10 uA, follower
-139 uA), which is 0.46 mW, and the power bench reads 21.69 mW (``signoff sim signoff/brivel.toml power --corner
-tt``, extracted B1).
+139 uA), which is 0.46 mW, and the power bench reads 21.69 mW (``signoff sim
+signoff/brivel.toml power --corner tt``, extracted B1).
 
 A PMOS follower with its source at va would sink the level shifter's current with no
 supply current of its own, but it cannot be biased here. One pfet_01v8_lvt of W = 200
@@ -620,7 +620,7 @@ by a probe deck that was not kept.
      - 72 to 100
      - 12 to 16
      - 0.5515
-     - 0.501 (miss)
+     - 0.501 (over 0.50)
    * - 2
      - W/L 280/1, 20/1, seven units, l = 15.9 um
      - 117 to 146
@@ -746,7 +746,8 @@ At the crossings (``signoff sim benches/crossings/brivel_crossings.toml op --cor
 ss_hv_cold,...,tt_vicm055 -j 2 --schematic``, all fourteen) va stays within 0.425 to
 0.491 V (0.430 to 0.485 V before), the output common mode within 0.574 to 0.869 V
 (0.573 to 0.873 V), and the smallest vds margin is 57.5 mV at ff_rchigh_lv_hot in the
-V-I converter at vc = 0.9 V (60.2 mV).
+V-I converter at vc = 0.9 V (60.2 mV). ``make crossings`` was run again on the new
+reference, and its only misses are the two codetemp figures that it listed before.
 
 The supply bench holds code 2 and vc = 1.5359 V, the tt 40 MHz setting of the mismatch
 bench, and reads the edge and va at vdd = 1.71 and 1.89 V (``signoff sim
