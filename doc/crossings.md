@@ -2,7 +2,7 @@
 
 # Crossings
 
-Brivel is signed off at the five corners of the specification, each of which pairs the transistors with the supply, temperature and passives that hurt the same rows. The crossings below take the other pairings that the specification's ranges allow, and every block's shortest bench runs at each of them. The op bench stands for the operating point of every block, tune for the tuning range, thd25 and thd50 for linearity, gd40 for the shape of the response, bq1 for B1 alone, and power for the supply current. Every figure comes from the schematic netlists of every block with estimated wire loads, as run by `make crossings`.
+Brivel is signed off at the five corners of the specification, each of which pairs the transistors with the supply, temperature and passives that hurt the same rows. The crossings below take the other pairings that the specification's ranges allow, and every block's shortest bench runs at each of them. The op bench stands for the operating point of every block, tune for the tuning range, thd25 and thd50 for linearity, gd40 for the shape of the response, bq1 for B1 alone, and power for the supply current. Every figure comes from B1's extracted layout and the schematic netlists of the other blocks with estimated wire loads, as run by `make crossings`, except the op bench's, which runs every block's schematic because B1's devices carry their names only there.
 
 The crossings are the corners of benches/crossings/brivel_crossings.toml, which includes signoff/brivel.toml, so that the benches and the rows are those of the sign-off. They are run only by `make crossings`, never by CI.
 
@@ -33,27 +33,27 @@ The limits are the binding rows of the specification and the project's own rows 
 
 ## Operating point (op)
 
-`signoff sim benches/crossings/brivel_crossings.toml op --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/op`
+`signoff sim benches/crossings/brivel_crossings.toml op --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --schematic --out build/crossings/op`
 
 The table gives the smallest Vds - Vdsat over the saturated devices of every block, with the block that has it, at both ends of vc.
 
 | Crossing | Least Vds - Vdsat, vc = 0.9 V (mV) | Block | Least Vds - Vdsat, vc = vdd (mV) | Block | va, vc = 0.9 V (V) | Output common mode, vc = 0.9 V (V) | va, vc = vdd (V) | Output common mode, vc = vdd (V) |
 |---|---|---|---|---|---|---|---|---|
 | Limit | at least 50 |  | at least 50 |  | 0.40 to 0.50 | 0.55 to 0.90 | 0.40 to 0.50 | 0.55 to 0.90 |
-| ss_hv_cold | 162.6 | vi | 163.5 | vi | 0.483 | 0.691 | 0.480 | 0.700 |
-| ss_hv_hot | 126.0 | vi | 126.8 | vi | 0.481 | 0.738 | 0.479 | 0.746 |
-| ff_lv_hot | 63.2 | b3 | 66.1 | b3 | 0.433 | 0.746 | 0.431 | 0.754 |
-| ff_lv_cold | 109.5 | b3 | 112.3 | b3 | 0.436 | 0.700 | 0.433 | 0.711 |
-| ss_rclow_lv_cold | 157.5 | b3 | 159.9 | s1 | 0.435 | 0.573 | 0.431 | 0.583 |
-| ss_rclow_lv_hot | 101.4 | b3 | 102.6 | b3 | 0.432 | 0.622 | 0.430 | 0.630 |
-| ss_rclow_hv_cold | 163.0 | vi | 163.9 | vi | 0.477 | 0.705 | 0.475 | 0.714 |
-| ss_rclow_hv_hot | 126.7 | vi | 127.5 | vi | 0.475 | 0.755 | 0.473 | 0.762 |
-| ff_rchigh_lv_cold | 107.3 | b2 | 110.2 | vi | 0.442 | 0.686 | 0.438 | 0.699 |
-| ff_rchigh_lv_hot | 59.8 | b3 | 61.3 | vi | 0.441 | 0.729 | 0.437 | 0.741 |
-| ff_rchigh_hv_cold | 110.8 | vi | 111.7 | vi | 0.485 | 0.821 | 0.481 | 0.832 |
-| ff_rchigh_hv_hot | 63.7 | vi | 64.5 | vi | 0.483 | 0.864 | 0.480 | 0.873 |
-| tt_vicm035 | 87.6 | vi | 88.5 | vi | 0.458 | 0.708 | 0.455 | 0.718 |
-| tt_vicm055 | 122.6 | b3 | 124.8 | s1 | 0.458 | 0.708 | 0.455 | 0.718 |
+| ss_hv_cold | 163.0 | vi | 164.4 | vi | 0.482 | 0.692 | 0.476 | 0.703 |
+| ss_hv_hot | 124.4 | vi | 126.0 | vi | 0.486 | 0.734 | 0.481 | 0.744 |
+| ff_lv_hot | 62.9 | b3 | 66.0 | b3 | 0.441 | 0.740 | 0.434 | 0.752 |
+| ff_lv_cold | 109.4 | b3 | 112.4 | b3 | 0.437 | 0.699 | 0.429 | 0.713 |
+| ss_rclow_lv_cold | 157.6 | b3 | 160.1 | s1 | 0.432 | 0.574 | 0.425 | 0.587 |
+| ss_rclow_lv_hot | 101.5 | b3 | 102.6 | b3 | 0.436 | 0.619 | 0.429 | 0.631 |
+| ss_rclow_hv_cold | 163.6 | vi | 165.5 | vi | 0.476 | 0.707 | 0.470 | 0.717 |
+| ss_rclow_hv_hot | 125.0 | vi | 127.1 | vi | 0.479 | 0.752 | 0.474 | 0.761 |
+| ff_rchigh_lv_cold | 107.2 | b3 | 110.5 | b3 | 0.443 | 0.685 | 0.436 | 0.701 |
+| ff_rchigh_lv_hot | 57.5 | vi | 59.9 | vi | 0.448 | 0.724 | 0.441 | 0.738 |
+| ff_rchigh_hv_cold | 110.3 | vi | 111.9 | vi | 0.487 | 0.820 | 0.481 | 0.833 |
+| ff_rchigh_hv_hot | 61.0 | vi | 62.7 | vi | 0.491 | 0.858 | 0.486 | 0.869 |
+| tt_vicm035 | 86.8 | vi | 88.7 | vi | 0.461 | 0.706 | 0.455 | 0.718 |
+| tt_vicm055 | 122.5 | b3 | 124.8 | s1 | 0.461 | 0.706 | 0.455 | 0.718 |
 
 ## Tuning range (tune)
 
@@ -62,20 +62,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | edge_low_mhz | edge_high_mhz | overlap_min_pct | gain_spread_db |
 |---|---|---|---|---|
 | Limit | at most 25 | at least 50 | at least 15 | at most 2 |
-| ss_hv_cold | 8.4 | 91.8 | 53.6 | 0.41 |
-| ss_hv_hot | 7.4 | 68.0 | 45.2 | 0.65 |
-| ff_lv_hot | 10.7 | 79.9 | 35.1 | 0.11 |
-| ff_lv_cold | 12.2 | 111.4 | 47.0 | 0.41 |
-| ss_rclow_lv_cold | 11.1 | 102.3 | 48.6 | 0.14 |
-| ss_rclow_lv_hot | 10.6 | 74.3 | 33.4 | 0.06 |
-| ss_rclow_hv_cold | 11.7 | 112.4 | 50.8 | 0.39 |
-| ss_rclow_hv_hot | 10.4 | 83.2 | 41.4 | 0.44 |
-| ff_rchigh_lv_cold | 8.2 | 90.2 | 53.1 | 0.39 |
-| ff_rchigh_lv_hot | 7.7 | 64.4 | 38.4 | 0.35 |
-| ff_rchigh_hv_cold | 8.7 | 98.9 | 54.7 | 0.12 |
-| ff_rchigh_hv_hot | 7.5 | 71.9 | 46.0 | 0.74 |
-| tt_vicm035 | 9.2 | 87.4 | 48.1 | 0.42 |
-| tt_vicm055 | 9.2 | 87.3 | 48.1 | 0.42 |
+| ss_hv_cold | 8.4 | 92.9 | 53.3 | 0.11 |
+| ss_hv_hot | 7.3 | 68.7 | 45.4 | 0.72 |
+| ff_lv_hot | 10.6 | 79.5 | 34.8 | 0.15 |
+| ff_lv_cold | 12.1 | 110.7 | 46.3 | 0.39 |
+| ss_rclow_lv_cold | 11.0 | 102.0 | 48.3 | 0.16 |
+| ss_rclow_lv_hot | 10.5 | 74.6 | 33.3 | 0.09 |
+| ss_rclow_hv_cold | 11.7 | 111.2 | 50.2 | 0.39 |
+| ss_rclow_hv_hot | 10.3 | 82.3 | 41.3 | 0.47 |
+| ff_rchigh_lv_cold | 8.1 | 91.5 | 52.9 | 0.43 |
+| ff_rchigh_lv_hot | 7.5 | 65.5 | 38.4 | 0.41 |
+| ff_rchigh_hv_cold | 8.6 | 99.9 | 54.4 | 0.14 |
+| ff_rchigh_hv_hot | 7.4 | 72.9 | 46.2 | 0.83 |
+| tt_vicm035 | 9.1 | 87.9 | 47.9 | 0.46 |
+| tt_vicm055 | 9.1 | 87.9 | 47.9 | 0.46 |
 
 ## Distortion at the 25 MHz setting (thd25)
 
@@ -84,20 +84,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 6 | 1.701 | -54.6 |
-| ss_hv_hot | 4 | 1.759 | -50.8 |
-| ff_lv_hot | 5 | 1.549 | -48.5 |
-| ff_lv_cold | 7 | 1.460 | -49.4 |
-| ss_rclow_lv_cold | 7 | 1.530 | -49.8 |
-| ss_rclow_lv_hot | 5 | 1.604 | -46.5 |
-| ss_rclow_hv_cold | 7 | 1.566 | -49.2 |
-| ss_rclow_hv_hot | 6 | 1.762 | -48.5 |
-| ff_rchigh_lv_cold | 6 | 1.591 | -55.2 |
-| ff_rchigh_lv_hot | 3 | 1.514 | -50.5 |
-| ff_rchigh_hv_cold | 7 | 1.741 | -56.1 |
-| ff_rchigh_hv_hot | 4 | 1.698 | -52.9 |
-| tt_vicm035 | 6 | 1.672 | -52.8 |
-| tt_vicm055 | 6 | 1.672 | -51.7 |
+| ss_hv_cold | 6 | 1.700 | -54.4 |
+| ss_hv_hot | 4 | 1.762 | -50.6 |
+| ff_lv_hot | 5 | 1.553 | -48.0 |
+| ff_lv_cold | 7 | 1.459 | -48.9 |
+| ss_rclow_lv_cold | 7 | 1.524 | -49.4 |
+| ss_rclow_lv_hot | 5 | 1.607 | -46.0 |
+| ss_rclow_hv_cold | 7 | 1.562 | -48.8 |
+| ss_rclow_hv_hot | 6 | 1.769 | -48.1 |
+| ff_rchigh_lv_cold | 6 | 1.588 | -54.9 |
+| ff_rchigh_lv_hot | 3 | 1.514 | -50.1 |
+| ff_rchigh_hv_cold | 7 | 1.745 | -55.9 |
+| ff_rchigh_hv_hot | 4 | 1.703 | -52.7 |
+| tt_vicm035 | 6 | 1.673 | -52.5 |
+| tt_vicm055 | 6 | 1.673 | -51.3 |
 
 ## Distortion at the 50 MHz setting (thd50)
 
@@ -106,20 +106,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 1 | 1.555 | -55.1 |
-| ss_hv_hot | 0 | 1.545 | -49.2 |
-| ff_lv_hot | 1 | 1.521 | -50.4 |
-| ff_lv_cold | 3 | 1.600 | -56.0 |
-| ss_rclow_lv_cold | 2 | 1.516 | -52.5 |
-| ss_rclow_lv_hot | 1 | 1.588 | -48.3 |
-| ss_rclow_hv_cold | 3 | 1.726 | -55.5 |
-| ss_rclow_hv_hot | 1 | 1.616 | -48.5 |
-| ff_rchigh_lv_cold | 1 | 1.446 | -55.3 |
-| ff_rchigh_lv_hot | 0 | 1.454 | -51.2 |
-| ff_rchigh_hv_cold | 2 | 1.689 | -59.1 |
-| ff_rchigh_hv_hot | 0 | 1.484 | -50.6 |
-| tt_vicm035 | 1 | 1.525 | -52.9 |
-| tt_vicm055 | 1 | 1.525 | -51.6 |
+| ss_hv_cold | 2 | 1.780 | -58.2 |
+| ss_hv_hot | 0 | 1.532 | -48.5 |
+| ff_lv_hot | 1 | 1.517 | -49.6 |
+| ff_lv_cold | 3 | 1.593 | -55.4 |
+| ss_rclow_lv_cold | 2 | 1.505 | -51.8 |
+| ss_rclow_lv_hot | 1 | 1.582 | -47.7 |
+| ss_rclow_hv_cold | 3 | 1.719 | -55.0 |
+| ss_rclow_hv_hot | 1 | 1.614 | -47.8 |
+| ff_rchigh_lv_cold | 1 | 1.433 | -54.5 |
+| ff_rchigh_lv_hot | 0 | 1.438 | -50.3 |
+| ff_rchigh_hv_cold | 2 | 1.677 | -58.6 |
+| ff_rchigh_hv_hot | 0 | 1.472 | -49.5 |
+| tt_vicm035 | 1 | 1.514 | -52.1 |
+| tt_vicm055 | 1 | 1.514 | -50.9 |
 
 ## Group delay at the 40 MHz setting (gd40)
 
@@ -128,20 +128,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | trim_code | trim_vc_v | gd_dev_pct |
 |---|---|---|---|
 | Limit |  |  | at most 10 |
-| ss_hv_cold | 3 | 1.755 | 2.62 |
-| ss_hv_hot | 1 | 1.623 | 0.96 |
-| ff_lv_hot | 2 | 1.530 | 0.60 |
-| ff_lv_cold | 4 | 1.538 | 1.51 |
-| ss_rclow_lv_cold | 3 | 1.491 | 0.28 |
-| ss_rclow_lv_hot | 2 | 1.593 | 0.84 |
-| ss_rclow_hv_cold | 4 | 1.654 | 1.48 |
-| ss_rclow_hv_hot | 2 | 1.622 | 0.92 |
-| ff_rchigh_lv_cold | 2 | 1.462 | 0.38 |
-| ff_rchigh_lv_hot | 1 | 1.538 | 0.59 |
-| ff_rchigh_hv_cold | 3 | 1.660 | 2.82 |
-| ff_rchigh_hv_hot | 1 | 1.562 | 0.78 |
-| tt_vicm035 | 2 | 1.536 | 0.50 |
-| tt_vicm055 | 2 | 1.536 | 0.49 |
+| ss_hv_cold | 3 | 1.745 | 2.76 |
+| ss_hv_hot | 1 | 1.614 | 1.15 |
+| ff_lv_hot | 2 | 1.530 | 1.33 |
+| ff_lv_cold | 4 | 1.534 | 2.00 |
+| ss_rclow_lv_cold | 3 | 1.481 | 0.28 |
+| ss_rclow_lv_hot | 2 | 1.589 | 1.71 |
+| ss_rclow_hv_cold | 4 | 1.647 | 2.02 |
+| ss_rclow_hv_hot | 2 | 1.620 | 1.85 |
+| ff_rchigh_lv_cold | 2 | 1.452 | 0.39 |
+| ff_rchigh_lv_hot | 1 | 1.528 | 0.71 |
+| ff_rchigh_hv_cold | 3 | 1.651 | 2.84 |
+| ff_rchigh_hv_hot | 1 | 1.555 | 0.85 |
+| tt_vicm035 | 2 | 1.530 | 0.89 |
+| tt_vicm055 | 2 | 1.530 | 0.88 |
 
 ## B1 alone (bq1)
 
@@ -150,20 +150,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | vc_v | fp_mhz | pole_qp |
 |---|---|---|---|
 | Limit |  |  | 0.886 to 1.04 |
-| ss_hv_cold | 1.787 | 100.0 | 0.925 |
-| ss_hv_hot | 1.693 | 100.1 | 0.988 |
-| ff_lv_hot | 1.561 | 100.0 | 0.961 |
-| ff_lv_cold | 1.574 | 99.9 | 0.935 |
-| ss_rclow_lv_cold | 1.539 | 100.0 | 0.922 |
-| ss_rclow_lv_hot | 1.453 | 99.9 | 0.944 |
-| ss_rclow_hv_cold | 1.700 | 100.0 | 0.938 |
-| ss_rclow_hv_hot | 1.703 | 100.0 | 0.997 |
-| ff_rchigh_lv_cold | 1.532 | 100.1 | 0.928 |
-| ff_rchigh_lv_hot | 1.552 | 99.9 | 0.948 |
-| ff_rchigh_hv_cold | 1.720 | 100.0 | 0.943 |
-| ff_rchigh_hv_hot | 1.611 | 100.0 | 0.985 |
-| tt_vicm035 | 1.697 | 99.9 | 0.963 |
-| tt_vicm055 | 1.697 | 99.9 | 0.963 |
+| ss_hv_cold | 1.776 | 100.1 | 0.961 |
+| ss_hv_hot | 1.515 | 99.9 | 1.010 |
+| ff_lv_hot | 1.502 | 100.0 | 0.963 |
+| ff_lv_cold | 1.595 | 100.0 | 0.954 |
+| ss_rclow_lv_cold | 1.532 | 99.9 | 0.936 |
+| ss_rclow_lv_hot | 1.586 | 100.1 | 0.962 |
+| ss_rclow_hv_cold | 1.726 | 100.0 | 0.953 |
+| ss_rclow_hv_hot | 1.641 | 100.0 | 0.985 |
+| ff_rchigh_lv_cold | 1.480 | 100.1 | 0.974 |
+| ff_rchigh_lv_hot | 1.390 | 100.0 | 0.984 |
+| ff_rchigh_hv_cold | 1.700 | 100.0 | 0.984 |
+| ff_rchigh_hv_hot | 1.745 | 100.0 | 1.032 |
+| tt_vicm035 | 1.653 | 100.0 | 0.990 |
+| tt_vicm055 | 1.653 | 100.0 | 0.990 |
 
 ## Power at the 40 MHz setting (power)
 
@@ -172,20 +172,20 @@ The table gives the smallest Vds - Vdsat over the saturated devices of every blo
 | Crossing | idd_ma | power_mw |
 |---|---|---|
 | Limit |  | at most 40 |
-| ss_hv_cold | 13.25 | 25.1 |
-| ss_hv_hot | 13.85 | 26.2 |
-| ff_lv_hot | 14.69 | 25.2 |
-| ff_lv_cold | 14.06 | 24.1 |
-| ss_rclow_lv_cold | 13.51 | 23.2 |
-| ss_rclow_lv_hot | 14.09 | 24.1 |
-| ss_rclow_hv_cold | 14.08 | 26.7 |
-| ss_rclow_hv_hot | 14.66 | 27.8 |
-| ff_rchigh_lv_cold | 13.36 | 22.9 |
-| ff_rchigh_lv_hot | 13.98 | 24.0 |
-| ff_rchigh_hv_cold | 13.83 | 26.2 |
-| ff_rchigh_hv_hot | 14.48 | 27.4 |
-| tt_vicm035 | 14.14 | 25.5 |
-| tt_vicm055 | 13.66 | 24.6 |
+| ss_hv_cold | 11.47 | 21.7 |
+| ss_hv_hot | 12.19 | 23.1 |
+| ff_lv_hot | 12.66 | 21.7 |
+| ff_lv_cold | 11.91 | 20.4 |
+| ss_rclow_lv_cold | 11.33 | 19.4 |
+| ss_rclow_lv_hot | 12.04 | 20.6 |
+| ss_rclow_hv_cold | 11.65 | 22.1 |
+| ss_rclow_hv_hot | 12.38 | 23.4 |
+| ff_rchigh_lv_cold | 11.79 | 20.2 |
+| ff_rchigh_lv_hot | 12.52 | 21.4 |
+| ff_rchigh_hv_cold | 12.08 | 22.9 |
+| ff_rchigh_hv_hot | 12.84 | 24.3 |
+| tt_vicm035 | 12.26 | 22.1 |
+| tt_vicm055 | 11.78 | 21.2 |
 
 ## Worst ends of the passive crossings
 
@@ -193,21 +193,21 @@ For every figure with a limit, the table names the supply and temperature of the
 
 | Figure | ss, low passives | ff, high passives |
 |---|---|---|
-| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (101.4 mV (b3)) | 1.71 V, 85 C (59.8 mV (b3)) |
-| va, vc = 0.9 V | 1.89 V, -20 C (0.477 V) | 1.89 V, -20 C (0.485 V) |
-| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.573 V) | 1.89 V, 85 C (0.864 V) |
-| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (102.6 mV (b3)) | 1.71 V, 85 C (61.3 mV (vi)) |
-| va, vc = vdd | 1.89 V, -20 C (0.475 V) | 1.89 V, -20 C (0.481 V) |
-| Output common mode, vc = vdd | 1.71 V, -20 C (0.583 V) | 1.89 V, 85 C (0.873 V) |
-| tune edge_low_mhz | 1.89 V, -20 C (11.7) | 1.89 V, -20 C (8.7) |
-| tune edge_high_mhz | 1.71 V, 85 C (74.3) | 1.71 V, 85 C (64.4) |
-| tune overlap_min_pct | 1.71 V, 85 C (33.4) | 1.71 V, 85 C (38.4) |
-| tune gain_spread_db | 1.89 V, 85 C (0.44) | 1.89 V, 85 C (0.74) |
-| thd25 thd_db | 1.71 V, 85 C (-46.5) | 1.71 V, 85 C (-50.5) |
-| thd50 thd_db | 1.71 V, 85 C (-48.3) | 1.89 V, 85 C (-50.6) |
-| gd40 gd_dev_pct | 1.89 V, -20 C (1.48) | 1.89 V, -20 C (2.82) |
-| bq1 pole_qp | 1.71 V, -20 C (0.922) | 1.71 V, -20 C (0.928) |
-| power power_mw | 1.89 V, 85 C (27.8) | 1.89 V, 85 C (27.4) |
+| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (101.5 mV (b3)) | 1.71 V, 85 C (57.5 mV (vi)) |
+| va, vc = 0.9 V | 1.89 V, 85 C (0.479 V) | 1.89 V, 85 C (0.491 V) |
+| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.574 V) | 1.89 V, 85 C (0.858 V) |
+| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (102.6 mV (b3)) | 1.71 V, 85 C (59.9 mV (vi)) |
+| va, vc = vdd | 1.71 V, -20 C (0.425 V) | 1.89 V, 85 C (0.486 V) |
+| Output common mode, vc = vdd | 1.71 V, -20 C (0.587 V) | 1.89 V, 85 C (0.869 V) |
+| tune edge_low_mhz | 1.89 V, -20 C (11.7) | 1.89 V, -20 C (8.6) |
+| tune edge_high_mhz | 1.71 V, 85 C (74.6) | 1.71 V, 85 C (65.5) |
+| tune overlap_min_pct | 1.71 V, 85 C (33.3) | 1.71 V, 85 C (38.4) |
+| tune gain_spread_db | 1.89 V, 85 C (0.47) | 1.89 V, 85 C (0.83) |
+| thd25 thd_db | 1.71 V, 85 C (-46.0) | 1.71 V, 85 C (-50.1) |
+| thd50 thd_db | 1.71 V, 85 C (-47.7) | 1.89 V, 85 C (-49.5) |
+| gd40 gd_dev_pct | 1.89 V, -20 C (2.02) | 1.89 V, -20 C (2.84) |
+| bq1 pole_qp | 1.71 V, -20 C (0.936) | 1.89 V, 85 C (1.032) |
+| power power_mw | 1.89 V, 85 C (23.4) | 1.89 V, 85 C (24.3) |
 
 ## Range code picked cold and run hot
 
@@ -217,10 +217,10 @@ In use the code, like vc, follows temperature. This bench picks the code and vc 
 
 | Corner | Setting (MHz) | Code cold | vc cold (V) | Edge hot (MHz) | Shift (%) | Adjacent code | Its top hot (MHz) | Code hot | vc hot (V) | Covered |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 25 | 5 | 1.556 | 18.2 | -27.2 | 4 | **22.2** | **3** | 1.568 | **no** |
-| ss_cold | 50 | 1 | 1.518 | 36.4 | -27.2 | 0 | 60.7 | 0 | 1.519 | yes |
-| ff_cold | 25 | 7 | 1.498 | 18.0 | -27.8 | 6 | 26.8 | 6 | 1.700 | yes |
-| ff_cold | 50 | 3 | 1.630 | 35.7 | -28.7 | 2 | **49.2** | **1** | 1.548 | **no** |
+| ss_cold | 25 | 5 | 1.549 | 18.0 | -28.0 | 4 | **22.2** | **3** | 1.566 | **no** |
+| ss_cold | 50 | 1 | 1.502 | 36.1 | -27.8 | 0 | 61.5 | 0 | 1.501 | yes |
+| ff_cold | 25 | 7 | 1.498 | 17.8 | -28.8 | 6 | 26.6 | 6 | 1.708 | yes |
+| ff_cold | 50 | 3 | 1.625 | 35.4 | -29.2 | 2 | **49.1** | **1** | 1.547 | **no** |
 
 ## Misses
 
@@ -229,4 +229,4 @@ No circuit was changed for these. Each stands until the circuits are revised and
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
 | codetemp | top of the adjacent code at 85 C, 25 MHz setting | ss_cold picked, run at 85 C | 22.2 MHz | at least 25 MHz |
-| codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 49.2 MHz | at least 50 MHz |
+| codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 49.1 MHz | at least 50 MHz |
