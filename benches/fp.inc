@@ -5,8 +5,8 @@
 * writes the response to section<tag>.txt.
 
 * pick the code when it is -1
-* The rule is the filter's: the largest code whose fp at vc = vdd - 0.1 V reaches the
-* target, or code 0 with vc up to vdd.
+* The rule is the filter's at 85 C, where it asks for no headroom: the largest code whose
+* fp at vc = vdd - 0.1 V reaches the target, or code 0 with vc up to vdd.
 setplot const
 let fp_high = @vdd[dc]
 if code < 0

@@ -13,10 +13,10 @@ save outp outn
 * untuned, and setting_error_pct, held at tt by a row of its own, shows when the
 * circuits have moved away from them.
 setplot const
-let code = 2
+let code = 1
 .include code.inc
 echo "code = $&code"
-alter @vvc[dc] = 1.5359
+alter @vvc[dc] = 1.3844
 ac dec 100 1k 1g
 .include edge.inc
 if edge_cross > 0

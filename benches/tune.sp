@@ -67,29 +67,11 @@ end
 
 * range of every code
 * The lowest working edge is at the lowest vc whose gain at 1 kHz is within 3 dB of
-* the 40 MHz setting's. Below it the triode devices are off and the Z paths take the
-* signal, so the -3 dB point there is no edge. The gain at 1 kHz does not depend on
-* the code, so the floor is bisected once.
+* the 40 MHz setting's.
 setplot const
-let tune_floor = tune_gain_40 - 3
-let tune_lo = 0.9
-let tune_hi = @vdd[dc]
-let tune_step = 0
-while tune_step < 12
-  let tune_step = tune_step + 1
-  let tune_mid = (tune_lo + tune_hi) / 2
-  alter @vvc[dc] = $&tune_mid
-  ac lin 1 1k 1k
-  let tune_gain = db(v(outp) - v(outn))
-  if tune_gain >= tune_floor
-    let const.tune_hi = tune_mid
-  else
-    let const.tune_lo = tune_mid
-  end
-  destroy $curplot
-  setplot const
-end
-let vc_floor_v = tune_hi
+let floor_gain = tune_gain_40 - 3
+.include floor.inc
+let vc_floor_v = floor_vc
 echo "vc_floor_v = $&vc_floor_v"
 
 * edges at the floor and at vc = vdd
