@@ -47,11 +47,12 @@ VDS_MARGIN = 0.05
 VA_RANGE = (0.40, 0.50)
 OUT_CM_RANGE = (0.55, 0.90)
 
-# The code bench picks the range code at these corners and runs it at the hot end.
+# The code bench picks the range code at these corners and holds it at the hot end.
 CODE_BENCH = "codetemp"
 CODE_CORNERS = ("ss_cold", "ff_cold")
 CODE_SETTINGS = (25, 50)
 HOT_TEMP = 85
+HOLD_ERROR_PCT = 0.5
 
 # A bench that cannot reach a setting says so in a line such as "trim: no vc ...".
 NO_SETTING = re.compile(r"^\s*(trim|tune|thd|bq1|codetemp): (no .*?)\s*$")
@@ -211,8 +212,8 @@ def code_names():
     names = []
     for setting in CODE_SETTINGS:
         names += [f"c{setting}_{name}" for name in (
-            "code_cold", "vc_cold_v", "edge_hot_mhz", "shift_pct", "code_adjacent",
-            "adjacent_top_mhz", "code_hot", "vc_hot_v", "code_step")]
+            "code_cold", "vc_cold_v", "edge_hot_mhz", "shift_pct")]
+        names += [f"h{setting}_hot_{name}" for name in ("err_pct", "vc_v", "steps")]
     return names
 
 
@@ -420,34 +421,38 @@ def worst_ends(crossings, every, logs, rows):
 
 def code_section(every, logs, misses):
     lines = ["| Corner | Setting (MHz) | Code cold | vc cold (V) | Edge hot (MHz) | Shift (%) | "
-             "Adjacent code | Its top hot (MHz) | Code hot | vc hot (V) | Covered |",
-             "|---" * 11 + "|"]
+             "vc hot (V) | Error hot (%) | Code steps | Held |",
+             "|---" * 10 + "|"]
     for corner in CODE_CORNERS:
         figures, reason = logs[CODE_BENCH, corner]
         for setting in CODE_SETTINGS:
             def get(name):
                 return figures[f"c{setting}_{name}"]
 
-            # covered when the code rule, applied hot, keeps the code or takes an adjacent one
-            step, top = get("code_step"), get("adjacent_top_mhz")
-            covered = step is not None and abs(step) <= 1
-            short = top is None or top < setting
+            def held(name):
+                return figures[f"h{setting}_hot_{name}"]
+
+            # held when the cold code reaches the target hot with vc alone
+            error, steps = held("err_pct"), held("steps")
+            close = error is not None and error <= HOLD_ERROR_PCT
+            still = steps is not None and steps == 0
             cells = [corner, f"{setting}"]
             cells += [cell(get("code_cold"), "{:.0f}", False), cell(get("vc_cold_v"), "{:.3f}", False)]
             cells += [cell(get("edge_hot_mhz"), "{:.1f}", get("edge_hot_mhz") is None),
                       cell(get("shift_pct"), "{:.1f}", False),
-                      cell(get("code_adjacent"), "{:.0f}", False),
-                      cell(top, "{:.1f}", short and not covered),
-                      cell(get("code_hot"), "{:.0f}", not covered),
-                      cell(get("vc_hot_v"), "{:.3f}", False),
-                      "yes" if covered else "**no**"]
+                      cell(held("vc_v"), "{:.3f}", False),
+                      cell(error, "{:.2f}", not close),
+                      cell(steps, "{:.0f}", not still),
+                      "yes" if close and still else "**no**"]
             lines.append("| " + " | ".join(cells) + " |")
-            if not covered:
-                words = "none" if top is None else f"{top:.1f} MHz"
-                misses.append((CODE_BENCH, f"top of the adjacent code at {HOT_TEMP} C, "
-                               f"{setting} MHz setting", f"{corner} picked, run at {HOT_TEMP} C",
-                               words + (f" ({reason})" if top is None and reason else ""),
-                               f"at least {setting} MHz"))
+            if not (close and still):
+                if error is None or steps is None:
+                    words = "none" + (f" ({reason})" if reason else "")
+                else:
+                    words = f"{error:.2f}% off, {steps:.0f} code steps"
+                misses.append((CODE_BENCH, f"cold code held at {HOT_TEMP} C, {setting} MHz setting",
+                               f"{corner} picked, run at {HOT_TEMP} C", words,
+                               f"within {HOLD_ERROR_PCT:g}%, no code step"))
     return lines
 
 
@@ -522,13 +527,14 @@ def document(config, runs, steps, crossings, every, logs, rows):
         "",
         f"`{commands[CODE_BENCH]}`",
         "",
-        "In use the code, like vc, follows temperature. This bench picks the code and vc by "
-        "the code rule at the cold corner of each process, for the 25 and 50 MHz settings, "
-        f"then runs the filter at {HOT_TEMP} C on the same process, supply and passives. The "
-        "shift is the hot edge at the cold code and vc against the cold edge. The adjacent "
-        "code is the next one in the direction that the edge moved, and its top is its hot "
-        "edge at vdd - 0.1 V (vdd for code 0). The setting is covered when the code rule, "
-        "applied hot, keeps the code or takes the adjacent one.",
+        "The code rule leaves headroom for temperature, so that one code holds the setting "
+        f"from -20 to {HOT_TEMP} C with vc alone. This bench picks the code and vc by the code "
+        "rule at the cold corner of each process, for the 25 and 50 MHz settings, then runs "
+        f"the filter at {HOT_TEMP} C on the same process, supply and passives. The shift is "
+        "the hot edge at the cold code and vc against the cold edge. vc is then bisected hot "
+        "with the cold code, from the working floor at that temperature to vdd. The setting "
+        f"is held when the edge comes within {HOLD_ERROR_PCT:g}% of the target with no code step. "
+        "The code steps are the fewest that would reach the target otherwise.",
         "",
     ]
     text += code_section(every, logs, misses) + [""]

@@ -28,11 +28,13 @@ def op_figures(**changes):
     return figures
 
 
-def code_figures(setting, cold, top, hot):
-    names = ["code_cold", "vc_cold_v", "edge_hot_mhz", "shift_pct", "code_adjacent",
-             "adjacent_top_mhz", "code_hot", "vc_hot_v", "code_step"]
-    values = [cold, 1.6, 0.75 * setting, -25.0, cold - 1, top, hot, 1.59, hot - cold]
-    return {f"c{setting}_{name}": value for name, value in zip(names, values)}
+def code_figures(setting, cold, error, steps):
+    names = ["code_cold", "vc_cold_v", "edge_hot_mhz", "shift_pct"]
+    values = [cold, 1.6, 0.75 * setting, -25.0]
+    figures = {f"c{setting}_{name}": value for name, value in zip(names, values)}
+    figures |= {f"h{setting}_hot_err_pct": error, f"h{setting}_hot_steps": steps,
+                f"h{setting}_hot_vc_v": 1.59 if error <= 0.5 else None}
+    return figures
 
 
 # Each crossing's figures. None leaves a figure out, as a failed trim search does.
@@ -69,8 +71,8 @@ RUNS = {
     },
     "power": {corner: {"idd_ma": 14, "power_mw": 25} for corner in CROSSINGS},
     "codetemp": {
-        "ss_cold": code_figures(25, 5, 21.7, 3) | code_figures(50, 1, 57.5, 0),
-        "ff_cold": code_figures(25, 7, 26.2, 6) | code_figures(50, 3, 52.0, 3),
+        "ss_cold": code_figures(25, 5, 12.4, 2) | code_figures(50, 1, 0.08, 0),
+        "ff_cold": code_figures(25, 7, 0.52, 0) | code_figures(50, 3, 0.45, 0),
     },
 }
 
@@ -194,19 +196,23 @@ class KnownPage(Fixture):
         self.assertEqual(rows["thd25 thd_db"][0], ["1.71 V, -20 C (none)"])
         self.assertEqual(rows["Output common mode, vc = 0.9 V"][0], ["1.89 V, 85 C (0.910 V)"])
 
-    def test_code_coverage(self):
+    def test_code_held(self):
         rows = self.tables["Range code picked cold and run hot"]
         self.assertEqual(rows["ss_cold"][0][0], "25")
-        self.assertEqual(rows["ss_cold"][0][-1], "**no**")
-        self.assertEqual(rows["ss_cold"][0][-4], "**21.7**")
-        self.assertEqual(rows["ss_cold"][1][-1], "yes")
-        self.assertEqual([row[-1] for row in rows["ff_cold"]], ["yes", "yes"])
+        self.assertEqual(rows["ss_cold"][0][-4:], ["none", "**12.40**", "**2**", "**no**"])
+        self.assertEqual(rows["ss_cold"][1][-4:], ["1.590", "0.08", "0", "yes"])
+        self.assertEqual([row[-1] for row in rows["ff_cold"]], ["**no**", "yes"])
+        misses = self.tables["Misses"]["codetemp"]
+        self.assertIn(["cold code held at 85 C, 25 MHz setting", "ss_cold picked, run at 85 C",
+                       "12.40% off, 2 code steps", "within 0.5%, no code step"], misses)
+        self.assertIn(["cold code held at 85 C, 25 MHz setting", "ff_cold picked, run at 85 C",
+                       "0.52% off, 0 code steps", "within 0.5%, no code step"], misses)
 
     def test_every_miss_listed(self):
         misses = self.tables["Misses"]
         counts = {bench: len(rows) for bench, rows in misses.items() if bench not in ("Bench", "---")}
-        self.assertEqual(counts, {"op": 4, "tune": 2, "thd25": 2, "gd40": 1, "bq1": 2, "codetemp": 1})
-        self.assertIn("with 12 misses", self.printed)
+        self.assertEqual(counts, {"op": 4, "tune": 2, "thd25": 2, "gd40": 1, "bq1": 2, "codetemp": 2})
+        self.assertIn("with 13 misses", self.printed)
 
     def test_commands_name_every_crossing(self):
         self.assertIn("`signoff sim crossings.toml op --corner ss_hv,ss_rclow_lv,ss_rclow_hv "

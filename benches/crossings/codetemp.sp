@@ -37,6 +37,25 @@ end
 * from the cold pick within one run.
 option temp=85
 setplot const
+let hold_err_max = 0
+let hold_steps_max = 0
+set hold_tag = hot
+
+* working floor at the hot end
+let target = 40e6
+.include ../trim.inc
+setplot const
+let hold_floor = 0
+if trim_found
+  let floor_gain = trim_gain - 3
+  .include ../floor.inc
+  let hold_floor = floor_vc
+  echo "hold_hot_floor_v = $&hold_floor"
+else
+  echo "codetemp: no 40 MHz setting at 85 C, so no working floor"
+end
+
+setplot const
 let target = 25e6
 let cold_code = cold_code_25
 let cold_vc = cold_vc_25
