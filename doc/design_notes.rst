@@ -563,3 +563,178 @@ without all of them 116.4 against 119.6. The rest, 2% above the schematic, comes
 from the devices as drawn (one-finger units with diffusions of their own), so redrawn
 wiring alone would leave ss_hot near 102.6 MHz, and the row stays pending. The lever
 left is the amplifier's excess phase itself.
+
+Range code held over temperature
+--------------------------------
+
+The code rule took the largest code whose edge at vc = vdd - 0.1 V reached the
+target. That left about 8% of edge in hand, while the edge falls 27 to 29% from
+-20 to 85 C at fixed vc, so a code picked cold had to step once or twice when the
+die warmed up. The hold bench (``signoff sim signoff/brivel.toml hold``), run
+with that rule at ss_cold and ff_cold, came 15.5% short of the 25 MHz setting at
+85 C at ss with the cold code, which then needed two code steps. The 50 MHz
+setting came 10.5% short at ss and 13.4% short at ff, with one step each. Every figure in this section comes from
+the extracted B1 with the other blocks as schematics.
+
+The cost of holding was measured first. At the cold corners, thd25 and thd50
+were run with the code that the same process picks at 85 C (ss_hot and ff_hot
+share the supply and passives of ss_cold and ff_cold), through temporary copies
+of the thd25 and thd50 decks that set ``trim_code_fixed``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and bench
+     - Code and vc, old rule
+     - thd (dB), old rule
+     - Code and vc that 85 C needs
+     - thd (dB)
+   * - ss_cold thd25
+     - 5, 1.555 V
+     - -53.1
+     - 3, 1.375 V
+     - -45.9
+   * - ss_cold thd50
+     - 1, 1.507 V
+     - -55.0
+     - 0, 1.340 V
+     - -46.9
+   * - ff_cold thd25
+     - 7, 1.501 V
+     - -48.5
+     - 6, 1.438 V
+     - -45.6
+   * - ff_cold thd50
+     - 3, 1.627 V
+     - -55.5
+     - 1, 1.361 V
+     - -43.9
+
+Every figure keeps at least 3.9 dB from the specification's -40 dB, so the rule
+was changed. A probe deck gave the edge of every code at the working floor, at
+vdd - 0.1 V and at vdd, at -20 and 85 C. The edge at vdd - 0.1 V cold is 1.26
+(ss) to 1.317 (ff) times the edge at vdd hot, and the edge at the floor moves by
+only 4 to 10% with temperature.
+
+The first attempt ignored the temperature: the largest code whose edge at
+vdd - 0.1 V reaches 1.35 times the target. Because the edge of code 5 cold is
+close to that of code 3 hot, no factor can serve both ends, and the hot picks
+fell by up to two codes. thd25 read -37.1 dB at ss_hot (code 1, vc 1.304 V) and
+thd50 -40.5 dB at ff_hot (code 0, 1.349 V), with -42.0 dB (thd25) at tt. The
+attempt was not kept.
+
+The kept rule asks for a headroom that follows the temperature of the pick, 1.35
+times the target at -20 C falling linearly to the target itself at 85 C, at
+vc = vdd - 0.1 V, with code 0 as before. Hot picks are those of the old rule,
+and cold picks are the codes that 85 C needs. In the benches the temperature is
+read from Rvc, and in use it comes from the integrator's sensor. thd25 and
+thd50 at the five corners (``signoff sim signoff/brivel.toml thd25`` and
+``thd50``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thd25 old rule (dB)
+     - thd25 new rule (dB)
+     - thd50 old rule (dB)
+     - thd50 new rule (dB)
+   * - tt
+     - -52.2 (code 6)
+     - -46.7 (code 4)
+     - -51.8 (code 1)
+     - -51.8 (code 1)
+   * - ss_cold
+     - -53.1 (code 5)
+     - -45.9 (code 3)
+     - -55.0 (code 1)
+     - -46.9 (code 0)
+   * - ss_hot
+     - -48.3 (code 3)
+     - -48.3 (code 3)
+     - -49.0 (code 0)
+     - -49.0 (code 0)
+   * - ff_hot
+     - -50.3 (code 6)
+     - -50.3 (code 6)
+     - -49.6 (code 1)
+     - -49.6 (code 1)
+   * - ff_cold
+     - -48.5 (code 7)
+     - -45.6 (code 6)
+     - -55.5 (code 3)
+     - -51.2 (code 2)
+
+The worst margins fall from 8.3 to 5.6 dB (thd_25, now at ff_cold) and from 9.0
+to 6.9 dB (thd_50, now at ss_cold). snr_25 reads 46.7 dB at worst (ss_cold)
+against 46.9 dB, snr_50 44.8 dB (ss_cold) against 45.0 dB, group_delay 3.84%
+(ff_hot), stability_25 1.15% (ff_hot) and function 69.7% (ff_hot). The tt 40 MHz
+setting moved from code 2 at 1.536 V to code 1 at 1.384 V, and the mismatch
+bench now holds those. There, edge_sigma reads 0.0154 against 0.0136 before.
+The model bench gives model_edge 0.61% at worst and model_snr_48 49.4 dB at
+worst over tt, ss_cold and ff_cold (ss_cold for both).
+
+At the crossing ff_lv_cold (``signoff sim benches/crossings/brivel_crossings.toml``)
+the new picks give thd25 -43.1 dB (code 5, 1.338 V) and thd50 -45.1 dB (code 1,
+1.317 V), the smallest margins seen. ``make crossings`` was not run again.
+
+The hold bench picks each setting at the corner's temperature, moves to the
+other end (both from tt), and bisects vc with the held code from the working
+floor at that temperature to vdd. Every setting comes within 0.1% with no code
+step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 25 MHz: code, vc at the pick
+     - vc at -20 C
+     - vc at 85 C
+     - 50 MHz: code, vc at the pick
+     - vc at -20 C
+     - vc at 85 C
+     - Working floor
+   * - tt
+     - 4, 1.458 V
+     - 1.385 V
+     - 1.581 V
+     - 1, 1.514 V
+     - 1.423 V
+     - 1.677 V
+     - 1.211 V (-20 C), 1.256 V (85 C)
+   * - ss_cold
+     - 3, 1.376 V
+     - (pick)
+     - 1.565 V
+     - 0, 1.340 V
+     - (pick)
+     - 1.497 V
+     - 1.232 V (85 C)
+   * - ss_hot
+     - 3, 1.566 V
+     - 1.375 V
+     - (pick)
+     - 0, 1.499 V
+     - 1.340 V
+     - (pick)
+     - 1.196 V (-20 C)
+   * - ff_hot
+     - 6, 1.703 V
+     - 1.438 V
+     - (pick)
+     - 1, 1.541 V
+     - 1.361 V
+     - (pick)
+     - 1.225 V (-20 C)
+   * - ff_cold
+     - 6, 1.437 V
+     - (pick)
+     - 1.702 V
+     - 2, 1.476 V
+     - (pick)
+     - 1.813 V
+     - 1.280 V (85 C)
+
+The least room is at ff_cold for the 50 MHz setting, where code 2 needs 1.813 V
+of the 1.89 V supply at 85 C. At -20 C a held code sits 0.14 to 0.21 V above
+the floor.
