@@ -1,7 +1,7 @@
 Brivel supply ramp with a tone, a code change and a vc step
 .param vdd=1.8
 
-* supply, bias, tuning, range code and input tone
+* supply, bias, tuning, range code, offset trim and input tone
 * The control section sets every waveform, from the same times as its windows.
 Vdd vdd 0 dc {vdd} pwl(0 0)
 Ibias 0 ibias dc 50u pwl(0 0)
@@ -9,6 +9,13 @@ Vvc vcs 0 dc 0 pwl(0 0)
 Vrange0 range0s 0 dc 0 pwl(0 0)
 Vrange1 range1s 0 dc 0 pwl(0 0)
 Vrange2 range2s 0 dc 0 pwl(0 0)
+Vtrim0 trim0s 0 dc 0
+Vtrim1 trim1s 0 dc 0
+Vtrim2 trim2s 0 dc 0
+Vtrim3 trim3s 0 dc 0
+Vtrim4 trim4s 0 dc 0
+Vtrim5 trim5s 0 dc 0
+Vtrim6 trim6s 0 dc {vdd} pwl(0 0)
 Vsp sp 0 dc {vicm} ac 0.5 sin(0 0 1)
 Vsn sn 0 dc {vicm} ac 0.5 180 sin(0 0 1)
 .include pins.inc
@@ -35,9 +42,10 @@ let code_second = 1
 let tone_err_max = 0
 let tone_done = 0
 
-* ramp the supply and bias
+* ramp the supply, the bias and the trim's mid code
 alter @vdd[pwl] = [ 0 0 $&ramp_time $&supply ]
 alter @ibias[pwl] = [ 0 0 $&ramp_time $&bias_current ]
+alter @vtrim6[pwl] = [ 0 0 $&ramp_time $&supply ]
 
 * ramp vc with the supply, then step it
 let vc_switch = vc_time + switch_time

@@ -49,8 +49,10 @@ SPECTRA_SWEEP = "dec 50 10k"
 # Device densities must add up in power to the total within this share.
 SPECTRA_TOLERANCE = 1e-3
 # blocks of the whole filter's .noise, by the model's stage names
-NOISE_BLOCKS = {"vi": "vi", "s1": "s1", "b1": "b1", "b2": "b2", "b3": "b3", "buffer": "buf", "bias": "bias",
-                "other": "other"}
+# The trim's current enters at the buffer's input and leaves through its loads alone, so
+# its noise goes with the buffer's.
+NOISE_BLOCKS = {"vi": "vi", "s1": "s1", "b1": "b1", "b2": "b2", "b3": "b3", "buffer": "buf", "trim": "buf",
+                "bias": "bias", "other": "other"}
 # Bias noise below this share of the output noise (%) is left out, since the differential
 # outputs of a balanced netlist carry next to none and its shape cannot be fitted.
 BIAS_NEGLIGIBLE_PCT = 0.01
@@ -99,7 +101,10 @@ def block_line(stage, name, inputs, outputs):
     if stage == "vi":
         return f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}"
     if stage == "buf":
-        return f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}"
+        # The buffer's sinks take the trim's common-mode share, so the trim comes with it,
+        # at the mid code (64) as in the whole filter's benches.
+        return (f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}\n"
+                f"{name}trim vdd 0 {inputs} vbnc 0 0 0 0 0 0 vdd brivel_trim")
     return f"{name} vdd 0 {inputs} {outputs} vc vbn vbnc vbp vbpc va range0 range1 range2 {cell}"
 
 

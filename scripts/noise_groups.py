@@ -25,8 +25,10 @@ KINDS = ("thermal", "flicker", "shot")
 KIT_INNER = re.compile(r"msky130_fd_pr__\w+|rbody|rhead")
 
 BLOCKS = {"xvi": "vi", "xs1": "s1", "xb1": "b1", "xb2": "b2", "xb3": "b3",
-          "xbuf": "buffer", "xbias": "bias"}
-BLOCK_ORDER = ("vi", "s1", "b1", "b2", "b3", "buffer", "bias", "other")
+          "xbuf": "buffer", "xtrim": "trim", "xbias": "bias"}
+BLOCK_ORDER = ("vi", "s1", "b1", "b2", "b3", "buffer", "trim", "bias", "other")
+# blocks that are one group each
+WHOLE_BLOCKS = ("buffer", "trim", "bias")
 
 # devices of the current amplifier (brivel_amp), by role
 AMPLIFIER = (
@@ -46,7 +48,7 @@ RANGE_SWITCH = r"xms\w*"
 NETWORK = (("triode", r"xr[12][pn]"), ("z_path", r"xrz[pn]"))
 VI_INPUT = r"xr[pn]"
 GROUPS = AMPLIFIER_GROUPS + ("triode", "z_path", "vi_input", "range_switch", "buffer",
-                             "bias", "other")
+                             "trim", "bias", "other")
 
 # Parts of a device and devices of the total must add up in power to this share.
 SUM_TOLERANCE = 1e-4
@@ -213,7 +215,7 @@ def classify(name):
     if len(path) < 3 or path[0] != "xdut" or path[1] not in BLOCKS:
         return "other", "other"
     block = BLOCKS[path[1]]
-    if block in ("buffer", "bias"):
+    if block in WHOLE_BLOCKS:
         return block, block
     rest, leaf = path[2:], path[-1]
     if rest[0] == "xamp" and len(rest) == 2:

@@ -226,6 +226,30 @@ class Grouping(unittest.TestCase):
                         self.assertAlmostEqual(found[name], 100 * power / whole, places=3)
         print("\n  mirror 80% and diode 20%, then the reverse", end=" ", flush=True)
 
+    def test_trim_apart_from_buffer_in_both_orders(self):
+        # a trim unit and its replica resistor against a buffer load, powers 9 and 4 against 1
+        for reverse in (False, True):
+            with self.subTest(reverse=reverse):
+                parts = [mosfet("xdut.xtrim.xu6.xa.xb.xa.xa.xa.xa.xmm", "pfet_01v8_lvt", 1e-4, id=3),
+                         resistor("r.xdut.xtrim.xrrep1.rbody", 1e-4, thermal=2),
+                         resistor("r.xdut.xbuf.xrlp.rbody", 1e-4, thermal=1)]
+                if reverse:
+                    parts.reverse()
+                vectors = {}
+                for part in parts:
+                    vectors.update(part)
+                vectors["onoise_total"] = 1e-4 * math.sqrt(14)
+                with tempfile.TemporaryDirectory() as folder:
+                    write_run(folder, {"50": vectors})
+                    code, output, errors = run_main(["--dir", folder, "--settings", "50"])
+                self.assertEqual(code, 0, errors)
+                found = figures(output)
+                self.assertAlmostEqual(found["n50_trim_thermal_pct"], 100 * 13 / 14, places=3)
+                self.assertAlmostEqual(found["n50_block_trim_pct"], 100 * 13 / 14, places=3)
+                self.assertAlmostEqual(found["n50_buffer_thermal_pct"], 100 / 14, places=3)
+                self.assertAlmostEqual(found["n50_block_buffer_pct"], 100 / 14, places=3)
+                self.assertNotIn("n50_other_thermal_pct", found)
+
     def test_poly_resistor_body_and_heads(self):
         # the body and the heads of one resistor make one instance; powers 16, 4, 1 and 4
         vectors = {}
@@ -290,6 +314,8 @@ class Names(unittest.TestCase):
             "xdut.xs1.xmsp": ("s1", "range_switch"),
             "xdut.xbuf.xmskp": ("buffer", "buffer"),
             "xdut.xbuf.xrlp": ("buffer", "buffer"),
+            "xdut.xtrim.xu6.xa.xb.xa.xa.xa.xa.xmm": ("trim", "trim"),
+            "xdut.xtrim.xrrep1": ("trim", "trim"),
             "xdut.xbias.xmls": ("bias", "bias"),
             "xdut.xbias.xrvu": ("bias", "bias"),
             "xdut.xb1.xamp.xmnew": ("b1", "other"),
