@@ -563,3 +563,251 @@ without all of them 116.4 against 119.6. The rest, 2% above the schematic, comes
 from the devices as drawn (one-finger units with diffusions of their own), so redrawn
 wiring alone would leave ss_hot near 102.6 MHz, and the row stays pending. The lever
 left is the amplifier's excess phase itself.
+
+Output offset trim
+------------------
+
+The differential output offset of the untrimmed filter (see Output offset under
+mismatch) is taken out by a current DAC at the buffer's common-gate inputs, where
+the offsets of the five amplifiers add up. It is set by seven static pins, trim0
+to trim6, driven to 0 V or vdd like the range pins. The code is offset binary:
+every unit is always on and is steered to one input or the other, so the
+common-mode current into the buffer does not depend on the code. Code 64 is the
+mid code, 0 sends every unit to i5n and 127 every unit to i5p, and a higher code
+raises v(outp) - v(outn). With 64 units on one side and 63 on the other, the mid
+code leaves 1.35 mV at tt (the trim_mid_mv figure of the trim_dac bench).
+
+The DAC sources current from PMOS devices, so the buffer's poly sinks were
+widened to take its constant share and the common-gate devices keep their 0.2 mA
+at the mid code. A sink DAC was not built, because i5p and i5n sit at va (0.44 to
+0.48 V). A steering pair below them whose pin gate swings to vdd cannot turn off,
+and its tail current source would have about 0.2 V left. Above the inputs the
+PMOS tails have more than 0.8 V, enough for a cascode at every corner.
+
+Design
+~~~~~~
+
+A replica of the buffer's input (an nfet_01v8_lvt with its gate at vbnc, at the
+common-gate devices' current density) holds its source at va across nine
+segments of the buffer's load resistor. Its current, va over 19.4 kohm, feeds a
+cascoded PMOS diode of 26 units, and every bit's tail is a cascoded copy of
+2^k units. A second replica with six load segments from vdd sets the cascode
+gates, so each unit mirror sits at two thirds of va below vdd. Each bit steers
+its tail through a pair of lvt devices: the pin's device to i5n, and a device to
+i5p whose gate is held at 2/7 of vdd by a poly divider. The unit current is va
+over poly resistance, like the buffer's sinks and like its loads, so the output
+step tracks the load at every poly corner and the common-mode current keeps
+tracking the sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size
+     - Why
+   * - Unit mirror and cascode
+     - W=4.5 L=6, W=4.5 L=1.25 (lvt), about 0.9 uA
+     - about 1% unit mismatch, and 0.2 V of Vdsat inside the 0.33 V that the
+       cascode bias leaves at ss_cold
+   * - Bits
+     - 2^k whole units each, in nested subcircuits of two
+     - the kit bins each device by its total width, so one device per bit
+       put the LSB off its weight
+   * - Steering pairs
+     - 2 um a unit, L=0.6 (lvt)
+     - VSG near Vth, so a bit at vdd keeps its cascode in saturation at
+       ss_cold, and under 0.1 pF on each input
+   * - Steering reference
+     - 2/7 of vdd, seven 0.69 um poly segments, 18 uA
+     - low for the cascode at ss_cold, high enough to hold the reference
+       side off with its pin at 0 V
+   * - Replicas
+     - W=4.7 and W=18.8, L=0.25, about 23 uA each
+     - the first at the common-gate density; the second wide, so that it
+       stays out of triode where vcas is lowest (ss_cold)
+   * - Buffer sinks
+     - 1.74 kohm (L=14.07 um, was 18.3 um)
+     - 63.5 units more than before, va over 8.0 kohm
+
+The DAC draws about 0.19 mA in all. The power bench reads 25.40 mW at tt
+(``signoff sim signoff/brivel.toml power --corner tt``), against 25.07 mW in the
+results table before the trim.
+
+Attempts
+~~~~~~~~
+
+Every figure in this list comes from ngspice on the DAC alone, with i5p and i5n
+held at va and the bias generator from its schematic, at the five corners.
+
+1. One device per bit (nf = 2^k fingers of one unit width), with no cascode. The
+   LSB came out 8% above its weight (1.045 uA against 0.97 uA). With every unit
+   split into two fingers it was 25% above. The kit shifts and bins a device by its total
+   width, so an LSB device is not half of the next bit. Not kept. Every weight is
+   now built from identical unit instances, which also gives each unit its own
+   mismatch draw.
+2. Steering devices 1 um a finger at L = 0.5 and 0.6. Several of them stopped
+   ngspice with a negative Vsat at every corner (a bin of the lvt model that
+   fails below about 1.5 um a finger). Not kept. The steering devices are 2 um a
+   finger.
+3. No cascode on the tails. A lone unit (W=2 L=4) changed its current by 1.1%
+   from 0.4 to 1.3 V of Vsd, and a tail swings about 0.6 V between the two pin
+   states. With 0.11 mA in all that would move the common-mode current by about
+   1 uA over the code. Not kept, so every unit is cascoded.
+4. The cascode bias with a replica of the same width as the first, eight load
+   segments from vdd and the reference at 0.3 vdd. At ss_cold a bit at vdd took
+   its cascode to 0.080 V against 0.083 V Vdsat. Not kept. With the reference at
+   0.28 vdd and the bias replica four times wider, that replica drew more, vcas
+   fell, and at ss_cold the replica ran in triode (0.042 V against 0.060 V) with
+   the cascode again at the edge (0.072 V against 0.080 V). Not kept. With six
+   segments and the reference at 2/7 of vdd (kept) the smallest Vds - Vdsat in
+   the DAC is 0.06 V (cascode of bit 6 at vdd, ss_cold).
+5. The kept DAC alone: the step between adjacent codes is uniform within
+   0.1%, and the common-mode current changes by less than 0.05 uA from code 0 to
+   code 127 at every corner (49 to 70 uA a side).
+6. Buffer sinks at L = 14.05 um (va over the sum of both currents), in the whole
+   filter. The mean common-gate current was 0.3 uA above its former value at the
+   mid code at tt, because the mid code puts one unit more on i5p, and the output
+   common mode fell by 0.5 mV at ss_cold. At 14.07 um the mean is within 0.06 uA of the former
+   200.78 uA at tt.
+
+Figures of the filter
+~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below comes from the whole filter with B1 extracted and the other
+blocks as schematics, unless it says otherwise. The trim_dac bench holds the
+range code and vc of the tt 40 MHz setting (code 2, 1.5359 V), sweeps the 128
+codes by operating points and reads the output common mode at both ends of the
+code at vc = 0.9 V and at vdd (``signoff sim signoff/brivel.toml trim_dac op
+--corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range from the mid code (mV)
+     - Step, smallest to largest (mV)
+     - Output common mode, codes 0 and 127, vc = 0.9 V (V)
+     - Output common mode, codes 0 and 127, vc = vdd (V)
+   * - tt
+     - -180.4, +177.6
+     - 2.809 to 2.825
+     - 0.7075, 0.7074
+     - 0.7169, 0.7168
+   * - ss_cold
+     - -176.0, +173.2
+     - 2.739 to 2.755
+     - 0.5574, 0.5574
+     - 0.5690, 0.5689
+   * - ss_hot
+     - -172.1, +169.4
+     - 2.678 to 2.695
+     - 0.6035, 0.6034
+     - 0.6136, 0.6135
+   * - ff_hot
+     - -178.6, +175.8
+     - 2.780 to 2.795
+     - 0.8805, 0.8804
+     - 0.8875, 0.8874
+   * - ff_cold
+     - -184.5, +181.6
+     - 2.874 to 2.888
+     - 0.8362, 0.8361
+     - 0.8448, 0.8447
+
+Seven bits are needed: the step is 2.7 to 2.9 mV, and six bits of it would
+reach only about 90 mV. At the mid code the op bench gives output_cm 0.8885 V
+(ff_hot) and output_cm_vc09 0.5581 V (ss_cold), against 0.8881 and 0.5581 V
+before. The ends of the code take 0.7 mV more of the 8 mV margin at ss_cold.
+
+The trim changes the buffer's node at i5p and i5n. A 1 kHz current into i5p sees
+248.5 ohm at tt against 256.0 ohm before, and 313.0 against 323.7 ohm at ss_hot,
+because the wider sink lies in parallel. The output for a current at that node
+falls by 3.1% (1576 against 1626 ohm at tt), so the filter's gain falls by
+0.27 dB. Away from the mid code the two common-gate devices part: at code 0 and
+127 one runs at 154 uA and the other at 249 uA (tt), and the input at the lower
+current sees 287.5 ohm (362.2 ohm at ss_hot). These figures come from a scratch
+deck with the pins of benches/filter.inc, at the tt 40 MHz setting's code and vc.
+
+Distortion was measured with ``signoff sim signoff/brivel.toml thd25 thd50
+--corner tt,ss_hot,ff_cold -j 1`` before (main) and after, and at ss_hot again
+with the trim pins of the deck moved to other codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thd25 before
+     - thd25 after
+     - thd50 before
+     - thd50 after
+   * - tt
+     - -52.20
+     - -52.22
+     - -51.84
+     - -51.83
+   * - ss_hot
+     - -48.28
+     - -48.26
+     - -48.97
+     - -48.98
+   * - ff_cold
+     - -48.53
+     - -48.53
+     - -55.48
+     - -55.44
+
+At ss_hot, codes 40 and 88 (about 67 mV of trim either way, near two sigma of the
+untrimmed offset) give thd25 -47.47 dB. Codes 0 and 127 give thd25 -44.41 and
+-44.53 dB and thd50 -44.88 and -45.02 dB. The row holds at every code, but the
+margin shrinks as the trim leaves the mid code, because the common-gate input at
+the lower current swings node A of B3 further.
+
+The noise bench at tt (``signoff sim signoff/brivel.toml noise --corner tt``)
+gives the trim 0.47% of the output noise at the 25 MHz setting and 0.73% at
+50 MHz, all of it thermal. The buffer's share rose from 2.0 to 2.3% and from 2.8
+to 3.2%, because the sinks are wider. The output noise fell from 550.0 to
+535.1 uV and from 664.7 to 648.2 uV with the gain, and the SNR moved from 47.79
+to 47.75 dB and from 45.76 to 45.71 dB. The noise grouping puts the trim in a
+block and a group of its own (trim).
+
+Trim under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The offset bench holds the tt 40 MHz setting's range code and vc, sets both
+inputs to one DC level, and reads the offset at the mid code. It then bisects the
+seven bits from the MSB on the sign of v(outp) - v(outn), each step from one
+operating point, and reads the residual at the code found. Each operating point
+counts only when both buffer inputs sit within 50 mV of va. The code and the
+range code are then held while the deck sets its own temperature to -20 C and to
+85 C. At each end benches/trim.inc searches vc for 40 MHz with the range code
+fixed (trim_code_fixed), and the residual is read again there. The run
+``signoff sim signoff/brivel.toml offset --corner tt --samples 30 -j 2 --out
+build/offset`` gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 30 samples at tt
+     - Value
+   * - Untrimmed offset at the mid code, vc = 1.5359 V
+     - sigma 36.0 mV, largest 79.4 mV
+   * - Codes found
+     - 43 to 92
+   * - Residual at 27 C (offset_trimmed)
+     - largest 2.68 mV (limit 5 mV)
+   * - Residual at -20 and 85 C with the code held (offset_drift)
+     - largest 5.80 mV (limit 15 mV), at 85 C
+   * - vc for 40 MHz at range code 2
+     - 1.419 to 1.450 V at -20 C, 1.670 to 1.737 V at 85 C
+
+Range code 2 reaches 40 MHz at 85 C in every sample, with vc at most 1.737 V. The
+untrimmed offset here is read at the 40 MHz setting's vc. The 72 mV of the earlier
+note was read at vc = vdd.
+
+A sample keeps its mismatch draw across the temperature changes. The deck of
+sample 1 was run once more outside signoff with one more read at the end, back at
+27 C, the mid code and the setting's vc. That run drew another sample than
+signoff's sample 1, because signoff sets the seed outside the deck, but within it
+the offset read -9.83181 mV at the start and -9.83181 mV after -20 and 85 C.
+
+The eye about 0 V under mismatch is not measured yet.
