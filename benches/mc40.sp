@@ -9,14 +9,10 @@ Vsn sn 0 dc {vicm} ac 0.5 180
 save outp outn
 
 * hold the code and vc of the tt 40 MHz setting
-* Both are trim_code and trim_vc_v of the gd40 bench at tt. Each sample runs at them
-* untuned, and setting_error_pct, held at tt by a row of its own, shows when the
-* circuits have moved away from them.
-setplot const
-let code = 1
-.include code.inc
+* setting_error_pct, held at tt by a row of its own, shows when the circuits have moved
+* away from them.
+.include setting40.inc
 echo "code = $&code"
-alter @vvc[dc] = 1.3844
 ac dec 100 1k 1g
 .include edge.inc
 if edge_cross > 0

@@ -10,31 +10,13 @@ Vsn sn 0 dc {vicm} ac 0.5 180
 save outp outn xdut.i5p xdut.i5n xdut.va
 
 * hold the code and vc of the tt 40 MHz setting
-* Both are trim_code and trim_vc_v of the gd40 bench at tt, as in the mc40 bench. The
-* drift reads keep this code, so change both here together.
-setplot const
-let setting_code = 2
-let setting_vc = 1.5359
-let code = setting_code
-.include code.inc
-alter @vvc[dc] = $&setting_vc
-
-* Every read below takes one operating point at the present pins. It counts only when both
-* buffer inputs sit within 50 mV of va, because a failed operating point turns into a
-* transient one without a word.
-let offset_read_mv = 0
-let offset_read_ok = 0
+.include setting40.inc
 let offset_failed = 0
 
 * untrimmed offset at the mid code
 let offset_code = 64
 .include offset_code.inc
-op
-let offset_input = max(abs(v(xdut.i5p) - v(xdut.va)), abs(v(xdut.i5n) - v(xdut.va)))
-let const.offset_read_ok = offset_input lt 0.05
-let const.offset_read_mv = 1000 * (v(outp) - v(outn))
-destroy $curplot
-setplot const
+.include offset_read.inc
 if offset_read_ok
   let offset_untrimmed_mv = offset_read_mv
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
@@ -42,39 +24,12 @@ else
   let offset_failed = offset_failed + 1
 end
 
-* bisect the seven bits, MSB first, on the sign of the output
-* A bit stays set while the output is still at or below zero with it.
-let trim_result = 0
-let trim_weight = 64
-while trim_weight >= 1
-  let offset_code = trim_result + trim_weight
-  .include offset_code.inc
-  op
-  let offset_input = max(abs(v(xdut.i5p) - v(xdut.va)), abs(v(xdut.i5n) - v(xdut.va)))
-  let const.offset_read_ok = offset_input lt 0.05
-  let const.offset_read_mv = 1000 * (v(outp) - v(outn))
-  destroy $curplot
-  setplot const
-  if offset_read_ok
-    if offset_read_mv <= 0
-      let trim_result = offset_code
-    end
-  else
-    let offset_failed = offset_failed + 1
-  end
-  let trim_weight = trim_weight / 2
-end
-echo "offset_code = $&trim_result"
+* bisect the seven bits on the sign of the output
+.include offset_search.inc
+echo "offset_code = $&offset_found"
 
 * residual at the code found
-let offset_code = trim_result
-.include offset_code.inc
-op
-let offset_input = max(abs(v(xdut.i5p) - v(xdut.va)), abs(v(xdut.i5n) - v(xdut.va)))
-let const.offset_read_ok = offset_input lt 0.05
-let const.offset_read_mv = 1000 * (v(outp) - v(outn))
-destroy $curplot
-setplot const
+.include offset_read.inc
 if offset_read_ok
   let offset_trimmed_mv = abs(offset_read_mv)
 else
@@ -104,14 +59,9 @@ foreach drift_tag cold hot
   .include trim.inc
   setplot const
   if trim_found
-    let offset_code = trim_result
+    let offset_code = offset_found
     .include offset_code.inc
-    op
-    let offset_input = max(abs(v(xdut.i5p) - v(xdut.va)), abs(v(xdut.i5n) - v(xdut.va)))
-    let const.offset_read_ok = offset_input lt 0.05
-    let const.offset_read_mv = 1000 * (v(outp) - v(outn))
-    destroy $curplot
-    setplot const
+    .include offset_read.inc
     if offset_read_ok
       let drift_vc = trim_vc
       let drift_mv = offset_read_mv

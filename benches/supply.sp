@@ -11,19 +11,20 @@ setplot const
 let edge_lv = 0
 let edge_hv = 0
 
-* hold the code and vc of the tt 40 MHz setting, as the mismatch bench does
-let code = 2
-alter @vvc[dc] = 1.5359
+* hold the code and vc of the tt 40 MHz setting
+.include setting40.inc
+let offset_code = 64
 let supply_step = 0
 
 foreach tag lv hv
 
-  * set the supply, then drive the code pins from it again
+  * set the supply, then drive the code and trim pins from it again
   setplot const
   let supply_level = 1.71 + supply_step * (1.89 - 1.71)
   alter @vdd[dc] = $&supply_level
   let const.supply_step = supply_step + 1
   .include code.inc
+  .include offset_code.inc
   echo "vdd_v_$tag = $&supply_level"
 
   * read va from the operating point

@@ -10,31 +10,23 @@ Vsn sn 0 dc {vicm}
 save outp outn xdut.i5p xdut.i5n xdut.va
 
 * hold the code and vc of the tt 40 MHz setting
-* The same pair as the mc40 bench holds, trim_code and trim_vc_v of the gd40 bench at tt.
-setplot const
-let code = 2
-.include code.inc
-alter @vvc[dc] = 1.5359
+.include setting40.inc
 
 * output offset at every trim code
-* An operating point counts only when both buffer inputs sit within 50 mV of va. A failed
-* one turns into a transient one without a word, and the sweep then reports no range.
+* A read that is not sane leaves the sweep with no range.
 setplot const
 let offset_mv = vector(128)
 let offset_failed = 0
 let offset_code = 0
 while offset_code < 128
   .include offset_code.inc
-  op
-  let offset_input = max(abs(v(xdut.i5p) - v(xdut.va)), abs(v(xdut.i5n) - v(xdut.va)))
-  if offset_input < 0.05
-    let const.offset_mv[const.offset_code] = 1000 * (v(outp) - v(outn))
+  .include offset_read.inc
+  if offset_read_ok
+    let offset_mv[offset_code] = offset_read_mv
   else
-    let const.offset_failed = const.offset_failed + 1
-    echo "trim_dac: the operating point at code $&const.offset_code is not sane"
+    let offset_failed = offset_failed + 1
+    echo "trim_dac: the operating point at code $&offset_code is not sane"
   end
-  destroy $curplot
-  setplot const
   let offset_code = offset_code + 1
 end
 
