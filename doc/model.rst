@@ -30,11 +30,19 @@ seed            input      64-bit seed of the noise generator
 noise_on        input      adds the noise of every stage
 vc              input      tuning voltage (V)
 range_code      input      capacitor range code, 0 to 7
+trim_code       input      output offset trim code, 0 to 127, mid code 64
+offset          input      the filter's own output offset at the mid trim
+                           code (V), such as a mismatch sample's
 vin             input      differential input voltage at the pins' sources (V)
 vout            output     differential output voltage (V)
 ==============  =========  ===================================================
 
 vc and range_code may change at any step, and the coefficients follow them.
+The model has no offset of its own. The offset and the trim enter as one static
+current at the buffer's input, (offset + TRIM_STEP (trim_code - 64)) over the
+buffer's gain, so a long record can carry the offset of one mismatch sample
+(offset_untrimmed_mv of the offset bench) and the trim code that the integrator
+would find for it. The harness takes them as ``--offset`` (V) and ``--trim``.
 Below the lowest vc at which a section's fit holds, the model keeps that
 section at its lowest fitted point, so you must keep vc inside the fitted range
 (the bench refuses a setting outside it).
@@ -62,6 +70,9 @@ Ic, c2, c3 of every stage         a slow ramp of the drive (2 us, +-1.2 mA
                                   at the 25, 40 and 50 MHz settings for S1 to
                                   B3, at the 40 MHz setting for the V-I
                                   converter and the buffer
+TRIM_STEP                         output offset of the whole filter from DC
+                                  operating points at trim codes 0 and 127, at
+                                  the 40 MHz setting, over 127 codes
 Noise, white and flicker          .noise of the whole filter at the 25 and
                                   50 MHz settings, each device's density summed
                                   by block and referred through the product of
@@ -129,6 +140,9 @@ snr25_400mv_db, ...      model SNR at 400 mVppd, beside the transistors'
                          snr25_transistor_db and snr50_transistor_db
 eye62m5_pct, eye125_pct  PRBS7 eye over 40 patterns with noise, at the 25 and
                          50 MHz settings; eye100_pct at the 40 MHz setting
+trim_step_mv             output step of one trim code; trim0_model_mv and
+                         trim127_model_mv beside the transistors' at the ends
+                         of the code, and trim_err_mv the larger difference
 func_record_model_s      the model's run time for the func bench's record
 =======================  =====================================================
 

@@ -7,6 +7,8 @@ module brivel (
     input  logic            noise_on,
     input  real             vc,
     input  logic [2:0]      range_code,
+    input  logic [6:0]      trim_code,
+    input  real             offset,
     input  real             vin,
     output real             vout
 );
@@ -14,6 +16,7 @@ module brivel (
 `include "brivel_params.svh"
 
   localparam real PI = 3.14159265358979;
+  localparam int TRIM_MID = 64;
 
   // stages, in signal order
   localparam int VI = 0;
@@ -286,6 +289,11 @@ module brivel (
         advance(section + 1, curve(current, 1.0, section_clip[section], section_c2[section], section_c3[section]),
                 current);
       end
+
+      // add the offset and the trim at the buffer's inputs
+      // Both are given as output volts at the mid code, so they enter as the current that
+      // the buffer's gain turns into that voltage.
+      current = current + (offset + TRIM_STEP * (real'(trim_code) - real'(TRIM_MID))) / BUF_GAIN;
 
       // buffer into the slicer load
       advance(BUF, curve(current, 1.0, BUF_CLIP, BUF_C2, BUF_C3), output_level);

@@ -20,6 +20,8 @@ const double kRampShare = 0.125;
 
 struct Options {
     int code = -1;
+    double trim = 64.0;
+    double offset = 0.0;
     double vc = -1.0;
     std::string stimulus;
     double amplitude = 0.0;
@@ -52,6 +54,8 @@ Options parse(int argc, char** argv) {
         const char* value = argv[k + 1];
         if (!std::strcmp(name, "--code")) options.code = static_cast<int>(number(value));
         else if (!std::strcmp(name, "--vc")) options.vc = number(value);
+        else if (!std::strcmp(name, "--trim")) options.trim = number(value);
+        else if (!std::strcmp(name, "--offset")) options.offset = number(value);
         else if (!std::strcmp(name, "--stimulus")) options.stimulus = value;
         else if (!std::strcmp(name, "--amplitude")) options.amplitude = number(value);
         else if (!std::strcmp(name, "--frequency")) options.frequency = number(value);
@@ -64,6 +68,8 @@ Options parse(int argc, char** argv) {
         else fail("unknown option");
     }
     if (options.code < 0 || options.code > 7) fail("--code must be 0 to 7");
+    if (options.trim < 0.0 || options.trim > 127.0 || options.trim != std::floor(options.trim))
+        fail("--trim must be a whole number from 0 to 127");
     if (options.vc < 0.0) fail("--vc is missing");
     if (options.duration <= 0.0 || options.settle < 0.0 || options.decimate < 1) fail("bad duration, settle or decimate");
     if (options.out.empty()) fail("--out is missing");
@@ -126,6 +132,8 @@ int main(int argc, char** argv) {
     model.noise_on = options.noise;
     model.vc = options.vc;
     model.range_code = options.code;
+    model.trim_code = static_cast<int>(options.trim);
+    model.offset = options.offset;
     model.vin = 0.0;
     model.reset = 1;
     model.clk = 0;

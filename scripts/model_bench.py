@@ -40,6 +40,11 @@ NOISE_SETTINGS = (25, 50)
 CURVE_SETTINGS = (25, 40, 50)
 CURVE_MIDDLE = 40
 EYE_SETTINGS = {25: 62.5e6, 40: 100e6, 50: 125e6}
+# the trim's output step is read at this setting, at both ends of the code and the middle
+TRIM_SETTING = 40
+TRIM_CODES = (0, 64, 127)
+TRIM_FIGURES = tuple(f"trim{code}_mv" for code in TRIM_CODES)
+OFFSET_NODES = "outp outn xdut.i5p xdut.i5n xdut.va"
 
 SECTION_SWEEP = "ac dec 40 100k 2g"
 GAIN_SWEEP = "dec 50 10k 1g"
@@ -194,7 +199,7 @@ def gain_body(stage, points, vdd):
 def filter_deck(paths):
     lines = ["Brivel at the model's settings", "", f".include {paths['header']}", f".include {paths['netlist']}",
              "Vsp sp 0 dc {vicm} ac 0.5", "Vsn sn 0 dc {vicm} ac 0.5 180",
-             f".include {os.path.join(BENCHES, 'filter.inc')}", ".control", "save outp outn"]
+             f".include {os.path.join(BENCHES, 'filter.inc')}", ".control", f"save {OFFSET_NODES}"]
     for setting in SETTINGS:
         fragment = "snr.inc" if setting in NOISE_SETTINGS else "trim.inc"
         lines += ["setplot const", f"echo \"model_setting = {setting}\"", f"let target = {setting}e6",
@@ -207,7 +212,17 @@ def filter_deck(paths):
                       f"noise v(outp,outn) vsp {SPECTRA_SWEEP} $&spectra_stop 1", "setplot previous",
                       "set filetype=binary", f"write spectra{setting}.raw", "destroy $curplot", "end",
                       "setplot const"]
-        lines += ["save outp outn"]
+        lines += [f"save {OFFSET_NODES}"]
+
+        # output offset at both ends of the trim code and at its middle, for the trim step
+        if setting == TRIM_SETTING:
+            lines += ["if trim_found"]
+            for code in TRIM_CODES:
+                lines += [f"let offset_code = {code}", f".include {os.path.join(BENCHES, 'offset_code.inc')}",
+                          f".include {os.path.join(BENCHES, 'offset_read.inc')}", "if offset_read_ok",
+                          f"echo \"trim{code}_mv = $&offset_read_mv\"", "end"]
+            lines += ["let offset_code = 64", f".include {os.path.join(BENCHES, 'offset_code.inc')}", "end",
+                      "setplot const"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -323,7 +338,7 @@ def settings_from(log):
             current = int(float(value))
             found[current] = {}
         elif current is not None and name in ("trim_code", "trim_vc_v", "trim_edge_mhz", "gain_5m_db",
-                                              "noise_uv", "snr_db"):
+                                              "noise_uv", "snr_db") + TRIM_FIGURES:
             try:
                 found[current][name] = float(value)
             except ValueError:
@@ -335,7 +350,19 @@ def settings_from(log):
             raise BenchError(f"the trim search printed no {', '.join(missing)} at the {setting} MHz setting")
         if setting in NOISE_SETTINGS and not {"snr_db", "noise_uv"} <= set(figures):
             raise BenchError(f"the transistors' SNR or noise is missing at the {setting} MHz setting")
+        if setting == TRIM_SETTING and not set(TRIM_FIGURES) <= set(figures):
+            raise BenchError(f"the output offset at trim codes {TRIM_CODES} is missing at the {setting} MHz setting")
     return found
+
+
+def trim_step(figures):
+    """Output step of one trim code (V), from the offsets at both ends of the code."""
+    low, high = figures["trim0_mv"], figures[f"trim{TRIM_CODES[-1]}_mv"]
+    step = 1e-3 * (high - low) / TRIM_CODES[-1]
+    if not step > 0:
+        raise BenchError(f"the output offset does not rise from trim code 0 ({low} mV) to "
+                         f"{TRIM_CODES[-1]} ({high} mV)")
+    return step
 
 
 # Fits
@@ -488,11 +515,12 @@ def anchor_lines(name, anchors, tables, first, grid):
             f"localparam real {name}_VC [0:{len(anchors) - 1}] = {sv_array([vc for _, _, vc in anchors])};"]
 
 
-def write_parameters(path, corner, grid, tables, first, clips, linear, noise, anchors):
+def write_parameters(path, corner, grid, tables, first, clips, linear, noise, anchors, step):
     lines = [f"// Brivel model parameters at {corner}, written by scripts/model_bench.py", "",
              f"localparam real STEP = {sv_real(STEP)};",
              f"localparam int VC_COUNT = {len(grid)};",
-             f"localparam real VC_GRID [0:VC_COUNT-1] = {sv_array(list(grid))};", ""]
+             f"localparam real VC_GRID [0:VC_COUNT-1] = {sv_array(list(grid))};",
+             f"localparam real TRIM_STEP = {sv_real(step)};", ""]
 
     # section tables, filled below the first valid point with that point
     for name, part in (("FP", 1), ("QP", 2), ("GAIN", 0), ("ZERO", 3)):
@@ -569,9 +597,10 @@ class Model:
         self.seconds = 0.0
 
     def record(self, name, code, vc, stimulus, duration, settle=0.0, decimate=1, amplitude=0.0, frequency=0.0,
-               noise=False, seed=SEED):
+               noise=False, seed=SEED, trim=64, offset=0.0):
         path = os.path.join(self.folder, f"{name}.bin")
         command = [self.executable, "--code", str(code), "--vc", f"{vc:.9g}", "--stimulus", stimulus,
+                   "--trim", str(trim), "--offset", f"{offset:.9g}",
                    "--amplitude", f"{amplitude:.9g}", "--frequency", f"{frequency:.9g}",
                    "--duration", f"{duration:.9g}", "--settle", f"{settle:.9g}", "--decimate", str(decimate),
                    "--noise", "1" if noise else "0", "--seed", str(seed), "--out", path]
@@ -589,6 +618,11 @@ class Model:
             raise BenchError(f"the model's record {name} holds a value that is not finite")
         self.steps += int(round((duration + settle) / STEP))
         return samples
+
+    def level(self, code, vc, trim, offset):
+        """Settled output with no input, at a trim code and an offset at the mid code."""
+        samples = self.record("level", code, vc, "none", 100e-9, settle=SETTLE, trim=trim, offset=offset)
+        return float(np.mean(samples))
 
     def edge(self, code, vc):
         samples = self.record("impulse", code, vc, "impulse", IMPULSE_STEPS * STEP, amplitude=IMPULSE_AREA)
@@ -723,8 +757,9 @@ def measure(paths, corner, vdd):
     noise, bias = fit_noise(folder, noise_points)
     anchors = [(setting, int(settings[setting]["trim_code"]), settings[setting]["trim_vc_v"])
                for setting in sorted(set(CURVE_SETTINGS) | set(NOISE_SETTINGS))]
+    step = trim_step(settings[TRIM_SETTING])
     write_parameters(os.path.join(folder, "brivel_params.svh"), corner, grid, tables, first, clips, linear, noise,
-                     anchors)
+                     anchors, step)
     model = Model(build(folder), folder)
 
     lines = [f"fit_vc_points = {len(grid)}",
@@ -732,6 +767,18 @@ def measure(paths, corner, vdd):
              f"vi_clip_ua = {1e6 * clips['vi', CURVE_MIDDLE][1] * abs(clips['vi', CURVE_MIDDLE][0]):.6g}",
              f"buf_gain_kohm = {linear['buf'][0] / 1e3:.6g}", f"buf_fp_mhz = {linear['buf'][1] / 1e6:.6g}",
              f"buf_clip_v = {clips['buf', CURVE_MIDDLE][1] * abs(clips['buf', CURVE_MIDDLE][0]):.6g}"]
+
+    # the trim at both ends of the code, with the transistors' mid-code offset as the input
+    figures = settings[TRIM_SETTING]
+    mid = 1e-3 * figures["trim64_mv"]
+    trim_errors = []
+    for code in (TRIM_CODES[0], TRIM_CODES[-1]):
+        level = model.level(int(figures["trim_code"]), figures["trim_vc_v"], code, mid)
+        trim_errors.append(1e3 * level - figures[f"trim{code}_mv"])
+        lines += [f"trim{code}_transistor_mv = {figures[f'trim{code}_mv']:.6g}",
+                  f"trim{code}_model_mv = {1e3 * level:.6g}"]
+    lines += [f"trim_step_mv = {1e3 * step:.6g}", f"trim_mid_mv = {1e3 * mid:.6g}",
+              f"trim_err_mv = {max(abs(error) for error in trim_errors):.4g}"]
     for stage in SECTIONS:
         middle_clip = clips[stage, CURVE_MIDDLE]
         lines += [f"{stage}_clip_ua = {1e6 * middle_clip[1]:.6g}", f"{stage}_c3_per_ma2 = {1e-6 * middle_clip[3]:.6g}"]

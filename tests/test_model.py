@@ -227,6 +227,8 @@ class BenchOutput(unittest.TestCase):
             figures = {"trim_code": 3, "trim_vc_v": 1.5, "trim_edge_mhz": setting}
             if setting in model_bench.NOISE_SETTINGS:
                 figures.update(gain_5m_db=-0.4, noise_uv=600, snr_db=46)
+            if setting == model_bench.TRIM_SETTING:
+                figures.update(trim0_mv=-170.0, trim64_mv=2.0, trim127_mv=184.0)
             for name, value in figures.items():
                 if (setting, name) != skip:
                     lines.append(f"{name} = {value}")
@@ -244,6 +246,20 @@ class BenchOutput(unittest.TestCase):
             model_bench.settings_from(self.log(skip=(35, "trim_edge_mhz")))
         with self.assertRaises(model_bench.BenchError):
             model_bench.settings_from(self.log(skip=(25, "snr_db")))
+
+    def test_trim_step_of_known_ends(self):
+        print("model: the trim step from the offsets at codes 0 and 127")
+        found = model_bench.settings_from(self.log())
+        self.assertAlmostEqual(model_bench.trim_step(found[40]), 354e-3 / 127, places=12)
+
+    def test_trim_ends_missing_or_swapped_fail(self):
+        print("model: a missing trim offset, or one that falls with the code, fails")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.settings_from(self.log(skip=(40, "trim127_mv")))
+        swapped = self.log().replace("trim0_mv = -170.0", "trim0_mv = 184.0").replace(
+            "trim127_mv = 184.0", "trim127_mv = -170.0")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.trim_step(model_bench.settings_from(swapped)[40])
 
     def test_garbled_value_fails(self):
         print("model: a figure that is not a number fails")
