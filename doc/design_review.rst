@@ -6,7 +6,10 @@ second reading of the plan and the specification followed. After the first cut
 the levers that keep one set of capacitors were read (F1 to F5), the range code
 of the plan was read (G1 to G4), and the range code as built, with its code,
 units and switch widths, was read once more by a reader who had no part in it and
-had only the specification and the plan (H1 to H5). The table below
+had only the specification and the plan (H1 to H5). Once every binding row was
+met, the built filter was read as an integrator of the receiver would read it
+(J1 to J5, and the operating-point table), and the revision that answers it was
+read before it was built (K1 to K5). The table below
 keeps every case that held, the fix now in the circuits, and the run that
 shows the fix. A run marked *not run yet* has no bench or has not been run at
 the corners that the case names.
@@ -220,3 +223,58 @@ a cost with no row at stake.
      - minor
      - The planted fault tests/faults/layout_dummy_on_op.patch ties the outer strips of the triode row's dummies to op and on.
      - faults of ``signoff run signoff/brivel_bq1.toml``: LVS fails on the fault.
+   * - J1
+     - 30 mismatch samples at tt gave a differential output offset of 36 mV sigma and 72 mV largest at vc = vdd, against about 180 mV peak of output, while the slicer decides at 0 V and the eye was read about its own centre with no mismatch.
+     - blocks the application, no row of the specification
+     - An offset-binary current DAC at the buffer's inputs (circuits/brivel_trim.spice) on the static pins trim0 to trim6, about 2.8 mV a code and at least 169 mV either way from the mid code at every corner. The integrator bisects it once on the slicer's decision.
+     - offset_trimmed and offset_drift (offset bench, 30 samples at tt); trim_range, trim_step and trim_monotonic at every corner (trim_dac bench); the eye about 0 V of ``make eye-mismatch``, doc/eye_mismatch.md.
+   * - J2
+     - S1, B2, B3 and the V-I converter carry 20 fF estimated wire loads where the drawn B1 extracts about 265 fF of fixed wiring each on Z and A.
+     - risks every shape row once the rest is drawn
+     - Every block drawn and each section refitted to its own extraction. Not built yet.
+     - the next layout step, which extracts every block; not run yet.
+   * - J3
+     - B1 is 0.160 mm2 with 7% of it in active MIM plates, so the whole filter at that density would take 0.6 to 0.7 mm2.
+     - risks the product's area
+     - A compact redraw of every block and an area row on the whole macro. Not built yet.
+     - the next layout step; not run yet.
+   * - J4
+     - The edge falls 27 to 29% from -20 to 85 C at fixed vc, and the code rule left about 8% in hand, so a code picked cold had to step up to twice when hot.
+     - blocks a link that must not drop lock
+     - The code is picked with a headroom that follows the die temperature at the pick, 1.35 times the target at -20 C falling to 1 at 85 C (benches/trim.inc), so one code holds the setting from -20 to 85 C with vc alone.
+     - temperature_hold and temperature_hold_steps at every corner (hold bench); thd_25 and thd_50 at every corner.
+   * - J5
+     - The va divider drew about 2.2 mA (3.9 mW of 25.1 mW) to hold 150 ohm at va.
+     - minor
+     - A divider twenty times higher and an NMOS follower over a matched diode, with a sink for the level shifter's current; about 0.46 mW in all.
+     - power at tt; the supply bench at tt (no row); op at every corner.
+   * - J op table
+     - doc/op_table.md marked a 20 mV limit on the Z offsets that it missed at vc = 0.9 V at every corner (54 to 77 mV).
+     - minor
+     - The limit stands only at vc = vdd, where the triode devices conduct. At vc = 0.9 V each Z rests on its 20 kohm path to va, and those rows carry no limit, with the reason in the page.
+     - ``make op`` (scripts/op_table.py and its tests).
+   * - K1
+     - A sign-and-magnitude DAC sends all of its units to one input, so half of its current is common mode and moves the output common mode by about 55 to 65 mV, against 8 mV of margin at ss_cold.
+     - blocks output_cm and output_cm_vc09
+     - Offset binary. Every unit is always on and steered by a PMOS pair whose other gate sits at 2/7 of vdd, and the unit current is va over poly like the buffer's sinks, which take the DAC's constant share. The common-mode current moves by less than 0.05 uA over the code.
+     - trim_output_cm_code0, trim_output_cm_code127, trim_output_cm_vc09_code0 and trim_output_cm_vc09_code127 at every corner (trim_dac bench); output_cm and output_cm_vc09.
+   * - K2
+     - A va that follows vdd less would move the output common mode about 21 mV more at each supply end, and a va from ibias would add the poly corner.
+     - blocks output_cm
+     - va stays a ratio of vdd: the follower repeats the divider's level through a diode of the same type and density, so its VGS cancels.
+     - output_cm and output_cm_vc09 at every corner; the op bench at the crossings (``make crossings``); the supply bench.
+   * - K3
+     - A code that holds to 85 C is smaller at the cold end, so thd at the cold corners could fall by about 13 dB.
+     - risks thd_25 and thd_50
+     - Measured before the rule changed, with the code that 85 C needs: thd25 -45.9 dB at ss_cold and -45.6 dB at ff_cold, thd50 -46.9 and -43.9 dB (design notes, "Range code held over temperature"). A fixed headroom with no temperature read gave -37.1 dB at ss_hot and was not kept.
+     - thd25 and thd50 at every corner.
+   * - K4
+     - Five magnitude bits of 5 mV reach only 155 mV, and the offset grows with vc, so a held code may drift by 10 to 15 mV.
+     - blocks the trim's range and step
+     - Seven pins, offset binary, 2.7 to 2.9 mV a code. The drift is read at the vc that the held range code needs at -20 and 85 C.
+     - trim_range and trim_step at every corner; offset_drift.
+   * - K5
+     - The PRBS eye in each of 30 mismatch samples costs about 70 CPU-minutes.
+     - risks CI time
+     - The trim and its residual come from DC operating points in CI, and the eye about 0 V under mismatch is a make target whose results are recorded.
+     - ``make eye-mismatch``, doc/eye_mismatch.md.
