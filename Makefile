@@ -18,7 +18,10 @@ MISMATCH_JOBS ?= 6
 RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_hot,ff_cold
 RECORD_JOBS ?= 3
 
-.PHONY: all plots test check op mismatch budget crossings records datasheet layout gds
+EYE_MISMATCH_SAMPLES ?= 30
+EYE_MISMATCH_JOBS ?= 6
+
+.PHONY: all plots test check op mismatch eye-mismatch budget crossings records datasheet layout gds
 
 # B1's layout: Magic draws it from the kit's device generators; the PNG comes from
 # KLayout's Python module, in $(KLAYOUT_PYTHON)
@@ -101,6 +104,16 @@ mismatch: gds
 	signoff sim $(CONFIG) op --corner tt --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/nodes
 	$(PYTHON) scripts/mismatch.py --edge build/mismatch/edge/spec/mc40 --nodes build/mismatch/nodes/spec/op \
 		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" --output doc/mismatch.md
+
+# Outside CI: the func bench's PRBS7 record in each mismatch sample at tt, at the mid trim
+# code and trimmed, with the eye about 0 V written to doc/eye_mismatch.md (about 70
+# CPU-minutes for 30 samples)
+eye-mismatch: gds
+	@mkdir -p build/eye_mismatch
+	signoff sim benches/eye_mismatch/brivel_eye_mismatch.toml eye_mismatch --corner tt \
+		--samples $(EYE_MISMATCH_SAMPLES) -j $(EYE_MISMATCH_JOBS) --out build/eye_mismatch/signoff
+	$(PYTHON) scripts/eye_mismatch.py --runs build/eye_mismatch/signoff/spec/eye_mismatch --threshold 0 \
+		--command "make eye-mismatch EYE_MISMATCH_SAMPLES=$(EYE_MISMATCH_SAMPLES)" --output doc/eye_mismatch.md
 
 # Print the figures even when a row of gd40 or step is missed, then fail.
 # The copies of B1 are made from its schematic, so every bench of the budget runs on

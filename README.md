@@ -11,10 +11,11 @@ signal is differential throughout.
 ```
                  vc (0.9 V to vdd, gates of every triode device)
                   |        range0 range1 range2 (capacitor banks of S1 to B3)
-                  |          |
- inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outp
-       +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->| buf |---+
- inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outn
+                  |          |                                                     trim0 to trim6
+                  |          |                                                         |
+ inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outp
+       +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->|trim, buf|---+
+ inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outn
                       1.687     2.053, 1.13      1.719, 0.53      1.825, 0.66
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
 ```
@@ -23,7 +24,9 @@ The V-I converter drives the input through 1.2 kohm res_high_po resistors into i
 own current amplifier. S1 is the real pole, B1 to B3 are the biquads (normalised
 pole frequency and qp against the edge), and the buffer ends B3 on a
 common-gate input held at va, converts the current on res_high_po loads and drives
-the slicer's 200 fF through NMOS source followers.
+the slicer's 200 fF through NMOS source followers. The offset trim is a current DAC at the
+buffer's inputs, where the offsets of the five amplifiers add up. va, the signal common
+mode, is a ratio of vdd from a high divider through an NMOS follower.
 
 B1, the section with the highest Q, is drawn with its amplifier:
 
@@ -39,6 +42,7 @@ B1, the section with the highest Q, is drawn with its amplifier:
 | vc | 0.9 V to vdd | tuning within a range code, gates only |
 | ibias | 50 uA into the pin | bias current |
 | range0, range1, range2 | 0 V or vdd, static | capacitor range code |
+| trim0 to trim6 | 0 V or vdd, static | output offset trim, offset binary, mid code 64 (trim6 at vdd) |
 
 Every network capacitor is a bank of nine equal MIM units: two always in, and one,
 two and four behind range0, range1 and range2, so the capacitance is C0 (1 + code
@@ -47,11 +51,19 @@ switched unit has its own NMOS switch, at X for C1 and at ground for C2, driven
 straight from its pin.
 
 You pick the code, and vc tunes within it. The benches use one rule for every
-setting: the largest code whose edge at vc = vdd - 0.1 V reaches the target edge,
-or code 0 with vc up to vdd, searched from code 7 down, then a bisection of vc.
-Adjacent codes overlap by more than 40% at every corner, so every edge from 25 to
-50 MHz is reached, and a tuning loop can step the code with hysteresis. Like vc,
-the code follows temperature in use.
+setting: the largest code whose edge at vc = vdd - 0.1 V reaches the target edge
+times a headroom set by the die temperature at the pick, 1.35 at -20 C falling
+linearly to 1 at 85 C, or code 0 with vc up to vdd, searched from code 7 down,
+then a bisection of vc. A code picked this way at any temperature from -20 to
+85 C holds its setting over that whole range with vc alone (rows
+temperature_hold and temperature_hold_steps), so a link sets the code once and
+never steps it in traffic. The pick needs a reading of the die temperature.
+Adjacent codes overlap by more than 35% at every corner, so every edge from 25
+to 50 MHz is reached.
+
+The output offset is trimmed once the filter is tuned: with both inputs at one
+DC level, the seven trim bits are bisected from trim6 down on the slicer's
+decision (doc/datasheet.md, Output offset trim).
 
 ## Results
 
@@ -126,6 +138,7 @@ list.
 | `make op` | The operating point at the five corners, written to doc/op_table.md |
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
+| `make eye-mismatch` | The func bench's PRBS7 record in 30 mismatch samples at tt, at the mid trim code and trimmed, with the eye about 0 V written to doc/eye_mismatch.md (not run by CI, about 70 CPU-minutes) |
 | `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
 | `make datasheet` | After `make check`: writes the tables of doc/datasheet.md and of this page, and the datasheet's plots in doc/, from the runs of `make check` |
 | `make records` | The model bench at the five corners, then the model's long records over the tuning range (SNR at 1% THD, THD against level, eye), written to doc/model_records.md (not run by CI) |
@@ -137,10 +150,11 @@ To simulate one bench at one corner while you work, run
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, as SPICE subcircuits: brivel_bias, brivel_amp, brivel_sk, brivel_cbank (the switched capacitor bank), brivel_vi, brivel_s1, brivel_bq1, brivel_bq2, brivel_bq3, brivel_buf and the top cell brivel |
-| benches/ | ngspice decks, one for each row group, and the fragments that they share (trim search, edge, noise, distortion) |
+| circuits/ | One block a file, as SPICE subcircuits: brivel_bias, brivel_amp, brivel_sk, brivel_cbank (the switched capacitor bank), brivel_vi, brivel_s1, brivel_bq1, brivel_bq2, brivel_bq3, brivel_trim (the offset trim DAC), brivel_buf and the top cell brivel |
+| benches/ | ngspice decks, one for each row group, and the fragments that they share (code and vc search, offset trim search, edge, noise, distortion) |
 | benches/ramp.sp | The supply ramp of the whole filter with a 5 MHz tone, a code change and a vc step, for the startup row |
 | benches/crossings/ | The crossings configuration, which includes signoff/brivel.toml, and the bench that picks the code cold and runs it hot |
+| benches/eye_mismatch/ | The configuration and deck of `make eye-mismatch`, outside CI |
 | signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), brivel_bq1.toml (kind analog, the drawn B1), pending |
 | layout/ | The Magic script that draws B1 with its amplifier |
 | design/ | The section solver and the whole-filter capacitor fit |
