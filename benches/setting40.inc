@@ -1,8 +1,9 @@
 * Code and vc of the tt 40 MHz setting
 
-* Both are trim_code and trim_vc_v of the gd40 bench at tt. The benches that hold them
-* run each mismatch sample or supply untuned at one setting, so change them here together
-* when the code rule or the circuits move the setting.
+* Both are trim_code and trim_vc_v of the gd40 bench at tt when the code rule last moved
+* (1.3828 V since the trim and the va follower, 0.3% of edge away). The benches that hold
+* them run each mismatch sample or supply untuned at one setting, and mc40_setting keeps
+* their edge within 3% of 40 MHz.
 setplot const
 let setting_code = 1
 let setting_vc = 1.3844

@@ -16,10 +16,11 @@ even-order error of the triode devices cancels.
 ```
                  vc (0.9 V to vdd, gates of every triode device)
                   |        range0 range1 range2 (capacitor banks of S1 to B3)
-                  |          |
- inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outp
-       +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->| buf |---+
- inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +-----+   +-- outn
+                  |          |                                                     trim0 to trim6
+                  |          |                                                         |
+ inp --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outp
+       +-->| V-I |-->| S1  |-->|     B1     |-->|     B2     |-->|     B3     |-->|trim, buf|---+
+ inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outn
                       1.687     2.053, 1.13      1.719, 0.53      1.825, 0.66
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
 ```
@@ -27,7 +28,8 @@ even-order error of the triode devices cancels.
 The figures under the sections are the normalised pole frequency and the pole
 Q. The V-I converter drives the input through 1.2 kohm res_high_po resistors into
 its own current amplifier. The buffer converts B3's output current on
-res_high_po loads and drives the slicer through NMOS source followers.
+res_high_po loads and drives the slicer through NMOS source followers. The offset
+trim is a current DAC at the buffer's inputs (Output offset trim below).
 
 B1, the section with the highest Q, is drawn (below, from `make layout`, which
 draws doc/brivel_bq1_layout.png from the GDS with scripts/layout_png.py). Its two
@@ -65,6 +67,7 @@ schematic meets.
 | vc | input | 0.9 V to vdd | tuning voltage, gates only |
 | ibias | input | 50 uA into the pin | bias current |
 | range0, range1, range2 | input | 0 V or vdd, static | capacitor range code |
+| trim0 to trim6 | input | 0 V or vdd, static | output offset trim, offset binary: code = trim0 + 2 trim1 + ... + 64 trim6, mid code 64 |
 
 ## Operating conditions
 
@@ -79,6 +82,8 @@ schematic meets.
 | Load | 200 fF to ground on each output |
 | vc | 0.9 V to vdd, through up to 1 kohm |
 | range0 to range2 | 0 V or vdd, changed only while the filter may settle |
+| trim0 to trim6 | 0 V or vdd, through up to 1 kohm, changed only while the filter may settle |
+| Die temperature at the code pick | read by the integrator, for the headroom of the code rule |
 
 The five corners of every figure below pair the transistors with the passives that
 hurt the same rows: tt at 1.8 V and 27 C, ss with high resistors and capacitors
@@ -171,11 +176,15 @@ span that a code reaches at every corner. Adjacent codes overlap at every corner
 (row code_overlap), so every edge from 25 to 50 MHz can be reached.
 
 Pick the code with the rule that every bench uses: the largest code whose edge at
-vc = vdd - 0.1 V reaches your target, or code 0 when none does, then set vc. The
-edge moves with temperature, so a tuning loop must be able to step the code while
-it runs. A code picked at -20 C may need two steps at 85 C at the ss corner near
-25 MHz and at the ff corner near 50 MHz (listed under crossings in
-signoff/pending). The edge rises with vc at every code and corner (row
+vc = vdd - 0.1 V reaches your target times a headroom h, or code 0 when none
+does, then set vc. The headroom follows the die temperature T at the pick,
+h = 1 + 0.35 (85 - T) / 105 with T in C, from 1.35 at -20 C to 1 at 85 C. A code
+picked this way holds its setting from -20 to 85 C with vc alone (rows
+temperature_hold and temperature_hold_steps), so you set it once at power-up and
+never step it in traffic. A fixed headroom with no temperature reading does not
+work, because it picks too small a code when hot (thd25 fell to -37.1 dB at
+ss_hot). How far the temperature reading may be off before a held code runs out
+of vc was not measured. The edge rises with vc at every code and corner (row
 tuning_monotonic), so a loop can steer by the sign of its error.
 
 ![Edge against vc for every range code at the five corners](datasheet_law.png)
@@ -213,8 +222,8 @@ within the limit of row model_edge.
 
 ## Known limits
 
-Every binding row of the specification is met. These items are still open, and
-signoff/pending gives each with its figures:
+Every binding row of the specification is met. The first two items below are open
+in signoff/pending, with their figures, and the others are limits of use.
 
 - B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
   -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
@@ -223,15 +232,13 @@ signoff/pending gives each with its figures:
 - B1 exceeds three allowances of the error budget in doc/error_budget.rst: the
   amplifier's excess phase at the top of the range, the output capacitance at
   code 0, and the on-resistance of the closed C1 switches at code 7.
-- A code picked at -20 C and run at 85 C may need two code steps (see Range
-  codes and tuning).
-- The model's THD is 3 to 5 dB better than the transistors' at the 25 MHz
-  setting, so its THD and SNR curves against input level are optimistic there
-  (doc/design_notes.rst, "Model THD against the setting").
-- With the triode devices on, the mismatch of the five amplifiers gives a
-  differential output offset with a sigma of 36 mV at vc = vdd (30 samples of the
-  op bench at tt, schematic). The specification sets no limit on it, and the
-  slicer must take it.
+- The range code rule needs the die temperature at the pick. The error that the
+  reading may have before a held code runs out of vc was not measured.
+- The offset trim is found at one temperature and drifts with it (Output offset
+  trim). The trim current enters at the buffer's inputs, so the common-gate
+  inputs part by up to 95 uA at the ends of the code, and thd25 at ss_hot falls from
+  -48.3 dB at the mid code to -44.4 dB at code 0 (design notes, Output offset
+  trim). Both are within the specification's limit.
 
 ## Making this datasheet
 
