@@ -17,8 +17,10 @@ RECORDS = ("untrimmed", "trimmed")
 
 
 def measure_samples(folder, period, skip, threshold):
-    """Return {sample: figures} with the opening of each record about its centre and the threshold."""
+    """Return ({sample: figures}, {sample: reason}): the opening of each record about its
+    centre and about the threshold, and the samples whose records could not be read."""
     samples = read_samples(folder, FIGURES)
+    failed = {}
     for sample, figures in samples.items():
         for record in RECORDS:
             path = os.path.join(folder, f"tt_sample_{sample}", f"eye_{record}.txt")
@@ -27,8 +29,12 @@ def measure_samples(folder, period, skip, threshold):
                 figures[f"{record}_eye_pct"], _ = eye.measure(time, value, period, skip)
                 figures[f"{record}_eye0_pct"], _ = eye.measure(time, value, period, skip, threshold=threshold)
             except eye.EyeError as error:
-                raise MismatchError(f"sample {sample}: {error}")
-    return samples
+                failed[sample] = f"{record} record: {error}"
+                break
+    measured = {sample: figures for sample, figures in samples.items() if sample not in failed}
+    if not measured:
+        raise MismatchError(f"no sample in {folder} has both records")
+    return measured, failed
 
 
 def summary(samples, name):
@@ -38,7 +44,7 @@ def summary(samples, name):
     return smallest[1][name], smallest[0], statistics.median(figures[name] for _, figures in items)
 
 
-def document(samples, threshold, command):
+def document(samples, failed, threshold, command):
     count = len(samples)
     lines = [
         HEADER,
@@ -55,6 +61,12 @@ def document(samples, threshold, command):
         "",
         f"The samples were made by `{command}`.",
         "",
+    ]
+    if failed:
+        lines += [f"{len(failed)} samples gave no eye and are left out of the figures below:", ""]
+        lines += [f"- sample {sample}: {reason}" for sample, reason in sorted(failed.items())]
+        lines.append("")
+    lines += [
         "| Figure | Samples | Smallest | Sample | Median |",
         "|---|---|---|---|---|",
     ]
@@ -99,18 +111,20 @@ def main(argv=None):
 
     print(f"eye_mismatch: reading the samples in {options.runs}")
     try:
-        samples = measure_samples(options.runs, options.period, options.skip, options.threshold)
+        samples, failed = measure_samples(options.runs, options.period, options.skip, options.threshold)
     except MismatchError as error:
         print(f"eye_mismatch: error: {error}", file=sys.stderr)
         return 2
-    text = document(samples, options.threshold, options.command)
+    text = document(samples, failed, options.threshold, options.command)
     folder = os.path.dirname(options.output)
     if folder:
         os.makedirs(folder, exist_ok=True)
     with open(options.output, "w") as handle:
         handle.write(text)
     print(f"eye_mismatch: wrote {options.output} from {len(samples)} samples")
-    return 0
+    for sample, reason in sorted(failed.items()):
+        print(f"eye_mismatch: error: sample {sample} gave no eye: {reason}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

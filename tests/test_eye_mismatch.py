@@ -86,14 +86,19 @@ class Samples(unittest.TestCase):
                 self.assertEqual(code, 0, errors)
                 self.assertEqual(self.rows()["Opening about 0 V, untrimmed"][:3], ["2", "35.0%", worst])
 
-    def test_missing_record_fails(self):
+    def test_missing_record_fails_and_is_listed(self):
+        # The page is still written, without the sample, and says why.
         self.add_sample(1, 0.05, 0.0)
-        folder = self.add_sample(2, 0.01, 0.0)
+        self.add_sample(2, -0.02, 0.0)
+        folder = self.add_sample(3, 0.01, 0.0)
         os.remove(os.path.join(folder, "eye_trimmed.txt"))
         code, _, errors = self.run_summary()
         self.assertNotEqual(code, 0)
-        self.assertIn("sample 2", errors)
-        self.assertFalse(os.path.exists(self.output))
+        self.assertIn("sample 3", errors)
+        with open(self.output) as handle:
+            text = handle.read()
+        self.assertIn("- sample 3: trimmed record: cannot read", text)
+        self.assertEqual(self.rows()["Opening about 0 V, untrimmed"], ["2", "40.0%", "1", "47.5%"])
 
     def test_garbled_record_fails(self):
         self.add_sample(1, 0.05, 0.0)
@@ -103,6 +108,15 @@ class Samples(unittest.TestCase):
         code, _, errors = self.run_summary()
         self.assertNotEqual(code, 0)
         self.assertIn("not numeric", errors)
+
+    def test_no_sample_with_both_records_fails(self):
+        for sample in (1, 2):
+            folder = self.add_sample(sample, 0.05, 0.0)
+            os.remove(os.path.join(folder, "eye_untrimmed.txt"))
+        code, _, errors = self.run_summary()
+        self.assertNotEqual(code, 0)
+        self.assertIn("no sample", errors)
+        self.assertFalse(os.path.exists(self.output))
 
     def test_missing_figure_fails(self):
         self.add_sample(1, 0.05, 0.0)

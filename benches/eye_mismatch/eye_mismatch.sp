@@ -4,6 +4,10 @@ Brivel PRBS7 eye under mismatch, at the mid trim code and trimmed
 .include ../prbs7.inc
 .include ../filter.inc
 
+* Gear's integration, because the trapezoidal rule stopped 19 of 30 samples with a time
+* step too small at an input edge (near 1.94 us in sample 1), where Gear ran through.
+.option method=gear
+
 .control
 save outp outn xdut.i5p xdut.i5n xdut.va
 set wr_singlescale
@@ -24,9 +28,8 @@ else
   let offset_failed = offset_failed + 1
 end
 tran 0.05n 2.85u 0 0.1n
-let eye_out = v(outp) - v(outn)
-linearize eye_out
-wrdata eye_untrimmed.txt eye_out
+set eye_record = untrimmed
+.include record.inc
 destroy $curplot
 
 * trim on the sign of the output, then the same record
@@ -43,8 +46,7 @@ if offset_failed > 0
   echo "eye_mismatch: $&offset_failed operating points failed"
 end
 tran 0.05n 2.85u 0 0.1n
-let eye_out = v(outp) - v(outn)
-linearize eye_out
-wrdata eye_trimmed.txt eye_out
+set eye_record = trimmed
+.include record.inc
 .endc
 .end
