@@ -4,6 +4,11 @@ Brivel PRBS7 through the whole filter at the 40 MHz setting
 .include prbs7.inc
 .include filter.inc
 
+* Gear's integration, because the trapezoidal rule stopped the record at an input edge
+* with a time step too small on the trim pins' source branch (near 2.18 us at tt), once
+* the trim DAC was in. Gear runs it through at every corner.
+.option method=gear
+
 .control
 save outp outn
 let target = 40e6

@@ -303,7 +303,7 @@ mismatch samples of the op bench at tt, with a line that printed v(outp) -
 v(outn), the differential output offset had a sigma of 36 mV and a largest value
 of 72 mV at vc = vdd, against 3.7 mV at vc = 0.9 V where the triode devices are
 off. The specification sets no limit on it, but the slicer must take it, against
-a 400 mVppd signal. This is not reduced yet.
+a 400 mVppd signal. The output offset trim (below) takes it out.
 
 Model sections fitted as all-pole pairs
 ---------------------------------------
