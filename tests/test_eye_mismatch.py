@@ -118,20 +118,37 @@ class Samples(unittest.TestCase):
         self.assertIn("no sample", errors)
         self.assertFalse(os.path.exists(self.output))
 
-    def test_missing_figure_fails(self):
+    def test_missing_figure_is_a_failed_sample(self):
         self.add_sample(1, 0.05, 0.0)
         folder = self.add_sample(2, 0.01, 0.0)
         with open(os.path.join(folder, "run.log"), "w") as handle:
             handle.write("untrimmed_mv = 10\noffset_code = 64\n")
         code, _, errors = self.run_summary()
         self.assertNotEqual(code, 0)
-        self.assertIn("residual_mv", errors)
+        self.assertIn("sample 2 gave no eye: no residual_mv", errors)
+        self.assertEqual(self.rows()["Opening about 0 V, untrimmed"][:3], ["1", "40.0%", "1"])
 
-    def test_one_sample_is_too_few(self):
+    def test_garbled_log_is_a_failed_sample(self):
         self.add_sample(1, 0.05, 0.0)
+        folder = self.add_sample(2, 0.01, 0.0)
+        with open(os.path.join(folder, "run.log"), "a") as handle:
+            handle.write("residual_mv = x\n")
         code, _, errors = self.run_summary()
         self.assertNotEqual(code, 0)
-        self.assertIn("at least 2", errors)
+        self.assertIn("not a number", errors)
+
+    def test_no_runs_fail(self):
+        os.makedirs(os.path.join(self.folder, "runs"))
+        code, _, errors = self.run_summary()
+        self.assertNotEqual(code, 0)
+        self.assertIn("no sample runs", errors)
+        self.assertFalse(os.path.exists(self.output))
+
+    def test_one_sample_is_enough(self):
+        self.add_sample(1, 0.05, 0.0)
+        code, _, errors = self.run_summary()
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(self.rows()["Opening about 0 V, untrimmed"], ["1", "40.0%", "1", "40.0%"])
 
 
 if __name__ == "__main__":
