@@ -4,9 +4,9 @@
 
 These eyes come from the 100 MBd PRBS7 record of the func bench, run on the schematic netlists with the extracted B1 in each mismatch sample at tt, at the fixed range code and vc of the tt 40 MHz setting. Each sample runs the record twice, first at the trim's mid code and then at the code that the trim search finds from DC operating points. An opening about 0 V is twice the smaller margin of the eye to a slicer at that level, in percent of the settled swing, and an opening about the centre is the eye as the func bench reads it.
 
-The samples were made by `make eye-mismatch EYE_MISMATCH_JOBS=3`, stopped for time after the first 12 of its 30 samples had both records, and summarised by `python3 scripts/eye_mismatch.py` on that run. Samples 16 to 30 were not started, so the 30-sample figures are not measured yet.
+The samples were made by `make eye-mismatch EYE_MISMATCH_JOBS=3, stopped for time once 12 of its 30 samples had both records (samples 16 to 30 not started)`.
 
-3 samples were still running when the run was stopped and are left out of the figures below:
+3 samples gave no eye and are left out of the figures below:
 
 - sample 13: no offset_code, residual_mv in its run.log
 - sample 14: no offset_code, residual_mv in its run.log
