@@ -1197,3 +1197,28 @@ signoff's sample 1, because signoff sets the seed outside the deck, but within i
 the offset read -9.83181 mV at the start and -9.83181 mV after -20 and 85 C.
 
 The eye about 0 V under mismatch is not measured yet.
+
+PRBS records stopped by the trapezoidal rule
+--------------------------------------------
+
+Once the trim DAC was in, the func bench's 100 MBd PRBS7 record stopped at an input
+edge at every corner (``signoff run signoff/brivel.toml``, tt near 2.18 us) with a
+time step too small, and ngspice named the branch current of the trim6 source.
+Driving trim6 through 1 ohm in place of the pin's 1 kohm stopped it in the same way
+(near 1.94 us), so the pin's source resistance is not the cause. The same deck with
+Gear's integration ran through. The func bench and the deck of ``make
+eye-mismatch`` now use Gear's method, and function_tt and function read 69.7 to
+72.4% over the five corners (``signoff sim signoff/brivel.toml func --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold``). The first run of ``make eye-mismatch``, with
+the trapezoidal rule, lost 19 of 30 samples to the same stop.
+
+Supply sensitivity at the held setting
+--------------------------------------
+
+The code rule that holds over temperature runs the tt 40 MHz setting at code 1 and
+vc = 1.3844 V, where it ran at code 2 and 1.5359 V. The triode overdrive vc - va -
+Vth is then smaller, and the same change of va moves the edge further. The supply
+bench (``signoff sim signoff/brivel.toml supply --corner tt``) reads 41.82 MHz at
+1.71 V and 38.15 MHz at 1.89 V, -5.09% of the edge per 100 mV of vdd, against
+-2.48% at the former setting with the same va follower and -2.37% with the former
+divider. vc takes it out in use.

@@ -142,10 +142,12 @@ A stretch row is printed and gates nothing.
 A row marked unmet is listed in signoff/pending with the same reason, and CI
 prints that list at the end of its run.
 
-The passband gain at 1 kHz lies between -0.2 and -1.4 dB at the 25, 40 and 50 MHz
+The passband gain at 1 kHz lies between -0.5 and -2.5 dB at the 25, 40 and 50 MHz
 settings over the five corners (tune bench of the same run), so the output swing
-is close to the input's. At the tt 40 MHz setting the filter draws 13.9 mA from
-vdd, and the power row counts the bias input too.
+is close to the input's. The power row counts the bias input too. At fixed vc
+and range code the edge falls by 5.1% for each 100 mV rise of vdd at the tt 40 MHz
+setting (supply bench at tt, `signoff sim signoff/brivel.toml supply --corner
+tt`), and a tuning loop takes it out through vc.
 
 ## Range codes and tuning
 
@@ -189,6 +191,44 @@ tuning_monotonic), so a loop can steer by the sign of its error.
 
 ![Edge against vc for every range code at the five corners](datasheet_law.png)
 
+## Output offset trim
+
+The mismatch of the five amplifiers leaves a differential output offset, and the
+slicer decides at 0 V. A current DAC at the buffer's inputs takes it out. It is
+set by the static pins trim0 to trim6, offset binary, so code 64 (trim6 at vdd,
+the rest at 0 V) is the mid code and a higher code raises outp - outn by about
+2.8 mV a code. Every unit is always on and steered to one input or the other, so
+the output common mode does not move with the code.
+
+Trim once the filter is tuned:
+
+1. Pick the range code and tune vc for your setting (Range codes and tuning).
+2. Hold both inputs at one DC level within the input common-mode range, with no
+   signal.
+3. Set trim6 to vdd and the other trim pins to 0 V. For each bit from trim6 down to
+   trim0, set it to vdd and read the slicer. Keep the bit at vdd if the slicer
+   reads 0 (outp at or below outn), and return it to 0 V if it reads 1.
+4. Keep the code. The residual then lies within one code below 0 V.
+
+Trim again after a change of range code or of setting, because the offset grows
+with vc. The code found at power-up holds from -20 to 85 C with the held range
+code (row offset_drift below), so temperature alone needs no new trim.
+
+| Figure | Value | Run |
+|---|---|---|
+| Trim range from the mid code | at least 169.7 mV either way (ss_hot) | trim_dac bench, five corners |
+| Trim step | 2.68 to 2.88 mV, monotonic | trim_dac bench, five corners |
+| Output offset at the mid code | 26.1 mV sigma, 71.9 mV largest | offset bench, 30 mismatch samples at tt |
+| Residual after the trim (offset_trimmed, at most 5 mV) | 2.66 mV largest | offset bench |
+| Residual at -20 and 85 C with the code held (offset_drift, at most 15 mV) | 7.05 mV largest | offset bench |
+| Eye opening about 0 V, 100 MBd PRBS7, mid code | 25.0% smallest, 66.2% median, first 12 samples | `make eye-mismatch`, 30 samples at tt |
+| Eye opening about 0 V, trimmed | 67.5% smallest, 70.1% median, first 12 samples | `make eye-mismatch` |
+
+Every figure comes from the whole filter with B1 extracted and the other blocks
+as schematics, at the tt 40 MHz setting's range code and vc. doc/eye_mismatch.md
+gives every sample. The trim adds under 1% of the output noise power (noise
+bench at tt, design notes, Output offset trim).
+
 ## Curves
 
 The curves come from the same run as the table. The responses are at tt, each at
@@ -213,7 +253,9 @@ own figures are in the table above (thd_25, thd_50, snr_25, snr_50).
 ## Model
 
 model/brivel.sv is a real-number SystemVerilog model of the whole filter, with
-the inputs vc, range_code and vin and the output vout, stepped at 20 ps. The
+the inputs vc, range_code, trim_code, offset and vin and the output vout, stepped
+at 20 ps. The offset input takes a sample's output offset at the mid trim code, so
+that a long record can carry a mismatch sample and its trim code. The
 `model` bench of signoff/brivel.toml fits it at each corner from ngspice runs of
 the blocks and builds it with Verilator. doc/model.rst gives its equations,
 ports and parameters, and doc/model_records.md its long records over the tuning
