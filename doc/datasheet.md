@@ -52,8 +52,8 @@ schematic meets.
 | Planted layout fault | pass: caught by lvs:brivel_bq1: nfet_01v8_lvt: 10 in the layout, 8 in the schematic (parallel ones as one); in the layout, port vss also has 2 nfet_01v8_lvt body, 2 nfet_01v8_lvt gate, 2 nfet_01v8_lvt source/drain; in the layout, port op also has 1 nfet_01v8_lvt source/drain; in the layout, port on also has 1 nfet_01v8_lvt source/drain |
 | Area | 160088 um2 |
 | Wiring capacitance | 5388 fF |
-| bq1_fp_drawn | fail: 105.383 MHz (at least 83, at most 101) at ss_hot; 5 values from 95.027 to 105.38, 2 outside |
-| bq1_qp_drawn | pass: 0.992323 (at least 0.886, at most 1.04) at ff_hot; 5 values from 0.95148 to 0.99232 |
+| bq1_fp_drawn | fail: 105.369 MHz (at least 83, at most 101) at ss_hot; 5 values from 95.063 to 105.37, 2 outside |
+| bq1_qp_drawn | pass: 0.992158 (at least 0.886, at most 1.04) at ff_hot; 5 values from 0.95158 to 0.99216 |
 <!-- layout table end -->
 
 ## Pins
@@ -106,37 +106,48 @@ A stretch row is printed and gates nothing.
 <!-- electrical table begin -->
 | Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |
 |---|---|---|---|---|---|---|---|
-| edge_low | Lowest edge of a working filter in the vc range: the lowest edge at which the passband gain is within 3 dB of its value at the 40 MHz setting | at most 25 MHz | 9.05 | 12.61 | ff_cold | extracted B1 | met |
-| edge_high | Edge at the highest tuning voltage, vc = vdd | at least 50 MHz | 87.89 | 61.56 | ss_hot | extracted B1 | met |
-| edge_high_60 | Edge at vc = vdd, stretch | at least 60 MHz | 87.89 | 61.56 | ss_hot | extracted B1 | met (stretch) |
-| group_delay | Group delay deviation from its low-frequency value up to 0.8 times the edge, 40 MHz setting | at most 10 % | 0.8688 | 3.913 | ff_cold | extracted B1 | met |
-| thd_25 | THD, 400 mVppd at 5 MHz, 25 MHz setting | at most -40 dB | -52.2 | -48.28 | ss_hot | extracted B1 | met |
-| thd_50 | THD, 400 mVppd at 5 MHz, 50 MHz setting | at most -40 dB | -51.84 | -48.97 | ss_hot | extracted B1 | met |
-| snr_25 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 25 MHz setting | at least 42 dB | 47.79 | 46.91 | ss_cold | extracted B1 | met |
-| snr_50 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 50 MHz setting | at least 42 dB | 45.76 | 44.97 | ss_hot | extracted B1 | met |
-| atten_25 | Attenuation from four times the edge to 500 MHz, 25 MHz setting | at least 30 dB | 49.23 | 46.12 | ss_cold | extracted B1 | met |
-| atten_50 | Attenuation from four times the edge to 500 MHz, 50 MHz setting | at least 30 dB | 50.4 | 48.25 | ss_cold | extracted B1 | met |
-| edge_sigma | Edge sigma over mean under mismatch, fixed vc near the 40 MHz setting, before tuning | at most 0.03 | 0.01356 | 0.01356 | tt, sigma/mean of 30 samples | extracted B1 | met |
-| power | Power from every supply and the bias input | at most 40 mW | 25.07 | 25.07 | tt | extracted B1 | met |
-| function_tt | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting, typical corner | at least 60 % | 71.28 | 71.28 | tt | extracted B1 | met |
-| function | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting | at least 60 % | 71.28 | 69.65 | ff_hot | extracted B1 | met |
-| stability | Step-response overshoot at vc = vdd, where the sections run fastest; 10% is a uniform qp rise of about 20% | at most 10 % | 3.01 | 3.829 | ff_cold | extracted B1 | met |
-| model_edge | Model edge against the transistors' edge, worst over the tuning range | at most 4 % | 0.2413 | 0.7685 | ff_hot | model | met |
-| model_snr_48 | SNR at 1% THD on the model, worst over the tuning range | at least 48 dB | 51.57 | 49.28 | ss_hot | model | met (stretch) |
-| bq1_qp | B1 alone, qp of its fitted pole pair within 8% of 0.963, its value at the tt 40 MHz setting (code 2, fp 100 MHz at the -90 degree point) | 0.886 to 1.04 | 0.9894 | 0.9923 | ff_hot | extracted B1 | met |
-| bq1_qp_code0 | B1 alone at code 0, fp at 112 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9494 | 0.9494 | tt | extracted B1 | met |
+| edge_low | Lowest edge of a working filter in the vc range: the lowest edge at which the passband gain is within 3 dB of its value at the 40 MHz setting | at most 25 MHz | 7.983 MHz | 11.52 MHz | ff_hot | extracted B1 | met |
+| edge_high | Edge at the highest tuning voltage, vc = vdd | at least 50 MHz | 87.8 MHz | 61.48 MHz | ss_hot | extracted B1 | met |
+| edge_high_60 | Edge at vc = vdd, stretch | at least 60 MHz | 87.8 MHz | 61.48 MHz | ss_hot | extracted B1 | met (stretch) |
+| group_delay | Group delay deviation from its low-frequency value up to 0.8 times the edge, 40 MHz setting | at most 10 % | 1.422 % | 3.772 % | ff_hot | extracted B1 | met |
+| thd_25 | THD, 400 mVppd at 5 MHz, 25 MHz setting | at most -40 dB | -46.23 dB | -45.08 dB | ff_cold | extracted B1 | met |
+| thd_50 | THD, 400 mVppd at 5 MHz, 50 MHz setting | at most -40 dB | -51.43 dB | -46.44 dB | ss_cold | extracted B1 | met |
+| snr_25 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 25 MHz setting | at least 42 dB | 47.53 dB | 46.64 dB | ss_cold | extracted B1 | met |
+| snr_50 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 50 MHz setting | at least 42 dB | 45.71 dB | 44.74 dB | ss_cold | extracted B1 | met |
+| atten_25 | Attenuation from four times the edge to 500 MHz, 25 MHz setting | at least 30 dB | 46.6 dB | 43.01 dB | ss_cold | extracted B1 | met |
+| atten_50 | Attenuation from four times the edge to 500 MHz, 50 MHz setting | at least 30 dB | 50.31 dB | 43.27 dB | ss_cold | extracted B1 | met |
+| edge_sigma | Edge sigma over mean under mismatch, fixed vc near the 40 MHz setting, before tuning | at most 0.03 | 0.01849 | 0.01849 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | Power from every supply and the bias input | at most 40 mW | 22.01 mW | 22.01 mW | tt | extracted B1 | met |
+| function_tt | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting, typical corner | at least 60 % | 71.49 % | 71.49 % | tt | extracted B1 | met |
+| function | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting | at least 60 % | 71.49 % | 69.69 % | ff_hot | extracted B1 | met |
+| stability | Step-response overshoot at vc = vdd, where the sections run fastest; 10% is a uniform qp rise of about 20% | at most 10 % | 2.982 % | 3.795 % | ff_cold | extracted B1 | met |
+| model_edge | Model edge against the transistors' edge, worst over the tuning range | at most 4 % | 0.163 % | 0.835 % | ff_hot | model | met |
+| model_snr_48 | SNR at 1% THD on the model, worst over the tuning range | at least 48 dB | 50.02 dB | 49.24 dB | ss_hot | model | met (stretch) |
+| bq1_qp | B1 alone, qp of its fitted pole pair within 8% of 0.963, its value at the tt 40 MHz setting (code 2, fp 100 MHz at the -90 degree point) | 0.886 to 1.04 | 0.9897 | 0.9922 | ff_hot | extracted B1 | met |
+| bq1_qp_code0 | B1 alone at code 0, fp at 112 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9493 | 0.9493 | tt | extracted B1 | met |
 | bq1_qp_code7 | B1 alone at code 7, fp at 34 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 1.001 | 1.001 | tt | extracted B1 | met |
-| stability_25 | Step overshoot at the 25 MHz setting | at most 10 % | 1.028 | 1.154 | ff_hot | extracted B1 | met |
-| output_cm | Output common mode at vc = vdd, within the port table's window | 0.55 to 0.9 V | 0.7177 | 0.8881 | ff_hot | extracted B1 | met |
-| output_cm_vc09 | Output common mode at vc = 0.9 V, within the port table's window | 0.55 to 0.9 V | 0.7079 | 0.5581 | ss_cold | extracted B1 | met |
-| tuning_monotonic | Smallest rise of the edge between adjacent vc points, seven points from the floor to vdd at every code, so that a tuning loop can steer by the sign of its error | at least 0 % | 6.324 | 4.963 | ff_cold | extracted B1 | met |
-| gain_spread | Passband gain at 1 kHz over the 25, 40 and 50 MHz settings, largest difference, so that the Z paths take no signal current from the later sections | at most 2 dB | 0.4648 | 0.6972 | ff_hot | extracted B1 | met |
-| code_overlap | Overlap of adjacent range codes, the top of the larger code over the lowest working edge of the smaller, as a share of that top | at least 15 % | 47.93 | 35.77 | ff_hot | extracted B1 | met |
-| group_delay_code0 | Group delay deviation up to 0.8 times the edge at code 0, 60 MHz edge | at most 10 % | 0.6255 | 0.6255 | tt | extracted B1 | met |
-| group_delay_code7 | Group delay deviation up to 0.8 times the edge at code 7, 15 MHz edge | at most 10 % | 3.621 | 3.621 | tt | extracted B1 | met |
-| mc40_setting | Nominal edge of the mismatch bench against 40 MHz | at most 3 % | 0.7946 | 0.7946 | tt | extracted B1 | met |
-| startup | Settled tone amplitude after the supply ramp, a code change and a vc step, against the AC amplitude at each setting, worst of the three | at most 3 % | 0.7493 | 1.661 | ss_hot | extracted B1 | met |
-| model_noise | Model output noise, from 10 kHz to twice the edge in the record that gives snr_db, against the whole filter's .noise at the 25 and 50 MHz settings, worst difference; the model's SNR at 1% THD moves with it dB for dB, so this holds that estimate within 1 dB | at most 1 dB | 0.1151 | 0.181 | ss_hot | model | met |
+| stability_25 | Step overshoot at the 25 MHz setting | at most 10 % | 0.0486 % | 1.137 % | ff_hot | extracted B1 | met |
+| output_cm | Output common mode at vc = vdd, within the port table's window | 0.55 to 0.9 V | 0.7184 V | 0.8852 V | ff_hot | extracted B1 | met |
+| output_cm_vc09 | Output common mode at vc = 0.9 V, within the port table's window | 0.55 to 0.9 V | 0.7064 V | 0.5598 V | ss_cold | extracted B1 | met |
+| tuning_monotonic | Smallest rise of the edge between adjacent vc points, seven points from the floor to vdd at every code, so that a tuning loop can steer by the sign of its error | at least 0 % | 6.63 % | 5.17 % | ff_cold | extracted B1 | met |
+| gain_spread | Passband gain at 1 kHz over the 25, 40 and 50 MHz settings, largest difference, so that the Z paths take no signal current from the later sections | at most 2 dB | 0.7165 dB | 0.7165 dB | tt | extracted B1 | met |
+| code_overlap | Overlap of adjacent range codes, the top of the larger code over the lowest working edge of the smaller, as a share of that top | at least 15 % | 54.13 % | 35.86 % | ff_hot | extracted B1 | met |
+| group_delay_code0 | Group delay deviation up to 0.8 times the edge at code 0, 60 MHz edge | at most 10 % | 0.5996 % | 0.5996 % | tt | extracted B1 | met |
+| group_delay_code7 | Group delay deviation up to 0.8 times the edge at code 7, 15 MHz edge | at most 10 % | 3.64 % | 3.64 % | tt | extracted B1 | met |
+| mc40_setting | Nominal edge of the mismatch bench against 40 MHz | at most 3 % | 0.2647 % | 0.2647 % | tt | extracted B1 | met |
+| startup | Settled tone amplitude after the supply ramp, a code change and a vc step, against the AC amplitude at each setting, worst of the three | at most 3 % | 0.7746 % | 1.694 % | ss_hot | extracted B1 | met |
+| model_noise | Model output noise, from 10 kHz to twice the edge in the record that gives snr_db, against the whole filter's .noise at the 25 and 50 MHz settings, worst difference; the model's SNR at 1% THD moves with it dB for dB, so this holds that estimate within 1 dB | at most 1 dB | 0.1145 dB | 0.2007 dB | ss_cold | model | met |
+| temperature_hold | The 25 and 50 MHz settings, code picked at the corner's temperature and held at the other end of -20 to 85 C (both ends from tt), edge reached with vc from the working floor to vdd against the target, worst of the ends | at most 0.5 % | 0.09828 % | 0.09922 % | ff_hot | extracted B1 | met |
+| temperature_hold_steps | Code steps that the settings of temperature_hold need at the other end, so that a link never steps the code in traffic | at most 0 | 0 | 0 | tt | extracted B1 | met |
+| trim_range | Output offset trim at the tt 40 MHz setting's code and vc, the smaller of the two reaches from the mid code (64) to code 0 and to code 127, about 4.5 sigma of the untrimmed offset | at least 160 mV | 177.5 mV | 169.7 mV | ss_hot | extracted B1 | met |
+| trim_step | Largest output step between adjacent trim codes, which bounds the residual offset after the trim | at most 5 mV | 2.822 mV | 2.88 mV | ff_cold | extracted B1 | met |
+| trim_monotonic | Smallest output step between adjacent trim codes, so that a bisection on the slicer's sign finds the code | at least 0 mV | 2.807 mV | 2.684 mV | ss_hot | extracted B1 | met |
+| trim_output_cm_code0 | Output common mode at vc = vdd with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.7174 V | 0.8842 V | ff_hot | extracted B1 | met |
+| trim_output_cm_code127 | Output common mode at vc = vdd with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7174 V | 0.8841 V | ff_hot | extracted B1 | met |
+| trim_output_cm_vc09_code0 | Output common mode at vc = 0.9 V with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.7056 V | 0.5591 V | ss_cold | extracted B1 | met |
+| trim_output_cm_vc09_code127 | Output common mode at vc = 0.9 V with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7055 V | 0.5591 V | ss_cold | extracted B1 | met |
+| offset_trimmed | Differential output offset magnitude after a seven-bit bisection of the trim code on the sign of the output, inputs at one DC level, each mismatch sample | at most 5 mV |  | 2.662 mV | tt sample 10 | extracted B1 | met |
+| offset_drift | Largest output offset magnitude with the trim code found at 27 C held at -20 and 85 C, at the vc that the held range code needs for 40 MHz there, each mismatch sample | at most 15 mV |  | 7.054 mV | tt sample 12 | extracted B1 | met |
 <!-- electrical table end -->
 
 A row marked unmet is listed in signoff/pending with the same reason, and CI
@@ -161,14 +172,14 @@ the edge rises with vc.
 <!-- range table begin -->
 | Code | C / C0 | Edge at tt (MHz) | Edge at every corner (MHz) |
 |---|---|---|---|
-| 0 | 1 | 33.7 to 87.9 | 46.4 to 61.6 |
-| 1 | 1.5 | 24.3 to 64.8 | 33.7 to 44.8 |
-| 2 | 2 | 19.0 to 51.1 | 26.4 to 35.0 |
-| 3 | 2.5 | 15.6 to 42.1 | 21.7 to 28.7 |
-| 4 | 3 | 13.2 to 35.8 | 18.4 to 24.4 |
-| 5 | 3.5 | 11.5 to 31.1 | 16.0 to 21.1 |
-| 6 | 4 | 10.1 to 27.5 | 14.1 to 18.6 |
-| 7 | 4.5 | 9.1 to 24.7 | 12.6 to 16.7 |
+| 0 | 1 | 29.7 to 87.8 | 41.9 to 61.5 |
+| 1 | 1.5 | 21.5 to 64.8 | 30.6 to 44.6 |
+| 2 | 2 | 16.8 to 51.1 | 24.0 to 35.0 |
+| 3 | 2.5 | 13.7 to 42.2 | 19.8 to 28.7 |
+| 4 | 3 | 11.6 to 35.9 | 16.8 to 24.3 |
+| 5 | 3.5 | 10.1 to 31.2 | 14.6 to 21.1 |
+| 6 | 4 | 8.9 to 27.6 | 12.9 to 18.7 |
+| 7 | 4.5 | 8.0 to 24.7 | 11.5 to 16.7 |
 <!-- range table end -->
 
 The lowest edge of a code is the edge at the lowest vc at which the passband gain
