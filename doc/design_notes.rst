@@ -1222,3 +1222,19 @@ bench (``signoff sim signoff/brivel.toml supply --corner tt``) reads 41.82 MHz a
 1.71 V and 38.15 MHz at 1.89 V, -5.09% of the edge per 100 mV of vdd, against
 -2.48% at the former setting with the same va follower and -2.37% with the former
 divider. vc takes it out in use.
+
+No signal at the bottom of the vc range
+---------------------------------------
+
+With va near 0.45 V and the triode bodies on vss, a triode device at vc = 0.9 V sees
+a VGS of 0.44 V against a threshold of 0.57 V (tt) and 0.62 V (ss_cold), and the Z
+paths take the signal. The vc09 bench (extracted B1) reads the gain at 200 kHz at
+vc = 0.9 V 108 dB (ff_hot) to 212 dB (ss_cold) below the 40 MHz setting's, with the
+working floor of vc at 1.19 to 1.28 V. Three levers were tried alone on the
+schematics (vc09 bench, floor at tt / ss_cold): bodies tied to va, 1.147 / 1.117 V;
+bodies 0.3 V above va, 1.083 / 1.053 V; that with 100 kohm Z paths, 1.036 / 1.020 V.
+None reaches 0.9 V, so va itself must fall to about 0.28 V, with the amplifier, the
+buffer, the trim and the V-I converter re-centred and B1 redrawn with its triode
+devices in an isolated p-well. That revision reads gain_vc09 at 2.90 dB (ff_hot) and
+thd25 and thd50 at -41.8 and -41.3 dB (ss_hot) on the extracted B1 in a run of those
+benches alone. Its whole sign-off is not run yet, so it is not in the circuits.
