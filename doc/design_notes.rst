@@ -1231,10 +1231,12 @@ a VGS of 0.44 V against a threshold of 0.57 V (tt) and 0.62 V (ss_cold), and the
 paths take the signal. The vc09 bench (extracted B1) reads the gain at 200 kHz at
 vc = 0.9 V 108 dB (ff_hot) to 212 dB (ss_cold) below the 40 MHz setting's, with the
 working floor of vc at 1.19 to 1.28 V. Three levers were tried alone on the
-schematics (vc09 bench, floor at tt / ss_cold): bodies tied to va, 1.147 / 1.117 V;
+schematics (``signoff sim signoff/brivel.toml vc09 --corner tt,ss_cold --schematic``
+on copies of the tree, with the bodies driven from an ideal copy of va in the bench
+only; floor at tt / ss_cold): bodies tied to va, 1.147 / 1.117 V;
 bodies 0.3 V above va, 1.083 / 1.053 V; that with 100 kohm Z paths, 1.036 / 1.020 V.
 None reaches 0.9 V, so va itself must fall to about 0.28 V, with the amplifier, the
 buffer, the trim and the V-I converter re-centred and B1 redrawn with its triode
 devices in an isolated p-well. That revision reads gain_vc09 at 2.90 dB (ff_hot) and
-thd25 and thd50 at -41.8 and -41.3 dB (ss_hot) on the extracted B1 in a run of those
-benches alone. Its whole sign-off is not run yet, so it is not in the circuits.
+thd25 and thd50 at -41.8 and -41.3 dB (ss_hot) on the extracted B1
+(``signoff sim signoff/brivel.toml thd25 thd50 vc09 --corner ss_hot,ff_hot``). Its whole sign-off is not run yet, so it is not in the circuits.
