@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Ibias 0 ibias dc 50u
 .include ../circuits/brivel_bias.spice
 .include ../circuits/brivel_amp.spice
-Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias
+Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias
 
 * unity-gain and B1 amplifiers, input currents into X
 Iup 0 xup dc 0 ac 0.5
@@ -14,7 +14,7 @@ Iun 0 xun dc 0 ac 0.5 180
 Xunity vdd 0 xup xun zup zun vbn vbnc vbp vbpc va brivel_amp wo=36.6
 Ibp 0 xbp dc 0 ac 0.5
 Ibn 0 xbn dc 0 ac 0.5 180
-Xb1 vdd 0 xbp xbn zbp zbn vbn vbnc vbp vbpc va brivel_amp wo=45.8
+Xb1 vdd 0 xbp xbn zbp zbn vbn vbnc vbp vbpc va brivel_amp wo=48.0
 
 * outputs held at va
 * A copy of va holds Z, because the output currents must not move va itself.

@@ -16,14 +16,14 @@ Vrange2 range2s 0 dc 0
 Rrange0 range0s range0 1k
 Rrange1 range1s range1 1k
 Rrange2 range2s range2 1k
-Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias
+Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias
 
 * input current into X
 Iip 0 ip dc 0 ac 0.5
 Iin 0 in dc 0 ac 0.5 180
 
 * section under test
-Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2 budget_dut
+Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va vtb range0 range1 range2 budget_dut
 
 * output current sense
 Vsensep op xp 0

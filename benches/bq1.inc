@@ -13,14 +13,14 @@ Rrange1 range1s range1 1k
 Rrange2 range2s range2 1k
 .include ../circuits/brivel_bias.spice
 .include ../circuits/brivel_bq1.spice
-Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias
+Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias
 
 * input current into X
 Iip 0 ip dc 0 ac 0.5
 Iin 0 in dc 0 ac 0.5 180
 
 * section under test
-Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2 brivel_bq1
+Xdut vdd 0 ip in op on vc vbn vbnc vbp vbpc va vtb range0 range1 range2 brivel_bq1
 
 * output current sense
 Vsensep op xp 0

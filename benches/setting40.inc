@@ -5,8 +5,8 @@
 * them run each mismatch sample or supply untuned at one setting, and mc40_setting keeps
 * their edge within 3% of 40 MHz.
 setplot const
-let setting_code = 1
-let setting_vc = 1.3844
+let setting_code = 2
+let setting_vc = 1.2406
 let code = setting_code
 .include code.inc
 alter @vvc[dc] = $&setting_vc

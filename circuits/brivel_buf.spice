@@ -8,13 +8,13 @@
 XMcgp dp vbnc ip vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 XMcgn dn vbnc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 
-* poly sinks, 1.74 kohm from va
+* poly sinks, 1.1 kohm from va
 * The current is va over a poly resistor, so it follows vdd and the resistor corner. The
 * load drop below then moves with vdd in proportion and not with the poly corner. Each
-* sink also takes the trim's constant share (63.5 units, va over 8.0 kohm), so the
-* common-gate devices keep 0.2 mA at the mid code.
-XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=14.07
-XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=14.07
+* sink also takes the trim's constant share (63.5 units, va over 6.7 kohm), so the
+* common-gate devices keep about 0.2 mA at the mid code.
+XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
+XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
 
 * poly loads, 2.16 kohm
 * sets the passband gain near 0 dB with the 1.2 kohm V-I resistors, and the load node
@@ -26,10 +26,11 @@ XRln vdd dn vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 * wide lvt devices at low density keep VGS and its spread small, for the output window
 XMfp vdd dp outp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.00 as=9.90 pd=61.80 ps=69.96
 XMfn vdd dn outn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=9.00 as=9.90 pd=61.80 ps=69.96
-XMfsp outp vbn fsp vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=7 as=8 pd=55 ps=62
-XMfsn outn vbn fsn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=7 as=8 pd=55 ps=62
-XRfsp fsp vss vss sky130_fd_pr__res_high_po w=2.85 l=3.31
-XRfsn fsn vss vss sky130_fd_pr__res_high_po w=2.85 l=3.31
+* sinks of six bias units, 0.3 mA
+XMfsp outp vbn fsp vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=14 as=15.4 pd=110 ps=121
+XMfsn outn vbn fsn vss sky130_fd_pr__nfet_01v8 w=96 l=0.5 nf=12 ad=14 as=15.4 pd=110 ps=121
+XRfsp fsp vss vss sky130_fd_pr__res_high_po w=5.73 l=3.31
+XRfsn fsn vss vss sky130_fd_pr__res_high_po w=5.73 l=3.31
 
 * estimated wire loads
 Cwop outp vss 30f

@@ -57,10 +57,10 @@ XRrep7 rs6 rs7 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 XRrep8 rs7 rs8 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 XRrep9 rs8 vss vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 
-* cascoded diode, 26 units
-* sets the unit at 1/26 of the replica, a 2.9 mV step at the output
+* cascoded diode, 22 units
+* sets the unit at 1/22 of the replica
 Xd16 vdd dg vcas dg brivel_trim_units16
-Xd8 vdd dg vcas dg brivel_trim_units8
+Xd4 vdd dg vcas dg brivel_trim_units4
 Xd2 vdd dg vcas dg brivel_trim_units2
 
 * cascode bias, vcas = vdd - 2/3 va - VSG

@@ -10,8 +10,16 @@
 XRp inp xp vss sky130_fd_pr__res_high_po w=1.41 l=4.8
 XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=4.8
 
-* amplifier, unity gain
-Xamp vdd vss xp xn op on vbn vbnc vbp vbpc va brivel_amp wo=36.6
+* poly sinks at X, 2.2 kohm
+* X sits at va (0.28 V) below the input common mode, so each resistor carries about
+* 0.14 mA into X at 0.45 V in; these take it back out, so that the common-gate
+* inputs keep their current and X stays at va
+XRxp xp vss vss sky130_fd_pr__res_high_po w=1.41 l=8.64
+XRxn xn vss vss sky130_fd_pr__res_high_po w=1.41 l=8.64
+
+* amplifier
+* wo=39.6 makes up for the signal that the poly sinks take, for a passband gain near 0 dB
+Xamp vdd vss xp xn op on vbn vbnc vbp vbpc va brivel_amp wo=39.6
 
 * estimated wire loads
 Cwxp xp vss 20f

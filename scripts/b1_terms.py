@@ -94,7 +94,7 @@ def amp_deck(paths, b1, codes, vdd):
     amp = b1_copies.Instance("Xamp", ["vdd", "0", "xp", "xn", "zp", "zn", "vbn", "vbnc", "vbp", "vbpc", "va"],
                              b1.amp.cell, b1.amp.params)
     lines = head(paths, "B1 amplifier and C2 bank alone", b1.c2_bank(),
-                 "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias",
+                 "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias",
                  "Ehold hold 0 va 0 1",
                  "Vrange0 range0s 0 dc 0", "Vrange1 range1s 0 dc 0", "Vrange2 range2s 0 dc 0",
                  "Rrange0 range0s range0 1k", "Rrange1 range1s range1 1k", "Rrange2 range2s range2 1k",

@@ -110,7 +110,7 @@ def block_line(stage, name, inputs, outputs):
         # at the mid code (64) as in the whole filter's benches.
         return (f"{name} vdd 0 {inputs} {outputs} vbn vbnc vbp vbpc va {cell}\n"
                 f"{name}trim vdd 0 {inputs} vbnc 0 0 0 0 0 0 vdd brivel_trim")
-    return f"{name} vdd 0 {inputs} {outputs} vc vbn vbnc vbp vbpc va range0 range1 range2 {cell}"
+    return f"{name} vdd 0 {inputs} {outputs} vc vbn vbnc vbp vbpc va vtb range0 range1 range2 {cell}"
 
 
 def load_lines(stage):
@@ -131,7 +131,7 @@ def stage_deck(paths, stage, title, body, drive=None):
              "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Vvc vcs 0 dc 1.35", "Rvc vcs vc 1k"]
     for k in range(3):
         lines += [f"Vrange{k} range{k}s 0 dc 0", f"Rrange{k} range{k}s range{k} 1k"]
-    lines += ["Xbias vdd 0 ibias vbn vbnc vbp vbpc va brivel_bias", "Ehold hold 0 va 0 1"]
+    lines += ["Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias", "Ehold hold 0 va 0 1"]
 
     # drive: the pins' source for the V-I converter, a floating current for the others
     if stage == "vi":
