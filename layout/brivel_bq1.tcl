@@ -4,7 +4,7 @@ set cell brivel_bq1
 set gds_out build/gds/$cell.gds
 
 # Ports in the order of the schematic's port list
-set ports {vdd vss ip in op on vc vbn vbnc vbp vbpc va range0 range1 range2}
+set ports {vdd vss ip in op on vc vbn vbnc vbp vbpc va vtb range0 range1 range2}
 
 # p and n names swap under the mirror; other nets keep theirs
 proc mirror_net {n} {
@@ -105,10 +105,12 @@ proc mos_unit {type w l x y} {
     place [devcell $type w $w l $l nf 1 m 1 guard 0 topc 0 botc 1] $x $y
     return [mos_geom $type $w $l]
 }
-proc res_cell {w l} {
+proc res_cell {w l {nx 1}} {
     set tag [string map {. p} [format %.2f $w]]
-    return [devcell sky130_fd_pr__res_high_po_$tag w $w l $l m 1 nx 1 guard 0]
+    return [devcell sky130_fd_pr__res_high_po_$tag w $w l $l m 1 nx $nx guard 0]
 }
+# pitch of the generator's segments side by side
+proc res_pitch {w} { return [expr {$w + 0.48}] }
 
 # Terminals: each row collects stubs that reach the channel above (up) or below (down)
 
@@ -151,22 +153,69 @@ proc res_terms {w l x y ntop nbot} {
     stub_dn $nbot $x [expr {$yb - 1.1}]
 }
 
+# Resistor of n equal segments in series, the first nearest the axis (side is -1 left of
+# it, 1 right). The first segment's foot falls to nin; the links alternate top and foot,
+# so the last segment's free head takes nout.
+proc chain_terms {w l n x y side nin nout} {
+    place [res_cell $w $l $n] $x $y
+    set pitch [res_pitch $w]
+    set yt [expr {$y + $l/2.0 + 1.0}]
+    set yb [expr {$y - $l/2.0 - 1.0}]
+    set x0 [expr {$x - $side * ($n - 1) * $pitch / 2.0}]
+    # series links on metal1, no wider than the heads
+    for {set k 0} {$k < $n - 1} {incr k} {
+        set xa [expr {$x0 + $side * $k * $pitch}]
+        set xb [expr {$xa + $side * $pitch}]
+        set yk [expr {$k % 2 == 0 ? $yt : $yb}]
+        rect metal1 [expr {min($xa, $xb) - 0.125}] [expr {$yk - 0.6}] [expr {max($xa, $xb) + 0.125}] [expr {$yk + 0.6}]
+    }
+    vwire metal1 $x0 [expr {$yb - 0.2}] [expr {$yb + 0.2}] 0.32
+    stack_dn $x0 $yb
+    stub_dn $nin $x0 [expr {$yb - 1.1}]
+    set xe [expr {$x0 + $side * ($n - 1) * $pitch}]
+    if {$n % 2} {
+        vwire metal1 $xe [expr {$yt - 0.2}] [expr {$yt + 0.2}] 0.32
+        via1 $xe $yt
+        stub_up $nout $xe $yt
+    } else {
+        vwire metal1 $xe [expr {$yb - 0.2}] [expr {$yb + 0.2}] 0.32
+        stack_dn $xe $yb
+        stub_dn $nout $xe [expr {$yb - 1.1}]
+    }
+}
+
 # Rows of transistors and resistors
 
-# unit kinds: {mos TYPE W L NETL NETR NETG} or {res W L NETTOP NETBOT}
+# unit kinds: {mos TYPE W L NETL NETR NETG}, {res W L NETTOP NETBOT},
+# {chain W L N NETIN NETOUT} or {tap}, a tie column that its row draws
 proc unit_width {u} {
-    if {[lindex $u 0] eq "mos"} { return [expr {[lindex $u 3] + 0.58}] }
+    switch [lindex $u 0] {
+        mos { return [expr {[lindex $u 3] + 0.58}] }
+        chain { return [expr {([lindex $u 3] - 1) * [res_pitch [lindex $u 1]] + [lindex $u 1] + 1.6}] }
+        tap { return 0.5 }
+    }
     return [expr {[lindex $u 1] + 1.6}]
 }
 proc unit_height {u} {
-    if {[lindex $u 0] eq "mos"} { return [list [expr {[lindex $u 2]/2.0 + 0.5}] [expr {[lindex $u 2]/2.0 + 2.6}]] }
+    switch [lindex $u 0] {
+        mos { return [list [expr {[lindex $u 2]/2.0 + 0.5}] [expr {[lindex $u 2]/2.0 + 2.6}]] }
+        tap { return {0 0} }
+    }
     set l [lindex $u 2]
     return [list [expr {$l/2.0 + 2.2}] [expr {$l/2.0 + 3.6}]]
+}
+# half width of a row from the axis to its outer end
+proc row_half {units gap} {
+    global axis_gap
+    set x [expr {$axis_gap/2.0}]
+    foreach u $units { set x [expr {$x + [unit_width $u] + $gap}] }
+    return [expr {$x - $gap}]
 }
 
 # Lay a row whose p half is listed from the outer end towards the axis; the n half is
 # its mirror. gap is the space between units. Returns {left right top bottom}.
 proc row_place {units y gap axisgap} {
+    global row_taps
     # positions from the axis outwards
     set n [llength $units]
     set x [expr {-$axisgap/2.0}]
@@ -193,6 +242,12 @@ proc row_place {units y gap axisgap} {
                 } else {
                     mos_terms $type $w $l $xu $y [mirror_net $nr] [mirror_net $nl] [mirror_net $ng]
                 }
+            } elseif {[lindex $u 0] eq "tap"} {
+                lappend row_taps $xu
+            } elseif {[lindex $u 0] eq "chain"} {
+                lassign $u kind w l n na nb
+                if {$side > 0} { set na [mirror_net $na]; set nb [mirror_net $nb] }
+                chain_terms $w $l $n $xu $y $side $na $nb
             } else {
                 lassign $u kind w l nt nb
                 if {$side > 0} { set nt [mirror_net $nt]; set nb [mirror_net $nb] }
@@ -356,21 +411,35 @@ proc row_build {name body} {
     lappend rows [list $name $row_up $row_dn $left $right $top $bot]
 }
 
-# A row of transistors with a tap strip above it; kind n (substrate tie) or p (in an
-# n-well with its own tie). Dummies at both ends are tied to the row's bulk.
-proc mos_row {kind units gap taphalf} {
-    global axis_gap
+# A row of transistors with a tap strip above it; kind n (substrate tie), p (in an
+# n-well with its own tie) or iso (an isolated p-well with its tie on bulk). Dummies at
+# both ends are tied to the row's bulk.
+proc mos_row {kind units gap taphalf {bulk vss}} {
+    global axis_gap row_taps
+    set units [with_taps $units $gap]
+    set wmax [max_finger $units]
+    set row_taps {}
     lassign [row_place $units 0.0 $gap $axis_gap] left right top bot
     set yt [expr {$top + 0.6}]
     if {$taphalf < $right + 1.0} { set taphalf [expr {$right + 1.0}] }
-    if {$kind eq "n"} {
-        htap p $yt [expr {-$taphalf}] $taphalf
-        set bulk vss
-    } else {
+    if {$kind eq "p"} {
         htap n $yt [expr {$left - 1.0}] [expr {$right + 1.0}]
         rect nwell [expr {$left - 1.5}] [expr {$bot - 0.3}] [expr {$right + 1.5}] [expr {$yt + 0.7}]
         set bulk vdd
         set taphalf [expr {$right + 1.0}]
+        set tapkind n
+    } else {
+        htap p $yt [expr {-$taphalf}] $taphalf
+        set tapkind p
+    }
+    # Stop each column's contacts short of the tie's, since contacts that run into each
+    # other come out too close; the tap itself joins the tie.
+    foreach xc $row_taps {
+        vtap $tapkind $xc [expr {-$wmax/2.0}] [expr {$yt - 0.3}]
+        if {$tapkind eq "p"} { set d psubdiff } else { set d nsubdiff }
+        rect $d [expr {$xc - 0.25}] [expr {$yt - 0.5}] [expr {$xc + 0.25}] $yt
+        rect locali [expr {$xc - 0.17}] [expr {$yt - 0.5}] [expr {$xc + 0.17}] $yt
+        rect metal1 [expr {$xc - 0.15}] [expr {$yt - 0.5}] [expr {$xc + 0.15}] $yt
     }
     # the tie reaches the bulk net's track at both ends
     foreach xs {-1 1} {
@@ -378,104 +447,232 @@ proc mos_row {kind units gap taphalf} {
         via1 $xv $yt
         stub_up $bulk $xv $yt
     }
-    return [list [expr {-$taphalf}] $taphalf [expr {$yt + 0.5}] $bot]
+    if {$kind ne "iso"} {
+        return [list [expr {-$taphalf}] $taphalf [expr {$yt + 0.5}] $bot]
+    }
+    # Deep n-well under the row, and an n-well ring on its edge, 1.25 inside and 0.75
+    # outside, for the kit's 1.03 and 0.4
+    set hx [expr {$taphalf + 0.6}]
+    set hy0 $bot
+    set hy1 [expr {$yt + 0.85}]
+    rect dnwell [expr {-$hx - 1.25}] [expr {$hy0 - 1.25}] [expr {$hx + 1.25}] [expr {$hy1 + 1.25}]
+    rect nwell [expr {-$hx - 2.0}] [expr {$hy0 - 2.0}] [expr {$hx + 2.0}] $hy0
+    rect nwell [expr {-$hx - 2.0}] $hy1 [expr {$hx + 2.0}] [expr {$hy1 + 2.0}]
+    rect nwell [expr {-$hx - 2.0}] $hy0 [expr {-$hx}] $hy1
+    rect nwell $hx $hy0 [expr {$hx + 2.0}] $hy1
+    # ring ties to vdd
+    set rx [expr {$hx + 0.8}]
+    htap n [expr {$hy0 - 0.8}] [expr {-$rx - 0.25}] [expr {$rx + 0.25}]
+    htap n [expr {$hy1 + 0.8}] [expr {-$rx - 0.25}] [expr {$rx + 0.25}]
+    vtap n [expr {-$rx}] [expr {$hy0 - 1.05}] [expr {$hy1 + 1.05}]
+    vtap n $rx [expr {$hy0 - 1.05}] [expr {$hy1 + 1.05}]
+    foreach xs {-1 1} {
+        via1 [expr {$xs * $rx}] [expr {$hy1 + 0.8}]
+        stub_up vdd [expr {$xs * $rx}] [expr {$hy1 + 0.8}]
+    }
+    return [list [expr {-$hx - 2.5}] [expr {$hx + 2.5}] [expr {$hy1 + 2.5}] [expr {$hy0 - 2.5}]]
 }
 
-# The rows
+proc max_finger {units} {
+    set wmax 0.0
+    foreach u $units { if {[lindex $u 0] eq "mos" && [lindex $u 2] > $wmax} { set wmax [lindex $u 2] } }
+    return $wmax
+}
+# tie columns once the tie above cannot reach the foot of the tallest channel
+proc with_taps {units gap} {
+    global lu_reach
+    if {[max_finger $units] + 0.95 > $lu_reach} { return [tap_columns $units $gap] }
+    return $units
+}
+
+# Insert tie columns into a row listed from the outer end towards the axis: one at the
+# axis end, then one wherever the units since the last would pass twice the reach, and
+# one at the outer end if the last units lie beyond the reach
+proc tap_columns {units gap} {
+    global lu_reach
+    set out [list {tap}]
+    set d 0.0
+    foreach u [lreverse $units] {
+        set wu [expr {[unit_width $u] + $gap}]
+        if {$d + $wu > 2 * $lu_reach} { lappend out {tap}; set d 0.0 }
+        lappend out $u
+        set d [expr {$d + $wu}]
+    }
+    if {$d > $lu_reach} { lappend out {tap} }
+    return [lreverse $out]
+}
+
+# Device types
 
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 set PL sky130_fd_pr__pfet_01v8_lvt
 
-# The section's sizes come from its schematic, circuits/brivel_bq1.spice: the amplifier's
-# output width wo, the unit sides c1 and c2, the base units' sides c1b and c2b and the
-# switch widths w1 and w2 (each switch is four fingers). The other sizes are those of circuits/brivel_amp.spice and
-# circuits/brivel_sk.spice, per finger.
+# Sizes
+
+proc fail {message} {
+    puts stderr "brivel_bq1: $message"
+    exit 1
+}
+
+# The section's own sizes come from its schematic, circuits/brivel_bq1.spice: the
+# amplifier's output width wo, the unit sides c1 and c2, the base units' sides c1b and c2b
+# and the switch widths w1 and w2 (each switch is four fingers).
 set fh [open circuits/brivel_bq1.spice]
 set sch [read $fh]
 close $fh
 if {![regexp {brivel_amp wo=([0-9.]+)} $sch -> wo] ||
     ![regexp {brivel_sk c1=([0-9.]+) c2=([0-9.]+) w1=([0-9.]+) w2=([0-9.]+)} $sch -> c1 c2 w1 w2]} {
-    puts stderr "brivel_bq1: the sizes of circuits/brivel_bq1.spice cannot be read"
-    exit 1
+    fail "the sizes of circuits/brivel_bq1.spice cannot be read"
 }
 # base units: their own sides when the schematic gives them, else those of the others
 if {![regexp {brivel_sk [^\n]* c1b=([0-9.]+)} $sch -> c1b]} { set c1b $c1 }
 if {![regexp {brivel_sk [^\n]* c2b=([0-9.]+)} $sch -> c2b]} { set c2b $c2 }
 proc finger {w} { return [expr {round($w / 4.0 * 200) / 200.0}] }
-set w_cg 10.0
-set w_sk 10.0
-set w_pd 4.5
-set w_o [expr {$wo/8.0}]
-set w_nk [expr {round(10*$wo/7/8 * 200)/200.0}]
-set w_nm [expr {round(8*$wo/7/8 * 200)/200.0}]
-set l_rn [expr {round(140/$wo * 200)/200.0}]
 
-# half width of the amplifier rows, for the substrate ties that reach the guard ring
-set amp_half 58.0
+# Every device of the amplifier and of the network takes its sizes from its own line in
+# circuits/brivel_amp.spice or circuits/brivel_sk.spice, with B1's wo put in
+array set netlist {}
+foreach block {amp sk} {
+    set fh [open circuits/brivel_$block.spice]
+    set netlist($block) [string map {"\n+" " "} [read $fh]]
+    close $fh
+}
+proc size {block inst key} {
+    global netlist wo
+    if {![regexp -line "^$inst\[ \t\].*" $netlist($block) line] ||
+        ![regexp "\[ \t\]$key=(\\{\[^\}\]*\\}|\[^ \t\]+)" $line -> v]} {
+        fail "circuits/brivel_$block.spice gives no $key for $inst"
+    }
+    regsub -all {\mwo\M} [string trim $v "{}"] $wo v
+    if {[catch {expr "double($v)"} x]} {
+        fail "circuits/brivel_$block.spice gives $key=$v for $inst, which is no number"
+    }
+    return $x
+}
+# w, l and nf of a transistor, or w and l of a resistor, and the same of the others that
+# the layout draws alike
+proc sizes {block keys inst args} {
+    set s {}
+    foreach k $keys { lappend s [size $block $inst $k] }
+    foreach other $args {
+        set o {}
+        foreach k $keys { lappend o [size $block $other $k] }
+        if {$o ne $s} { fail "circuits/brivel_$block.spice sizes $other unlike $inst, which the layout draws alike" }
+    }
+    return $s
+}
+proc mos_sizes {block args} {
+    lassign [sizes $block {w l nf} {*}$args] w l nf
+    set nf [expr {int($nf)}]
+    return [list [snap5 [expr {$w / $nf}]] [snap5 $l] $nf]
+}
+proc res_sizes {block args} {
+    lassign [sizes $block {w l} {*}$args] w l
+    return [list $w [snap5 $l]]
+}
+proc snap5 {v} { return [expr {round($v * 200) / 200.0}] }
+
+# finger widths, lengths and finger counts
+lassign [mos_sizes amp XMcgp XMcgn] w_cg l_cg nf_cg
+lassign [mos_sizes amp XMskp XMskn] w_sk l_sk nf_sk
+lassign [mos_sizes amp XMnip XMnin XMnop XMnon] w_nm l_nm nf_nm
+lassign [mos_sizes amp XMnkp XMnkn] w_nk l_nk nf_nk
+lassign [mos_sizes amp XMpdp XMpdn] w_pd l_pd nf_pd
+lassign [mos_sizes amp XMo1p XMo2p XMo1n XMo2n] w_o l_o nf_o
+lassign [mos_sizes amp XMc1p XMc2p XMc1n XMc2n] w_c l_c nf_c
+lassign [mos_sizes sk XR2p XR2n XR1p XR1n] w_tri l_tri nf_tri
+lassign [res_sizes amp XRskp XRskn] w_rs l_rs
+lassign [res_sizes amp XRnip XRnin XRnop XRnon] w_rn l_rn
+lassign [res_sizes sk XRzp XRzn] w_rz l_rz
+
+# the finger patterns below hold only for these counts
+if {$nf_tri != 2} { fail "the triode row draws one finger of each device in each half, so nf must be 2" }
+if {$nf_c % 2} { fail "the PMOS cascodes are drawn in groups of two fingers, so nf must be even" }
+if {$nf_pd < $nf_o || $nf_pd > 2 * $nf_o} {
+    fail "the PMOS row draws one or two diode fingers beside each output finger"
+}
+
+# Z paths: the fewest series segments of at most 19 um
+set n_z [expr {int(ceil($l_rz / 19.0))}]
+set l_zseg [snap5 [expr {$l_rz / $n_z}]]
+
 # The high-impedance nodes Z and A run on metal5 trunks near the axis, over the
 # capacitor arrays, so that their tracks reach no further than their own devices.
 # The rows keep this gap free at the axis for the trunks' vias.
 set axis_gap 13.0
 array set centre_x {ap -4.8 zp -1.6 zn 1.6 an 4.8}
+# latch-up: each channel within 13 um of a tie, inside the kit's 15 um
+set lu_reach 13.0
+
+# Units of the rows, each listed from the outer end towards the axis
+
+# Triode devices R1 and R2 of both halves interleaved under one vc line, dummies at the ends
+set tri_d [list mos $NL $w_tri $l_tri vtb vtb vtb]
+set tri_units [list $tri_d \
+    [list mos $NL $w_tri $l_tri ap op vc] [list mos $NL $w_tri $l_tri an on vc] \
+    [list mos $NL $w_tri $l_tri zp ap vc] [list mos $NL $w_tri $l_tri zn an vc]]
+
+# Resistors: mirror degeneration, input sink degeneration, and the Z path nearest the axis
+set res_units [list [list res $w_rn $l_rn nsop vss] [list res $w_rn $l_rn nsip vss] \
+    [list res $w_rs $l_rs skp vss] [list chain $w_rz $l_zseg $n_z zp va]]
+
+# Input sinks
+set sk_d [list mos $N $w_sk $l_sk vss vss vss]
+set sk [list mos $N $w_sk $l_sk skp ip vbn]
+set sink_units [concat [list $sk_d] [rep $nf_sk $sk]]
+
+# NMOS mirrors, input and output fingers interdigitated
+set nm_d [list mos $N $w_nm $l_nm vss vss vss]
+set nmi [list mos $N $w_nm $l_nm nsip ndp nip]
+set nmo [list mos $N $w_nm $l_nm nsop zp nip]
+set mirror_units [concat [list $nm_d] [rep $nf_nm $nmi $nmo]]
+
+# Common-gate inputs and the mirrors' low-voltage cascodes, gates at vbnc
+set cg_d [list mos $NL $w_cg $l_cg vss vss vss]
+set cg [list mos $NL $w_cg $l_cg ip cdp vbnc]
+set nk [list mos $NL $w_nk $l_nk ndp nip vbnc]
+set cgate_units [concat [list $cg_d] [rep $nf_cg $cg] [rep $nf_nk $nk]]
+
+# PMOS cascodes, the two outputs interdigitated
+set pc_d [list mos $PL $w_c $l_c vdd vdd vdd]
+set pc1 [list mos $PL $w_c $l_c o1p nip vbpc]
+set pc2 [list mos $PL $w_c $l_c o2p zn vbpc]
+set pcasc_units [concat [list $pc_d] [rep [expr {$nf_c / 2}] $pc1 $pc2 $pc2 $pc1]]
+
+# PMOS diodes and outputs interdigitated in one row, one or two diode fingers after each
+# output finger
+set pd_d [list mos $PL $w_o $l_o vdd vdd vdd]
+set pd [list mos $PL $w_pd $l_pd vdd cdp cdp]
+set po1 [list mos $PL $w_o $l_o vdd o1p cdp]
+set po2 [list mos $PL $w_o $l_o vdd o2p cdp]
+set pmos_units [concat [list $pd_d] [rep [expr {$nf_pd - $nf_o}] $po1 $pd $po2 $pd] \
+    [rep [expr {2 * $nf_o - $nf_pd}] $po1 $pd $po2]]
+
+# half width of the amplifier rows, for the substrate ties that reach the guard ring
+set amp_half [row_half $res_units 1.5]
+foreach units [list $sink_units $mirror_units $cgate_units $pcasc_units $pmos_units] {
+    set amp_half [expr {max($amp_half, [row_half [with_taps $units 0.7] 0.7])}]
+}
+set amp_half [expr {ceil($amp_half + 4.0)}]
+
+# The rows, bottom first
 
 # C2 array: bottom plates of the fixed units and the switches at vss
 row_build bq1_c2 { cap_array 0 $c2 $c2b [finger $w2] {p zp n zn} {p vss n vss} }
 # C1 array: bottom plates at X
 row_build bq1_c1 { cap_array 0 $c1 $c1b [finger $w1] {p ap n an} {p ip n in} }
-
-# Triode devices R1 and R2 of both halves interleaved under one vc line, dummies at the ends
-set tri_d [list mos $NL 10.0 1.0 vss vss vss]
-row_build bq1_triode {
-    mos_row n [list $tri_d \
-        [list mos $NL 10.0 1.0 ap op vc] [list mos $NL 10.0 1.0 an on vc] \
-        [list mos $NL 10.0 1.0 zp ap vc] [list mos $NL 10.0 1.0 zn an vc]] 0.7 0
-}
-
-# Resistors: input sink degeneration, mirror degeneration, Z paths
+# triode devices in an isolated p-well on vtb
+row_build bq1_triode { mos_row iso $tri_units 0.7 0 vtb }
 row_build bq1_res {
-    lassign [row_place [list \
-        [list res 0.35 20.5 va zp] \
-        [list res 5.73 4.0 skp vss] \
-        [list res 5.73 $l_rn nsip vss] [list res 5.73 $l_rn nsop vss]] 0.0 1.5 $axis_gap] left right top bot
+    lassign [row_place $res_units 0.0 1.5 $axis_gap] left right top bot
     list [expr {-$amp_half - 1.9}] [expr {$amp_half + 1.4}] $top $bot
 }
-
-# Input sinks
-set sk_d [list mos $N $w_sk 0.5 vss vss vss]
-set sk [list mos $N $w_sk 0.5 skp ip vbn]
-row_build bq1_sink { mos_row n [concat [list $sk_d] [rep 8 $sk]] 0.7 [expr {$amp_half + 1.4}] }
-
-# NMOS mirrors, input and output fingers interdigitated
-set nm_d [list mos $N $w_nm 0.35 vss vss vss]
-set nmi [list mos $N $w_nm 0.35 nsip ndp nip]
-set nmo [list mos $N $w_nm 0.35 nsop zp nip]
-row_build bq1_mirror {
-    mos_row n [concat [list $nm_d] [rep 8 $nmi $nmo]] 0.7 [expr {$amp_half + 1.4}]
-}
-
-# Common-gate inputs and the mirrors' low-voltage cascodes, gates at vbnc
-set cg_d [list mos $NL $w_cg 0.25 vss vss vss]
-set cg [list mos $NL $w_cg 0.25 ip cdp vbnc]
-set nk [list mos $NL $w_nk 0.25 ndp nip vbnc]
-row_build bq1_cgate {
-    mos_row n [concat [list $cg_d] [rep 10 $cg] [rep 8 $nk]] 0.7 [expr {$amp_half + 1.4}]
-}
-
-# PMOS cascodes, the two outputs interdigitated
-set pc_d [list mos $PL $w_o 0.35 vdd vdd vdd]
-set pc1 [list mos $PL $w_o 0.35 o1p nip vbpc]
-set pc2 [list mos $PL $w_o 0.35 o2p zn vbpc]
-row_build bq1_pcasc { mos_row p [concat [list $pc_d] [rep 4 $pc1 $pc2 $pc2 $pc1]] 0.7 0 }
-
-# PMOS diodes and outputs, interdigitated in one row: twelve diode fingers, eight of each output
-set pd_d [list mos $PL $w_o 0.35 vdd vdd vdd]
-set pd [list mos $PL $w_pd 0.35 vdd cdp cdp]
-set po1 [list mos $PL $w_o 0.35 vdd o1p cdp]
-set po2 [list mos $PL $w_o 0.35 vdd o2p cdp]
-row_build bq1_pmos {
-    mos_row p [concat [list $pd_d] [rep 4 $po1 $pd $po2 $pd] [rep 4 $po1 $pd $po2]] 0.7 0
-}
+row_build bq1_sink { mos_row n $sink_units 0.7 [expr {$amp_half + 1.4}] }
+row_build bq1_mirror { mos_row n $mirror_units 0.7 [expr {$amp_half + 1.4}] }
+row_build bq1_cgate { mos_row n $cgate_units 0.7 [expr {$amp_half + 1.4}] }
+row_build bq1_pcasc { mos_row p $pcasc_units 0.7 0 }
+row_build bq1_pmos { mos_row p $pmos_units 0.7 0 }
 
 # rows of the amplifier, inside the guard ring
 set amp_rows {bq1_res bq1_sink bq1_mirror bq1_cgate bq1_pcasc bq1_pmos}
