@@ -78,7 +78,7 @@ foreach tag vc09 vcdd
 
   * bias margins
   let margin = 10
-  foreach dev xmls xmr xmf
+  foreach dev xmls xmr xmf xmtd xmtf
     let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
     if vds_excess < margin
       let margin = vds_excess
@@ -90,7 +90,7 @@ foreach tag vc09 vcdd
       let margin = vds_excess
     end
   end
-  foreach dev xmp1 xmp2 xmp4 xmpr
+  foreach dev xmp1 xmp2 xmp4 xmpr xmpt
     let vds_excess = abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     if vds_excess < margin
       let margin = vds_excess
@@ -101,6 +101,8 @@ foreach tag vc09 vcdd
   * levels against va, the worse side of each pair with its sign
   let va_level = v(xdut.va)
   echo "va_v_$tag = $&va_level"
+  let body_step = v(xdut.vtb) - va_level
+  echo "vtb_over_va_v_$tag = $&body_step"
   foreach block s1 b1 b2 b3
     let side_p = v(xdut.x{$block}.zp) - va_level
     let side_n = v(xdut.x{$block}.zn) - va_level

@@ -1,12 +1,12 @@
 * Code and vc of the tt 40 MHz setting
 
-* Both are trim_code and trim_vc_v of the gd40 bench at tt when the code rule last moved
-* (1.3828 V since the trim and the va follower, 0.3% of edge away). The benches that hold
+* Both are trim_code and trim_vc_v of the gd40 bench at tt with the extracted B1, since
+* va was lowered to 0.28 V. The benches that hold
 * them run each mismatch sample or supply untuned at one setting, and mc40_setting keeps
 * their edge within 3% of 40 MHz.
 setplot const
 let setting_code = 2
-let setting_vc = 1.2406
+let setting_vc = 1.25
 let code = setting_code
 .include code.inc
 alter @vvc[dc] = $&setting_vc

@@ -1,8 +1,8 @@
 * Brivel output offset trim
 
-* one unit, about 0.9 uA, cascoded
-* W=4.5 L=6 keeps the unit's mismatch near 1% and 0.2 V of Vdsat inside the 0.33 V
-* that the cascode bias leaves it at ss_cold
+* one unit, about 0.7 uA, cascoded
+* W=4.5 L=6 keeps the unit's mismatch near 1% and its Vdsat near 0.15 V inside the
+* 0.22 V that the cascode bias leaves it at ss_cold
 .subckt brivel_trim_unit vdd dg vcas out
 XMm m dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMc out vcas m vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.25 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -64,7 +64,7 @@ Xd4 vdd dg vcas dg brivel_trim_units4
 Xd2 vdd dg vcas dg brivel_trim_units2
 
 * cascode bias, vcas = vdd - 2/3 va - VSG
-* The unit mirrors then sit at two thirds of va, 0.33 V at ss_cold. The wide replica
+* The unit mirrors then keep about 0.22 V at ss_cold. The wide replica
 * keeps its own Vds above Vdsat there, where vcas is lowest.
 XMrepb vcas vbnc rsb vss sky130_fd_pr__nfet_01v8_lvt w=18.8 l=0.25 nf=4 ad=2.726 as=4.089 pd=19.96 ps=29.94
 XRrepb1 rsb rsb1 vss sky130_fd_pr__res_high_po w=2.85 l=17.6

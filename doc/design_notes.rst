@@ -176,7 +176,8 @@ gain near 1.13 with its Z path, and B3 carried about 1.6 times the current of S1
 The diode runs at its own VSG while the cascoded outputs run about 0.4 V lower,
 and channel-length modulation at L = 0.35 um cuts the area ratio. The outputs
 are now 36.6 um wide for unity gain (0.985 at tt, 0.95 to 1.01 over the
-corners) and 45.8 um in B1 for 1.25. Every network then carries nearly the same
+corners) and 45.8 um in B1 for 1.25 (48 um for 1.33 since va was lowered, below).
+Every network then carries nearly the same
 current, and thd25 and snr50 at the worst corners moved from -47.8 and 43.8 dB to
 -48.3 and 45.0 dB with the signal current raised by 3.5 dB.
 
@@ -189,8 +190,8 @@ kept.
 Passband gain follows the tuning
 --------------------------------
 
-Each Z has a 20 kohm path to va, which holds the operating point when the
-triode devices are off at vc = 0.9 V. The same path takes a share of the
+Each Z had a 20 kohm path to va, which held the operating point when the
+triode devices were off at vc = 0.9 V. The same path takes a share of the
 current that grows with the triode resistance, so with one set of capacitors the
 gain at the 25 MHz setting was up to 3.7 dB lower than at 50 MHz. With the range
 code each setting runs near the top of vc, where the triode resistance is low,
@@ -965,8 +966,8 @@ code leaves 1.35 mV at tt (the trim_mid_mv figure of the trim_dac bench).
 
 The DAC sources current from PMOS devices, so the buffer's poly sinks were
 widened to take its constant share and the common-gate devices keep their 0.2 mA
-at the mid code. A sink DAC was not built, because i5p and i5n sit at va (0.44 to
-0.48 V). A steering pair below them whose pin gate swings to vdd cannot turn off,
+at the mid code. A sink DAC was not built, because i5p and i5n sit at va (0.26 to
+0.29 V since va was lowered). A steering pair below them whose pin gate swings to vdd cannot turn off,
 and its tail current source would have about 0.2 V left. Above the inputs the
 PMOS tails have more than 0.8 V, enough for a cascode at every corner.
 

@@ -67,9 +67,10 @@ def read_log(path):
 RULES = [
     (r"_vds_margin_v_", "at least 50 mV", lambda value: value - 0.05, 1000),
     (r"_z_offset_v_vcdd$", "within 20 mV", lambda value: 0.02 - abs(value), 1000),
-    (r"_z_offset_v_vc09$", "none, triode off", lambda value: -abs(value), 1000),
+    (r"_z_offset_v_vc09$", "none, largest marked", lambda value: -abs(value), 1000),
     (r"_(x|a)_offset_v_", "smallest", lambda value: -abs(value), 1000),
-    (r"^va_v_", "0.40 to 0.50 V", lambda value: 0.05 - abs(value - 0.45), 1),
+    (r"^va_v_", "0.23 to 0.33 V", lambda value: 0.05 - abs(value - 0.28), 1),
+    (r"^vtb_over_va_v_", "at most 0.38 V", lambda value: 0.38 - value, 1),
     (r"^out_cm_v_", "0.55 to 0.90 V", lambda value: min(value - 0.55, 0.9 - value), 1),
     (r"^vc_v_", "setting", None, 1),
 ]
@@ -129,11 +130,14 @@ def document(rows, config):
         "smallest margin to its limit is in bold, and offsets with no limit of their own are "
         "marked where they are largest.",
         "",
-        "The Z offsets are held within 20 mV at vc = vdd, where the triode devices conduct "
-        "and a Z offset flows on into the next X. At vc = 0.9 V the triode devices are off, "
-        "so each Z rests on its 20 kohm path to va and sits at that path's share of the Z "
-        "current imbalance, 2 to 4 uA. Those rows carry no limit, and the vds margins of "
-        "the same table hold the headroom there.",
+        "The Z offsets are held within 20 mV at vc = vdd, where the triode devices are a "
+        "few hundred ohms and a Z offset flows on into the next X. At vc = 0.9 V the triode "
+        "devices are several kohm, so each Z sits further from va by the Z current "
+        "imbalance across them. Those rows carry no limit and mark the largest; the X "
+        "offsets and vds margins of the same table hold the headroom there.",
+        "",
+        "vtb is the body bias of the triode devices. Above 0.38 V over va their "
+        "source-body junctions begin to conduct, so that row is held at most 0.38 V.",
         "",
     ]
     return "\n".join(text + rows) + "\n"

@@ -54,7 +54,7 @@ class KnownTable(unittest.TestCase):
 
     def test_corner_columns_in_limits_order(self):
         self.assertIn("| Figure | Unit | Limit | " + " | ".join(CORNERS) + " |", self.text)
-        self.assertEqual(len(self.rows), 6)
+        self.assertEqual(len(self.rows), 7)
 
     def test_smallest_vds_margin_marked(self):
         self.assertEqual(self.rows["b1_vds_margin_v_vc09"],
@@ -69,7 +69,7 @@ class KnownTable(unittest.TestCase):
         # At vc = 0.9 V the largest magnitude is marked, with no limit.
         lines = {line.split("|")[1].strip(): line for line in self.text.splitlines() if line.startswith("| b1_z")}
         self.assertIn("| within 20 mV |", lines["b1_z_offset_v_vcdd"])
-        self.assertIn("| none, triode off |", lines["b1_z_offset_v_vc09"])
+        self.assertIn("| none, largest marked |", lines["b1_z_offset_v_vc09"])
         self.assertEqual(self.rows["b1_z_offset_v_vc09"],
                          ["54.0", "66.0", "**-72.0**", "41.0", "49.0"])
 
@@ -78,9 +78,14 @@ class KnownTable(unittest.TestCase):
                          ["1.0", "**-4.0**", "2.0", "3.0", "-1.0"])
 
     def test_levels_marked_against_both_limits(self):
-        self.assertEqual(self.rows["va_v_vc09"], ["0.452", "0.470", "0.440", "**0.405**", "0.430"])
+        self.assertEqual(self.rows["va_v_vc09"], ["0.282", "0.300", "0.270", "**0.235**", "0.260"])
         self.assertEqual(self.rows["out_cm_v_vc09"],
                          ["0.620", "**0.580**", "0.600", "0.700", "0.860"])
+
+    def test_body_step_marked_at_its_largest(self):
+        # 0.37 V at ss_hot is nearest the 0.38 V limit, 0.30 V at ff_cold farthest
+        self.assertEqual(self.rows["vtb_over_va_v_vc09"],
+                         ["0.340", "0.310", "**0.370**", "0.350", "0.300"])
 
 
 class BadLogs(unittest.TestCase):
@@ -113,7 +118,7 @@ class BadLogs(unittest.TestCase):
         self.assert_fails("ff_cold.log")
 
     def test_non_numeric_value(self):
-        self.edit("ss_hot", "va_v_vc09 = 0.44", "va_v_vc09 = 0.44V")
+        self.edit("ss_hot", "va_v_vc09 = 0.27", "va_v_vc09 = 0.27V")
         self.assert_fails("not a number")
 
     def test_empty_value(self):
@@ -140,7 +145,7 @@ class BadLogs(unittest.TestCase):
         self.assert_fails("holds no figures")
 
     def test_figure_printed_twice(self):
-        self.edit("tt", "va_v_vc09 = 0.452", "va_v_vc09 = 0.452\nva_v_vc09 = 0.453")
+        self.edit("tt", "va_v_vc09 = 0.282", "va_v_vc09 = 0.282\nva_v_vc09 = 0.283")
         self.assert_fails("printed twice")
 
 

@@ -18,6 +18,7 @@ signal is differential throughout.
  inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outn
                       1.687     2.053, 1.13      1.719, 0.53      1.825, 0.66
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
+                          --> vtb (bodies of the triode devices)
 ```
 
 The V-I converter drives the input through 1.2 kohm res_high_po resistors into its
@@ -26,7 +27,9 @@ pole frequency and qp against the edge), and the buffer ends B3 on a
 common-gate input held at va, converts the current on res_high_po loads and drives
 the slicer's 200 fF through NMOS source followers. The offset trim is a current DAC at the
 buffer's inputs, where the offsets of the five amplifiers add up. va, the signal common
-mode, is a ratio of vdd from a high divider through an NMOS follower.
+mode, is a ratio of vdd (about 0.28 V) from a high divider through an NMOS follower.
+The triode devices sit in an isolated p-well whose bias vtb is about a third of a volt
+above va, which lowers their threshold so that they conduct over the whole vc range.
 
 B1, the section with the highest Q, is drawn with its amplifier:
 

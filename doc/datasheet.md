@@ -23,13 +23,17 @@ even-order error of the triode devices cancels.
  inn --+   +-----+   +-----+   +------------+   +------------+   +------------+   +---------+   +-- outn
                       1.687     2.053, 1.13      1.719, 0.53      1.825, 0.66
  ibias --> bias generator --> vbn vbnc vbp vbpc va (every amplifier and the buffer)
+                          --> vtb (bodies of the triode devices)
 ```
 
 The figures under the sections are the normalised pole frequency and the pole
 Q. The V-I converter drives the input through 1.2 kohm res_high_po resistors into
 its own current amplifier. The buffer converts B3's output current on
 res_high_po loads and drives the slicer through NMOS source followers. The offset
-trim is a current DAC at the buffer's inputs (Output offset trim below).
+trim is a current DAC at the buffer's inputs (Output offset trim below). The signal
+common mode va is about 0.28 V, and the triode devices sit in an isolated p-well
+biased at vtb, about a third of a volt above va, so that they conduct with positive
+overdrive from vc = 0.9 V up.
 
 B1, the section with the highest Q, is drawn (below, from `make layout`, which
 draws doc/brivel_bq1_layout.png from the GDS with scripts/layout_png.py). Its two
@@ -182,10 +186,9 @@ the edge rises with vc.
 | 7 | 4.5 | 8.0 to 24.7 | 11.5 to 16.7 |
 <!-- range table end -->
 
-The lowest edge of a code is the edge at the lowest vc at which the passband gain
-is still within 3 dB of its value at the 40 MHz setting, because the triode
-devices turn off below it and the Z paths take the signal. The last column is the
-span that a code reaches at every corner. Adjacent codes overlap at every corner
+The lowest edge of a code is its edge at vc = 0.9 V, where the passband gain stays
+within 3 dB of its value at the 40 MHz setting at every code and corner (row
+gain_vc09). The last column is the span that a code reaches at every corner. Adjacent codes overlap at every corner
 (row code_overlap), so every edge from 25 to 50 MHz can be reached.
 
 Pick the code with the rule that every bench uses: the largest code whose edge at

@@ -6,53 +6,57 @@ These figures come from the op bench, which runs the whole filter on the schemat
 
 A vds margin is the smallest Vds - Vdsat over the saturated devices of a block, with the triode network devices left out. An offset is the DC level of node X, Z or A less va, taken from the worse side of the pair. In every row the corner with the smallest margin to its limit is in bold, and offsets with no limit of their own are marked where they are largest.
 
-The Z offsets are held within 20 mV at vc = vdd, where the triode devices conduct and a Z offset flows on into the next X. At vc = 0.9 V the triode devices are off, so each Z rests on its 20 kohm path to va and sits at that path's share of the Z current imbalance, 2 to 4 uA. Those rows carry no limit, and the vds margins of the same table hold the headroom there.
+The Z offsets are held within 20 mV at vc = vdd, where the triode devices are a few hundred ohms and a Z offset flows on into the next X. At vc = 0.9 V the triode devices are several kohm, so each Z sits further from va by the Z current imbalance across them. Those rows carry no limit and mark the largest; the X offsets and vds margins of the same table hold the headroom there.
+
+vtb is the body bias of the triode devices. Above 0.38 V over va their source-body junctions begin to conduct, so that row is held at most 0.38 V.
 
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | vc_v_vc09 | V | setting | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| vi_vds_margin_v_vc09 | mV | at least 50 mV | 118.0 | 160.6 | 75.6 | **62.1** | 111.5 |
-| s1_vds_margin_v_vc09 | mV | at least 50 mV | 125.2 | 159.2 | **76.4** | 82.3 | 126.0 |
-| b1_vds_margin_v_vc09 | mV | at least 50 mV | 128.6 | 162.6 | **79.2** | 85.9 | 129.9 |
-| b2_vds_margin_v_vc09 | mV | at least 50 mV | 122.5 | 156.6 | **74.6** | 79.7 | 123.6 |
-| b3_vds_margin_v_vc09 | mV | at least 50 mV | 122.5 | 156.6 | **74.6** | 79.7 | 123.6 |
-| buf_vds_margin_v_vc09 | mV | at least 50 mV | 427.1 | 286.0 | **272.6** | 587.3 | 599.9 |
-| bias_vds_margin_v_vc09 | mV | at least 50 mV | 184.2 | 166.7 | **116.0** | 198.3 | 247.3 |
-| va_v_vc09 | V | 0.40 to 0.50 V | 0.461 | 0.438 | 0.443 | **0.484** | 0.480 |
-| s1_z_offset_v_vc09 | mV | none, triode off | 53.8 | **66.0** | 58.5 | 41.6 | 48.7 |
-| b1_z_offset_v_vc09 | mV | none, triode off | 64.7 | **77.3** | 71.9 | 51.7 | 58.4 |
-| b2_z_offset_v_vc09 | mV | none, triode off | 55.7 | **67.4** | 63.9 | 44.0 | 49.5 |
-| b3_z_offset_v_vc09 | mV | none, triode off | 55.6 | **67.5** | 64.9 | 42.6 | 49.4 |
-| b1_a_offset_v_vc09 | mV | smallest | 20.0 | 13.1 | 22.2 | **25.9** | 19.7 |
-| b2_a_offset_v_vc09 | mV | smallest | 19.0 | 12.7 | 21.1 | **23.7** | 18.7 |
-| b3_a_offset_v_vc09 | mV | smallest | 17.5 | 19.6 | **27.4** | 13.4 | 9.4 |
-| vi_x_offset_v_vc09 | mV | smallest | 1.6 | -2.2 | 1.6 | **6.5** | 2.5 |
-| s1_x_offset_v_vc09 | mV | smallest | 3.2 | -2.5 | 1.9 | **11.0** | 5.7 |
-| b1_x_offset_v_vc09 | mV | smallest | 2.6 | -3.1 | 1.2 | **10.4** | 5.2 |
-| b2_x_offset_v_vc09 | mV | smallest | 2.6 | -3.1 | 1.2 | **10.4** | 5.1 |
-| b3_x_offset_v_vc09 | mV | smallest | 2.6 | -3.1 | 1.2 | **10.4** | 5.1 |
-| buf_x_offset_v_vc09 | mV | smallest | 0.9 | 4.2 | **8.6** | -3.7 | -5.6 |
-| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.706 | **0.560** | 0.601 | 0.876 | 0.836 |
+| vi_vds_margin_v_vc09 | mV | at least 50 mV | 107.1 | 95.3 | **63.1** | 71.4 | 121.3 |
+| s1_vds_margin_v_vc09 | mV | at least 50 mV | 108.8 | 94.8 | **63.3** | 95.7 | 138.1 |
+| b1_vds_margin_v_vc09 | mV | at least 50 mV | 108.7 | 94.7 | **63.3** | 102.8 | 145.7 |
+| b2_vds_margin_v_vc09 | mV | at least 50 mV | 108.9 | 94.9 | **63.4** | 95.7 | 138.2 |
+| b3_vds_margin_v_vc09 | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 94.9 | 137.4 |
+| buf_vds_margin_v_vc09 | mV | at least 50 mV | 534.8 | 398.0 | **392.4** | 690.1 | 694.1 |
+| bias_vds_margin_v_vc09 | mV | at least 50 mV | 101.3 | 93.1 | **57.7** | 107.5 | 141.7 |
+| va_v_vc09 | V | 0.23 to 0.33 V | 0.275 | **0.259** | 0.264 | 0.292 | 0.287 |
+| vtb_over_va_v_vc09 | V | at most 0.38 V | 0.327 | 0.335 | **0.357** | 0.310 | 0.287 |
+| s1_z_offset_v_vc09 | mV | none, largest marked | 12.0 | 6.2 | 10.1 | **19.9** | 15.4 |
+| b1_z_offset_v_vc09 | mV | none, largest marked | 19.3 | 13.6 | 17.2 | **26.8** | 22.6 |
+| b2_z_offset_v_vc09 | mV | none, largest marked | 15.9 | 10.3 | 14.0 | **23.5** | 19.2 |
+| b3_z_offset_v_vc09 | mV | none, largest marked | 14.1 | 17.5 | **20.6** | 10.2 | 8.5 |
+| b1_a_offset_v_vc09 | mV | smallest | 13.5 | 7.7 | 11.6 | **21.4** | 16.9 |
+| b2_a_offset_v_vc09 | mV | smallest | 11.8 | 6.0 | 9.9 | **19.7** | 15.2 |
+| b3_a_offset_v_vc09 | mV | smallest | 9.9 | 13.3 | **16.8** | 5.9 | 4.3 |
+| vi_x_offset_v_vc09 | mV | smallest | 6.1 | 2.5 | 5.8 | **10.7** | 7.5 |
+| s1_x_offset_v_vc09 | mV | smallest | 7.9 | 2.0 | 6.0 | **16.2** | 11.4 |
+| b1_x_offset_v_vc09 | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
+| b2_x_offset_v_vc09 | mV | smallest | 8.0 | 2.1 | 6.1 | **16.2** | 11.4 |
+| b3_x_offset_v_vc09 | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
+| buf_x_offset_v_vc09 | mV | smallest | 5.9 | 9.2 | **13.0** | 1.7 | 0.2 |
+| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.711 | **0.567** | 0.601 | 0.877 | 0.843 |
 | vc_v_vcdd | V | setting | 1.800 | 1.710 | 1.710 | 1.890 | 1.890 |
-| vi_vds_margin_v_vcdd | mV | at least 50 mV | 120.1 | 157.7 | 76.7 | **64.2** | 113.5 |
-| s1_vds_margin_v_vcdd | mV | at least 50 mV | 125.3 | 156.9 | **76.3** | 82.5 | 126.1 |
-| b1_vds_margin_v_vcdd | mV | at least 50 mV | 131.1 | 156.9 | **80.8** | 87.9 | 132.1 |
-| b2_vds_margin_v_vcdd | mV | at least 50 mV | 125.8 | 157.1 | **76.6** | 82.4 | 126.4 |
-| b3_vds_margin_v_vcdd | mV | at least 50 mV | 125.0 | 156.9 | **76.2** | 81.7 | 125.7 |
-| buf_vds_margin_v_vcdd | mV | at least 50 mV | 439.1 | 299.7 | **285.4** | 597.0 | 611.1 |
-| bias_vds_margin_v_vcdd | mV | at least 50 mV | 177.9 | 160.0 | **109.4** | 193.0 | 241.3 |
-| va_v_vcdd | V | 0.40 to 0.50 V | 0.455 | 0.432 | 0.436 | **0.479** | 0.474 |
-| s1_z_offset_v_vcdd | mV | within 20 mV | 4.5 | -1.0 | 4.1 | **12.0** | 6.6 |
-| b1_z_offset_v_vcdd | mV | within 20 mV | 6.5 | 1.0 | 7.0 | **13.9** | 7.9 |
-| b2_z_offset_v_vcdd | mV | within 20 mV | 5.7 | 0.2 | 5.9 | **13.0** | 7.3 |
-| b3_z_offset_v_vcdd | mV | within 20 mV | 5.2 | 8.5 | **14.3** | 1.2 | -1.9 |
-| b1_a_offset_v_vcdd | mV | smallest | 5.0 | -0.6 | 4.6 | **12.5** | 6.9 |
-| b2_a_offset_v_vcdd | mV | smallest | 4.5 | -1.0 | 4.0 | **12.0** | 6.6 |
-| b3_a_offset_v_vcdd | mV | smallest | 4.0 | 7.4 | **12.6** | -0.4 | -2.8 |
-| vi_x_offset_v_vcdd | mV | smallest | 2.3 | -1.6 | 2.2 | **7.1** | 3.1 |
-| s1_x_offset_v_vcdd | mV | smallest | 3.4 | -2.3 | 2.1 | **11.1** | 5.9 |
-| b1_x_offset_v_vcdd | mV | smallest | 3.3 | -2.3 | 2.1 | **11.0** | 5.8 |
-| b2_x_offset_v_vcdd | mV | smallest | 3.5 | -2.1 | 2.2 | **11.1** | 5.9 |
-| b3_x_offset_v_vcdd | mV | smallest | 3.3 | -2.3 | 2.0 | **11.0** | 5.8 |
-| buf_x_offset_v_vcdd | mV | smallest | 2.9 | 6.3 | **10.9** | -1.8 | -3.7 |
-| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.718 | 0.574 | 0.614 | **0.885** | 0.847 |
+| vi_vds_margin_v_vcdd | mV | at least 50 mV | 107.0 | 95.3 | **63.1** | 71.5 | 121.3 |
+| s1_vds_margin_v_vcdd | mV | at least 50 mV | 108.8 | 94.7 | **63.3** | 95.7 | 138.1 |
+| b1_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 102.9 | 145.7 |
+| b2_vds_margin_v_vcdd | mV | at least 50 mV | 108.9 | 94.9 | **63.4** | 96.1 | 138.5 |
+| b3_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 95.1 | 137.6 |
+| buf_vds_margin_v_vcdd | mV | at least 50 mV | 535.4 | 398.6 | **393.0** | 690.7 | 694.6 |
+| bias_vds_margin_v_vcdd | mV | at least 50 mV | 101.2 | 93.1 | **57.6** | 107.4 | 141.6 |
+| va_v_vcdd | V | 0.23 to 0.33 V | 0.275 | **0.259** | 0.264 | 0.292 | 0.287 |
+| vtb_over_va_v_vcdd | V | at most 0.38 V | 0.327 | 0.335 | **0.356** | 0.310 | 0.287 |
+| s1_z_offset_v_vcdd | mV | within 20 mV | 8.7 | 2.8 | 7.0 | **16.9** | 12.0 |
+| b1_z_offset_v_vcdd | mV | within 20 mV | 10.5 | 4.5 | 9.2 | **18.8** | 13.4 |
+| b2_z_offset_v_vcdd | mV | within 20 mV | 9.6 | 3.6 | 8.1 | **17.8** | 12.6 |
+| b3_z_offset_v_vcdd | mV | within 20 mV | 7.7 | 10.8 | **15.1** | 3.9 | 1.8 |
+| b1_a_offset_v_vcdd | mV | smallest | 9.3 | 3.3 | 7.7 | **17.5** | 12.4 |
+| b2_a_offset_v_vcdd | mV | smallest | 8.7 | 2.8 | 7.0 | **16.9** | 12.0 |
+| b3_a_offset_v_vcdd | mV | smallest | 6.8 | 10.1 | **14.1** | 2.8 | 1.1 |
+| vi_x_offset_v_vcdd | mV | smallest | 6.1 | 2.5 | 5.8 | **10.7** | 7.6 |
+| s1_x_offset_v_vcdd | mV | smallest | 7.9 | 2.0 | 6.0 | **16.2** | 11.4 |
+| b1_x_offset_v_vcdd | mV | smallest | 7.8 | 2.0 | 5.9 | **16.1** | 11.3 |
+| b2_x_offset_v_vcdd | mV | smallest | 8.0 | 2.2 | 6.1 | **16.3** | 11.5 |
+| b3_x_offset_v_vcdd | mV | smallest | 7.8 | 2.0 | 5.9 | **16.1** | 11.3 |
+| buf_x_offset_v_vcdd | mV | smallest | 6.0 | 9.3 | **13.1** | 1.8 | 0.3 |
+| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.712 | **0.567** | 0.602 | 0.878 | 0.843 |
