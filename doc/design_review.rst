@@ -9,7 +9,8 @@ units and switch widths, was read once more by a reader who had no part in it an
 had only the specification and the plan (H1 to H5). Once every binding row was
 met, the built filter was read as an integrator of the receiver would read it
 (J1 to J5, and the operating-point table), and the revision that answers it was
-read before it was built (K1 to K5). The table below
+read before it was built (K1 to K5). The bottom of the vc range was read once
+more after the filter was found to pass no signal there (L1). The table below
 keeps every case that held, the fix now in the circuits, and the run that
 shows the fix. A run marked *not run yet* has no bench or has not been run at
 the corners that the case names.
@@ -68,9 +69,9 @@ a cost with no row at stake.
        which leaves the common-gate input no headroom.
      - blocks every row
      - Every PMOS in the signal path is pfet_01v8_lvt with L of 0.35 um, and
-       va is about 0.45 V.
-     - ``make op`` (doc/op_table.md), whose smallest margin is 66 mV at
-       ff_hot. The devices bench runs by ``signoff sim`` only, since no row
+       va is about 0.28 V.
+     - ``make op`` (doc/op_table.md), whose smallest margin is 57.6 mV at
+       ss_hot (the bias generator). The devices bench runs by ``signoff sim`` only, since no row
        uses it.
    * - R6
      - The output was the voltage across B3's triode pair, with HD3 near
@@ -86,15 +87,15 @@ a cost with no row at stake.
      - minor
      - No sources at Z. The other half's PMOS output sources the current
        that the own NMOS output sinks.
-     - ``make op`` prints Z - va at every corner: within 16 mV at vc = vdd,
-       but 47 to 85 mV at vc = 0.9 V. The .noise listing is
+     - ``make op`` prints Z - va at every corner: within 18.8 mV at vc = vdd
+       and 26.8 mV at vc = 0.9 V. The .noise listing is
        not part of a bench yet.
    * - R8
-     - At vc = 0.9 V the triode devices are off, and a small imbalance of
-       the Z currents drives Z and A to a rail.
+     - Where the triode devices are off, a small imbalance of the Z
+       currents drives Z and A to a rail.
      - risks edge_low
-     - Each Z has a 20 kohm res_high_po path to va, which does not depend on
-       vc.
+     - Each Z has a 200 kohm res_high_po path to va, which does not depend on
+       vc, and the triode devices now conduct down to vc = 0.9 V.
      - tune at every corner prints Z, A and X against va at vc = 0.9 V and
        vc = vdd. The same with mismatch samples is not run yet.
    * - R9
@@ -112,9 +113,8 @@ a cost with no row at stake.
        setting (``python3 design/sections.py --bound``). No locked row
        measures qp.
      - blocks group_delay and function at the fast corners
-     - B1's amplifier has K = 1.25 (output width 54 um against 43 um), and
-       the V-I converter's K = 0.8 takes the gain back, so every network
-       carries the same current.
+     - B1's amplifier has K = 1.33 (output width 48 um against 36.6 um), so
+       B2, B3 and the buffer carry 1.33 times the current of S1.
      - bq1 (row bq1_qp of the project's configuration), step25 (row
        stability_25), and the planted fault that sets B1 back to unity
        gain.
@@ -136,8 +136,8 @@ a cost with no row at stake.
    * - F4
      - 200 kohm Z paths turn the systematic Z imbalance into up to 0.85 V at Z.
      - risks edge_low and start-up
-     - The 20 kohm Z paths stay. The range code keeps R low, so the paths shed less signal.
-     - gain_spread (0.67 dB worst) and ``make mismatch``, which runs the op bench with mismatch samples at vc = 0.9 V.
+     - The Z paths stayed at 20 kohm while the triode devices turned off at vc = 0.9 V. Since they conduct there (L1), the paths are 200 kohm and the triode network holds each Z.
+     - gain_spread and gain_vc09 at every corner, and the op bench's Z offsets at vc = 0.9 V (26.8 mV worst). ``make mismatch`` was not run again on these circuits.
    * - F5
      - Wider inputs and twice longer mirrors add about 9 degrees of phase at the top pole of B1.
      - risks stability and group_delay
@@ -251,7 +251,7 @@ a cost with no row at stake.
    * - J op table
      - doc/op_table.md marked a 20 mV limit on the Z offsets that it missed at vc = 0.9 V at every corner (54 to 77 mV).
      - minor
-     - The limit stands only at vc = vdd, where the triode devices conduct. At vc = 0.9 V each Z rests on its 20 kohm path to va, and those rows carry no limit, with the reason in the page.
+     - The limit stands only at vc = vdd, where the triode devices are a few hundred ohms. At vc = 0.9 V they are several kohm, and those rows carry no limit and mark the largest, with the reason in the page.
      - ``make op`` (scripts/op_table.py and its tests).
    * - K1
      - A sign-and-magnitude DAC sends all of its units to one input, so half of its current is common mode and moves the output common mode by about 55 to 65 mV, against 8 mV of margin at ss_cold.
@@ -278,3 +278,8 @@ a cost with no row at stake.
      - risks CI time
      - The trim and its residual come from DC operating points in CI, and the eye about 0 V under mismatch is a make target whose results are recorded.
      - ``make eye-mismatch``, doc/eye_mismatch.md.
+   * - L1
+     - At vc = 0.9 V the triode devices were off, and no signal passed below 1.2 to 1.3 V.
+     - blocks the vc range
+     - va at 0.28 V, triode bodies on vtb in an isolated p-well.
+     - gain_vc09 at every corner.

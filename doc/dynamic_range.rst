@@ -8,7 +8,9 @@ which the 1.2 kohm V-I resistors set to 83 uA peak a side at 400 mVppd. S1 and
 B1 carry that current, B2, B3 and the buffer 1.25 times it after B1's raised
 gain. The range code keeps the overdrive high at every setting, so the signal
 current could be tripled over the first cut. Every figure below comes from the schematic netlists, from
-``signoff run signoff/brivel.toml`` unless another bench is named.
+``signoff run signoff/brivel.toml`` unless another bench is named, on the circuits with va
+near 0.45 V and the triode bodies on vss. The page has not been made again since va was
+lowered to 0.28 V and the bodies moved to vtb (signoff/pending, records_before_va).
 
 Overdrive at each setting
 -------------------------

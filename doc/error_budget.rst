@@ -8,7 +8,7 @@ that one term, and relates it to the group delay, step overshoot and edge of
 the whole filter. The allowances are those of the error budget in the Brivel
 architecture (section Budgets). Every figure in the tables below comes from
 ngspice on the schematic netlists with their estimated wire loads, run before
-B1 was drawn.
+B1 was drawn and before va was lowered to 0.28 V.
 
 B1 is now drawn, and its schematic's base units are sized for the wiring of the
 drawn B1 (C2's base units at 7.0 um, every C1 unit at 21.49 um), which the

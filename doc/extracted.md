@@ -8,7 +8,11 @@ below; no script makes this table.
 
 B1 is drawn, bottom to top, as the C2 array, the C1 array, the triode row and the
 amplifier inside a substrate guard ring (resistors, input sinks, NMOS mirrors,
-common-gate row, PMOS cascodes, PMOS diodes and outputs). Each transistor finger is
+common-gate row, PMOS cascodes, PMOS diodes and outputs). The triode row sits in an
+isolated p-well over deep n-well, ringed by an n-well tied to vdd, with its p-well
+taps on vtb. Each 200 kohm Z path is eleven series segments beside the axis, and the
+mirror row, whose fingers outreach the tie above it, has tie columns of its own. The
+generator reads every device size from the schematics. Each transistor finger is
 a unit of its own. The n half is the mirror image of the p half about the vertical
 axis, with the p and n nets swapped, so both halves carry the same wiring. Sources
 and drains reach horizontal metal3 tracks above each row through metal2, and gates
@@ -70,8 +74,11 @@ Runs:
 | startup | at most 3% | 1.66%, ss_hot | S1 | 1.66%, ss_hot | E2 | 0.00 points |
 | tuning_monotonic | at least 0% | 5.45%, ff_cold | S3 | 4.96%, ff_cold | E2 | -0.49 points |
 
-Every row of signoff/brivel.toml holds with the extracted B1, the stretch row
-edge_high_60 included, and E2 ends in SIGNOFF PASS.
+Every row of signoff/brivel.toml held with the extracted B1, the stretch row
+edge_high_60 included, and E2 ended in SIGNOFF PASS. These runs were made on the
+circuits before va was lowered to 0.28 V and the triode bodies moved to vtb, and the
+table above has not been made again since (signoff/pending, records_before_va). The
+datasheet gives every row on the present circuits with the extracted B1.
 
 **Largest shift.** Against the schematic, the largest moves left are B1's qp at code 0
 (+0.043) and at the 40 MHz setting (+0.036), the overshoot of the stability row (+0.9
@@ -96,4 +103,5 @@ corners (qp band 0.886 to 1.040, fp band 83 to 101 MHz):
 | base units of their own size, attempt 1 (C2 base 12.40 um) | 0.860 to 0.940 | 96.4 to 106.5 |
 | the same, attempt 2 (C2 base 11.53 um) | 0.874 to 0.954 | 93.3 to 106.5 |
 | the same, attempt 3 (C2 base 10.81 um) | 0.858 to 0.954 | 93.7 to 107.8 |
-| the same, attempt 4: C1 21.49 um, C2 base 7.0 um (drawn, E2) | 0.951 to 0.992 | 95.0 to 105.4 |
+| the same, attempt 4: C1 21.49 um, C2 base 7.0 um (E2) | 0.951 to 0.992 | 95.0 to 105.4 |
+| va at 0.28 V, B1 at wo = 48, triode row on vtb in an isolated p-well, 200 kohm Z paths (drawn) | 0.912 to 1.005 | 97.95 to 107.97 |
