@@ -8,13 +8,13 @@
 XMcgp dp vbnc ip vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 XMcgn dn vbnc in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=4 ad=6.00 as=6.60 pd=41.20 ps=46.64
 
-* poly sinks, 1.1 kohm from va
+* poly sinks, 1.04 kohm from va
 * The current is va over a poly resistor, so it follows vdd and the resistor corner. The
 * load drop below then moves with vdd in proportion and not with the poly corner. Each
-* sink also takes the trim's constant share (63.5 units, va over 6.7 kohm), so the
+* sink also takes the trim's constant share (63.5 units, va over 4.9 kohm), so the
 * common-gate devices keep about 0.2 mA at the mid code.
-XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
-XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=8.5
+XRsp ip vss vss sky130_fd_pr__res_high_po w=2.85 l=7.95
+XRsn in vss vss sky130_fd_pr__res_high_po w=2.85 l=7.95
 
 * poly loads, 2.16 kohm
 * sets the passband gain near 0 dB with the 1.2 kohm V-I resistors, and the load node
