@@ -2,7 +2,7 @@
 
 * one unit, about 0.9 uA, cascoded
 * W=4.5 L=6 keeps the unit's mismatch near 1% and its Vdsat near 0.17 V inside the
-* 0.23 V that the cascode bias leaves it at ss_cold
+* 0.27 V that the cascode bias leaves it at ss_cold
 .subckt brivel_trim_unit vdd dg vcas out
 XMm m dg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=6 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XMc out vcas m vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=1.25 ad=1.305 as=1.305 pd=9.58 ps=9.58
@@ -61,8 +61,8 @@ XRrep9 rs8 vss vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 * sets the unit at 1/16 of the replica
 Xd16 vdd dg vcas dg brivel_trim_units16
 
-* cascode bias, vcas = vdd - 2/3 va - VSG
-* The unit mirrors then keep about 0.23 V at ss_cold. The wide replica
+* cascode bias, vcas = vdd - 7/9 va - VSG
+* The unit mirrors then keep about 0.27 V at ss_cold. The wide replica
 * keeps its own Vds above Vdsat there, where vcas is lowest.
 XMrepb vcas vbnc rsb vss sky130_fd_pr__nfet_01v8_lvt w=18.8 l=0.25 nf=4 ad=2.726 as=4.089 pd=19.96 ps=29.94
 XRrepb1 rsb rsb1 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
@@ -79,7 +79,8 @@ XRb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 XRb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 XRb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 XRb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
-XRb6 rb5 rbs vss sky130_fd_pr__res_high_po w=2.85 l=17.6
+XRb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=2.85 l=17.6
+XRb7 rb6 rbs vss sky130_fd_pr__res_high_po w=2.85 l=17.6
 * at the cascodes' density, so that their VSG cancels
 XMb vcas vcas rbs vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1.25 nf=16 ad=10.44 as=11.75 pd=76.64 ps=86.22
 
