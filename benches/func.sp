@@ -6,8 +6,15 @@ Brivel PRBS7 through the whole filter at the 40 MHz setting
 
 * Gear's integration, because the trapezoidal rule stopped the record at an input edge
 * with a time step too small on the trim pins' source branch (near 2.18 us at tt), once
-* the trim DAC was in. Gear runs it through at every corner.
+* the trim DAC was in.
 .option method=gear
+
+* branch current tolerance
+* Test branch currents to 100 pA in place of 1 pA. The static trim pins' sources feed
+* only gate capacitance, about 0.1 nA at the input edge near 2.21 us at ff_cold, and once
+* the step shrank there that current never settled to 1 pA, so the record stopped. The
+* tran line's 0.1 ns limit sets the step elsewhere.
+.option abstol=1e-10
 
 .control
 save outp outn
