@@ -1235,8 +1235,46 @@ schematics (``signoff sim signoff/brivel.toml vc09 --corner tt,ss_cold --schemat
 on copies of the tree, with the bodies driven from an ideal copy of va in the bench
 only; floor at tt / ss_cold): bodies tied to va, 1.147 / 1.117 V;
 bodies 0.3 V above va, 1.083 / 1.053 V; that with 100 kohm Z paths, 1.036 / 1.020 V.
-None reaches 0.9 V, so va itself must fall to about 0.28 V, with the amplifier, the
-buffer, the trim and the V-I converter re-centred and B1 redrawn with its triode
-devices in an isolated p-well. That revision reads gain_vc09 at 2.90 dB (ff_hot) and
-thd25 and thd50 at -41.8 and -41.3 dB (ss_hot) on the extracted B1
-(``signoff sim signoff/brivel.toml thd25 thd50 vc09 --corner ss_hot,ff_hot``). Its whole sign-off is not run yet, so it is not in the circuits.
+None reaches 0.9 V, so va itself must fall.
+
+The fourth attempt lowered va to 0.28 V (divider 60.03 and 8.23 um at w = 1.41) and put
+the triode bodies on a new bias vtb, 10 uA across 37 kohm of poly between a diode and a
+follower of one density, 0.29 V (ff_cold) to 0.36 V (ss_hot) above va, with the triode
+row drawn in an isolated p-well over deep n-well. The Z paths rose to 200 kohm. Every
+sink on vbn was doubled in width at half its degeneration, the NMOS mirrors went to
+W = 36 wo / 7 at L = 0.75, B1 to wo = 48 (K = 1.33), the V-I converter got 2.2 kohm
+poly sinks at X and wo = 39.6, the buffer's sinks 1.1 kohm and twice-wide follower
+sinks, and the trim diode 22 units. The op bench (schematics) keeps every Vds margin
+at 57.6 mV or more and the output common mode at 0.567 to 0.878 V. The whole sign-off
+of that revision (``signoff run signoff/brivel.toml``, B1 extracted, 8 cores) met
+gain_vc09 at 2.88 dB (ff_hot), with the floor at 0.9 V at every corner, and kept
+thd_25 and thd_50 at -40.82 and -40.38 dB (ss_hot), snr_50 at 45.36 dB and power
+at 22.34 mW. It missed four rows that the present circuits meet: group_delay
+10.28% at ff_hot, bq1_qp_code7 1.085 at tt (the 200 kohm Z paths no longer load B1
+where R is largest), trim_range 124.5 mV at ss_cold (the unit fell with va to
+0.69 uA, a 2.0 mV step), and function at ff_cold, where ngspice stopped with a time
+step too small at 2.2 us. The model bench did not end within its 30 minutes at any
+corner, and the spec part of the run took 97 minutes on 8 cores.
+
+Each miss was then taken alone on that revision, with single benches
+(``signoff sim signoff/brivel.toml BENCH --corner CORNER``, B1 extracted):
+
+- B1's switched capacitor units drawn apart from its base units, C1 20.30 um and C2
+  15.05 um (base units 21.49 and 7.0 um unchanged): bq1_qp_code7 0.981 and
+  bq1_qp_code0 0.902 at tt, group_delay 6.87% at ff_hot, 3.69% at tt, 0.83% at
+  ss_cold and 3.16% at ff_cold, bq1_qp_drawn 0.912 (ss_hot) and 0.958 (ff_cold),
+  thd_25 -41.44 dB at ss_hot, gain_vc09 2.69 dB at ff_hot, and the tune rows at
+  ff_hot held. A first step, C2 at 14.68 um alone, gave 1.031 and 9.77%.
+- The trim diode at 16 units (about 0.9 uA a unit), seven ninths of va across the
+  cascode bias resistor and the buffer's sinks at 1.04 kohm: trim_range 168.7 mV at
+  ss_cold and 175.8 mV at ff_hot, a step of 2.67 to 2.80 mV, output_cm 0.568 to
+  0.880 V (op bench, schematics), thd_25 and thd_50 at ss_hot unchanged.
+- function at ff_cold: the stop falls on an input edge of the PRBS source, where the
+  trim pins' sources carry about 0.1 nA of gate current that never settles to the
+  1 pA branch tolerance. With ``.option abstol=1e-10`` in the func bench the record
+  runs through and gives an eye of 68.1%. The circuit is not at fault.
+- The model bench takes 23 minutes at tt on one core on that revision and 22 minutes
+  on the present circuits, so its miss came from eight benches sharing eight cores.
+
+These three changes were not run together in a whole sign-off, so the revision is
+still not in the circuits.

@@ -64,7 +64,7 @@ schematic meets.
 | vss | supply | 0 V | ground and substrate |
 | inp, inn | input | 400 mVppd differential, common mode 0.35 to 0.55 V | signal input |
 | outp, outn | output | common mode 0.55 to 0.9 V | signal output, 200 fF to ground on each side |
-| vc | input | 0.9 V to vdd | tuning voltage, gates only |
+| vc | input | 0.9 V to vdd | tuning voltage, gates only, no signal below the working floor (Known limits) |
 | ibias | input | 50 uA into the pin | bias current |
 | range0, range1, range2 | input | 0 V or vdd, static | capacitor range code |
 | trim0 to trim6 | input | 0 V or vdd, static | output offset trim, offset binary: code = trim0 + 2 trim1 + ... + 64 trim6, mid code 64 |
@@ -80,7 +80,7 @@ schematic meets.
 | Input level | 400 mVppd differential |
 | Source resistance | 100 ohm on each input |
 | Load | 200 fF to ground on each output |
-| vc | 0.9 V to vdd, through up to 1 kohm |
+| vc | 0.9 V to vdd, through up to 1 kohm, above the working floor for signal (Known limits) |
 | range0 to range2 | 0 V or vdd, changed only while the filter may settle |
 | trim0 to trim6 | 0 V or vdd, through up to 1 kohm, changed only while the filter may settle |
 | Die temperature at the code pick | read by the integrator, for the headroom of the code rule |
@@ -275,8 +275,13 @@ within the limit of row model_edge.
 
 ## Known limits
 
-Every binding row of the specification is met. The first two items below are open
+Every binding row of the specification is met. The first three items below are open
 in signoff/pending, with their figures, and the others are limits of use.
+
+- From vc = 0.9 V up to the working floor, 1.19 V (ss_cold) to 1.28 V (ff_hot), the
+  filter passes no signal: the triode devices are below threshold there, and the
+  passband gain at vc = 0.9 V lies 108 to 212 dB below that of the 40 MHz setting
+  (row gain_vc09, vc09 bench with the extracted B1). Keep vc above the floor.
 
 - B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
   -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
