@@ -288,6 +288,10 @@ in signoff/pending, with their figures, and the others are limits of use.
 - B1 exceeds three allowances of the error budget in doc/error_budget.rst: the
   amplifier's excess phase at the top of the range, the output capacitance at
   code 0, and the on-resistance of the closed C1 switches at code 7.
+- The triode bodies sit on vtb, up to 0.36 V above their sources (op table). The
+  kit's models give the source-body junction's diode current, about 0.1 uA a device
+  at ss_hot, but not the vertical NPN that the isolated p-well forms with the deep
+  n-well, whose collector is vdd. Its current was not measured.
 - The range code rule needs the die temperature at the pick. The error that the
   reading may have before a held code runs out of vc was not measured.
 - The offset trim is found at one temperature and drifts with it (Output offset
