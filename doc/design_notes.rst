@@ -977,9 +977,10 @@ Design
 A replica of the buffer's input (an nfet_01v8_lvt with its gate at vbnc, at the
 common-gate devices' current density) holds its source at va across nine
 segments of the buffer's load resistor. Its current, va over 19.4 kohm, feeds a
-cascoded PMOS diode of 26 units, and every bit's tail is a cascoded copy of
-2^k units. A second replica with six load segments from vdd sets the cascode
-gates, so each unit mirror sits at two thirds of va below vdd. Each bit steers
+cascoded PMOS diode of 16 units (26 while va was 0.45 V), and every bit's tail is
+a cascoded copy of 2^k units. A second replica with seven load segments from vdd
+sets the cascode gates, so each unit mirror sits at seven ninths of va below vdd
+(six segments and two thirds while va was 0.45 V). Each bit steers
 its tail through a pair of lvt devices: the pin's device to i5n, and a device to
 i5p whose gate is held at 2/7 of vdd by a poly divider. The unit current is va
 over poly resistance, like the buffer's sinks and like its loads, so the output
