@@ -6,7 +6,7 @@
 * their edge within 3% of 40 MHz.
 setplot const
 let setting_code = 2
-let setting_vc = 1.25
+let setting_vc = 1.2688
 let code = setting_code
 .include code.inc
 alter @vvc[dc] = $&setting_vc
