@@ -77,9 +77,10 @@ XCbncb vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 * triode body bias vtb, about va + 0.34 V
 * The bodies of the triode devices sit in an isolated p-well on vtb: with the source-body
 * junction forward by about a third of a volt the threshold falls by about 0.1 V. A
-* pin current of 10 uA across 37 kohm of poly sets the step; the diode and the follower
-* run at one density, so that their VGS cancel. Kept at most 0.38 V at ss_hot, where each
-* device's junction passes about 0.1 uA.
+* pin current of 10 uA across 37 kohm of poly sets the step. The diode and the follower
+* run at one density, but the follower's source sits at vtb over a body at vss, so its
+* body effect takes about 40 mV back (vtb - va 0.29 to 0.36 V in the op table). Kept
+* under 0.38 V, where the source-body junctions begin to conduct.
 XMpt tt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=1.4 ad=1.68 as=1.68 pd=11.8 ps=11.8
 XRt tt td vss sky130_fd_pr__res_high_po w=0.35 l=37.5
 XMtd td td va vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
