@@ -21,7 +21,10 @@ RECORD_JOBS ?= 3
 EYE_MISMATCH_SAMPLES ?= 30
 EYE_MISMATCH_JOBS ?= 6
 
-.PHONY: all plots test check op mismatch eye-mismatch budget crossings records datasheet layout gds
+SWEEPS_CONFIG := signoff/sweeps/brivel_sweeps.toml
+SWEEPS_JOBS ?= 6
+
+.PHONY: all plots test check op mismatch eye-mismatch budget crossings records sweeps datasheet layout gds
 
 # B1's layout: Magic draws it from the kit's device generators; the PNG comes from
 # KLayout's Python module, in $(KLAYOUT_PYTHON)
@@ -130,11 +133,21 @@ budget:
 crossings: gds
 	$(PYTHON) scripts/crossings.py --output doc/crossings.md
 
+# Outside CI: the held range code, the trim DAC and the trimmed offset under mismatch,
+# judged by signoff on their own configuration (about 220 CPU-minutes); the datasheet's
+# sweeps table takes the figures even when a row fails
+sweeps: gds
+	@status=0; \
+	signoff run $(SWEEPS_CONFIG) -j $(SWEEPS_JOBS) || status=$$?; \
+	$(MAKE) datasheet || status=$$?; \
+	exit $$status
+
 # Tables and curves of doc/datasheet.md and the README, from the last `make check`
 SPEC_RUN ?= build/signoff/brivel/spec
 datasheet: $(PLOTS)/python
 	$$(cat $(PLOTS)/python) scripts/datasheet.py --spec $(SPEC_RUN) --config $(CONFIG) \
-		--pending signoff/pending --datasheet doc/datasheet.md --readme README.md --plots doc
+		--pending signoff/pending --datasheet doc/datasheet.md --readme README.md --plots doc \
+		--sweeps-config $(SWEEPS_CONFIG)
 
 # Outside CI: the model bench at every corner, then the model's long records over the
 # tuning range, written to doc/model_records.md even when a corner fails.

@@ -227,7 +227,7 @@ a cost with no row at stake.
      - 30 mismatch samples at tt gave a differential output offset of 36 mV sigma and 72 mV largest at vc = vdd, against about 180 mV peak of output, while the slicer decides at 0 V and the eye was read about its own centre with no mismatch.
      - blocks the application, no row of the specification
      - An offset-binary current DAC at the buffer's inputs (circuits/brivel_trim.spice) on the static pins trim0 to trim6, about 2.8 mV a code and at least 169 mV either way from the mid code at every corner. The integrator bisects it once on the slicer's decision.
-     - offset_trimmed and offset_drift (offset bench, 30 samples at tt); trim_range, trim_step and trim_monotonic at every corner (trim_dac bench); the eye about 0 V of ``make eye-mismatch``, doc/eye_mismatch.md.
+     - offset_trimmed and offset_drift (offset bench, 30 samples at tt); trim_range, trim_step and trim_monotonic at every corner (trim_dac bench); both in ``make sweeps``, outside CI; the eye about 0 V of ``make eye-mismatch``, doc/eye_mismatch.md.
    * - J2
      - S1, B2, B3 and the V-I converter carry 20 fF estimated wire loads where the drawn B1 extracts about 265 fF of fixed wiring each on Z and A.
      - risks every shape row once the rest is drawn
@@ -242,7 +242,7 @@ a cost with no row at stake.
      - The edge falls 27 to 29% from -20 to 85 C at fixed vc, and the code rule left about 8% in hand, so a code picked cold had to step up to twice when hot.
      - blocks a link that must not drop lock
      - The code is picked with a headroom that follows the die temperature at the pick, 1.35 times the target at -20 C falling to 1 at 85 C (benches/trim.inc), so one code holds the setting from -20 to 85 C with vc alone.
-     - temperature_hold and temperature_hold_steps at every corner (hold bench); thd_25 and thd_50 at every corner.
+     - temperature_hold and temperature_hold_steps at every corner (hold bench, ``make sweeps``, outside CI); thd_25 and thd_50 at every corner.
    * - J5
      - The va divider drew about 2.2 mA (3.9 mW of 25.1 mW) to hold 150 ohm at va.
      - minor
@@ -257,7 +257,7 @@ a cost with no row at stake.
      - A sign-and-magnitude DAC sends all of its units to one input, so half of its current is common mode and moves the output common mode by about 55 to 65 mV, against 8 mV of margin at ss_cold.
      - blocks output_cm and output_cm_vc09
      - Offset binary. Every unit is always on and steered by a PMOS pair whose other gate sits at 2/7 of vdd, and the unit current is va over poly like the buffer's sinks, which take the DAC's constant share. The common-mode current moves by less than 0.05 uA over the code.
-     - trim_output_cm_code0, trim_output_cm_code127, trim_output_cm_vc09_code0 and trim_output_cm_vc09_code127 at every corner (trim_dac bench); output_cm and output_cm_vc09.
+     - trim_output_cm_code0, trim_output_cm_code127, trim_output_cm_vc09_code0 and trim_output_cm_vc09_code127 at every corner (trim_dac bench, ``make sweeps``, outside CI); output_cm and output_cm_vc09.
    * - K2
      - A va that follows vdd less would move the output common mode about 21 mV more at each supply end, and a va from ibias would add the poly corner.
      - blocks output_cm

@@ -21,6 +21,8 @@ RANGE_BEGIN = "<!-- range table begin -->"
 RANGE_END = "<!-- range table end -->"
 LAYOUT_BEGIN = "<!-- layout table begin -->"
 LAYOUT_END = "<!-- layout table end -->"
+SWEEPS_BEGIN = "<!-- sweeps table begin -->"
+SWEEPS_END = "<!-- sweeps table end -->"
 LAW_NAME = re.compile(r"^code(\d)_vc(\d+)_(v|mhz)$")
 SPAN_NAME = re.compile(r"^code(\d)_(low|high)_mhz$")
 CODES = 8
@@ -163,6 +165,13 @@ def table(rows, values, pending, drawn, brief=False):
     for cells in table_rows:
         lines.append("| " + " | ".join(cells[index] for index in keep) + " |")
     return "\n".join(lines) + "\n"
+
+
+def sweeps_table(config_path, spec, pending):
+    """Rows of the sweeps outside CI, from that configuration's own run."""
+    rows = read_rows(config_path)
+    values = read_values(os.path.join(spec, "values.csv"))
+    return table(rows, values, pending, drawn_cells(config_path))
 
 
 def splice(document_path, text, begin=TABLE_BEGIN, end=TABLE_END):
@@ -401,6 +410,9 @@ def main(argv=None):
                         help="the sign-off run of the drawn cell's own configuration")
     parser.add_argument("--plots", help="folder for the plots; none are drawn without it")
     parser.add_argument("--corners", default="tt,ss_cold,ss_hot,ff_hot,ff_cold")
+    parser.add_argument("--sweeps-config", help="the configuration of the sweeps outside CI")
+    parser.add_argument("--sweeps-spec", default="build/signoff/brivel_sweeps/spec",
+                        help="the spec folder of that configuration's last run")
     options = parser.parse_args(argv)
 
     try:
@@ -413,6 +425,10 @@ def main(argv=None):
         if options.readme:
             splice(options.readme, table(rows, values, pending, drawn, brief=True))
         splice(options.datasheet, range_table(options.spec, corners), RANGE_BEGIN, RANGE_END)
+
+        if options.sweeps_config:
+            splice(options.datasheet, sweeps_table(options.sweeps_config, options.sweeps_spec, pending),
+                   SWEEPS_BEGIN, SWEEPS_END)
         splice(options.datasheet, layout_table(os.path.join(options.drawn_run, "report.json"), "brivel_bq1"),
                LAYOUT_BEGIN, LAYOUT_END)
         if options.plots:

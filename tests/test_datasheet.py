@@ -129,6 +129,22 @@ class Table(Folder):
         with open(path) as handle:
             self.assertEqual(handle.read(), f"top\n{datasheet.TABLE_BEGIN}\n| a |\n{datasheet.TABLE_END}\nend\n")
 
+    def test_sweeps_table_takes_rows_and_figures_of_its_own_run(self):
+        config = self.write("sweeps.toml", '[[cell]]\nname = "brivel_bq1"\nlayout = "x.gds"\n\n'
+                            '[[spec]]\nname = "trim_range"\nfigure = "trim_dac.trim_range_mv"\nmin = 160\n'
+                            'unit = "mV"\n')
+        os.mkdir(os.path.join(self.folder, "spec"))
+        self.write(os.path.join("spec", "values.csv"),
+                   HEADER + "trim_range,tt,175.8,mV,extracted\ntrim_range,ss_cold,150.2,mV,extracted\n")
+        text = datasheet.sweeps_table(config, os.path.join(self.folder, "spec"), {})
+        self.assertIn("| trim_range |  | at least 160 mV | 175.8 mV | 150.2 mV | ss_cold | extracted B1 | unmet |", text)
+
+    def test_sweeps_table_without_its_run_fails(self):
+        config = self.write("sweeps.toml", '[[spec]]\nname = "trim_range"\nfigure = "trim_dac.trim_range_mv"\n'
+                            'min = 160\n')
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.sweeps_table(config, os.path.join(self.folder, "spec"), {})
+
 
 LEVELS = """# Model THD and SNR against input level at tt
 setting_mhz input_vppd thd_db snr_db

@@ -127,6 +127,10 @@ doc/datasheet.md gives the typical figures, the conditions and the curves.
 | offset_drift | at most 15 mV | 7.054 mV | tt sample 12 | extracted B1 | met |
 <!-- electrical table end -->
 
+The rows of the held range code, the trim DAC and the trimmed offset under
+mismatch are long sweeps, so CI does not run them. `make sweeps` does, and
+doc/datasheet.md gives their table from its last run.
+
 Every open item, with its reason, is in signoff/pending, which CI prints at the
 end of its run. The operating point of every block at every corner is in
 doc/op_table.md, the design point in doc/dynamic_range.rst, and the mismatch
@@ -154,7 +158,8 @@ list.
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
 | `make eye-mismatch` | The func bench's PRBS7 record in 30 mismatch samples at tt, at the mid trim code and trimmed, with the eye about 0 V written to doc/eye_mismatch.md (not run by CI, about 70 CPU-minutes) |
 | `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
-| `make datasheet` | After `make check`: writes the tables of doc/datasheet.md and of this page, and the datasheet's plots in doc/, from the runs of `make check` |
+| `make sweeps` | `signoff run` on signoff/sweeps/brivel_sweeps.toml, the held range code over temperature, the trim DAC and the trimmed offset in 30 mismatch samples, then `make datasheet` (not run by CI, about 220 CPU-minutes) |
+| `make datasheet` | After `make check` and `make sweeps`: writes the tables of doc/datasheet.md and of this page, and the datasheet's plots in doc/, from their last runs |
 | `make records` | The model bench at the five corners, then the model's long records over the tuning range (SNR at 1% THD, THD against level, eye), written to doc/model_records.md (not run by CI) |
 
 To simulate one bench at one corner while you work, run
@@ -169,7 +174,7 @@ To simulate one bench at one corner while you work, run
 | benches/ramp.sp | The supply ramp of the whole filter with a 5 MHz tone, a code change and a vc step, for the startup row |
 | benches/crossings/ | The crossings configuration, which includes signoff/brivel.toml, and the bench that picks the code cold and runs it hot |
 | benches/eye_mismatch/ | The configuration and deck of `make eye-mismatch`, outside CI |
-| signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), brivel_bq1.toml (kind analog, the drawn B1), pending |
+| signoff/ | brivel.toml (kind models), brivel.limits.toml (the locked copy of the specification's rows), brivel_bq1.toml (kind analog, the drawn B1), sweeps/brivel_sweeps.toml (the sweeps outside CI), pending |
 | layout/ | The Magic script that draws B1 with its amplifier |
 | design/ | The section solver and the whole-filter capacitor fit |
 | scripts/ | The eye measurement, the output noise shares by device group and block, the operating-point table, the mismatch summary, the B1 error terms with the budget tables, the crossings page, the plots, and the model bench with its fits and long records |

@@ -157,6 +157,14 @@ A stretch row is printed and gates nothing.
 A row marked unmet is listed in signoff/pending with the same reason, and CI
 prints that list at the end of its run.
 
+The rows of the held range code over temperature, of the trim DAC over its 128
+codes and of the trimmed offset over 30 mismatch samples take too long for CI.
+`make sweeps` runs them with `signoff run signoff/sweeps/brivel_sweeps.toml`, and
+`make datasheet` writes the table below from its last run, with the same columns.
+
+<!-- sweeps table begin -->
+<!-- sweeps table end -->
+
 The passband gain at 1 kHz lies between -0.5 and -2.5 dB at the 25, 40 and 50 MHz
 settings over the five corners (tune bench of the same run), so the output swing
 is close to the input's. The power row counts the bias input too. At fixed vc
