@@ -47,6 +47,10 @@ TRIM_FIGURES = tuple(f"trim{code}_mv" for code in TRIM_CODES)
 OFFSET_NODES = "outp outn xdut.i5p xdut.i5n xdut.va"
 
 SECTION_SWEEP = "ac dec 40 100k 2g"
+# Skip the plain Newton try, which fails at every operating point of these decks before
+# gmin stepping finds it. KLU solves the whole filter about twice as fast as Sparse, and
+# the two options move the responses by parts in 1e8. The noise settings go back to Sparse.
+SOLVER_OPTIONS = ".option klu noopiter"
 GAIN_SWEEP = "dec 50 10k 1g"
 NOISE_START = 10e3
 # the whole filter's noise by device, one density for every device and part
@@ -126,19 +130,19 @@ def load_lines(stage):
                     "Rezp ezp hold 1k", "Rezn ezn hold 1k"]
 
 
-def stage_deck(paths, stage, title, body, drive=None):
-    lines = [title, "", f".include {paths['header']}", f".include {paths['netlist']}", ".param vicm=0.45",
-             "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Vvc vcs 0 dc 1.35", "Rvc vcs vc 1k"]
+def stage_deck(paths, stage, title, body):
+    lines = [title, "", f".include {paths['header']}", f".include {paths['netlist']}", SOLVER_OPTIONS,
+             ".param vicm=0.45", "Vdd vdd 0 {vdd}", "Ibias 0 ibias dc 50u", "Vvc vcs 0 dc 1.35", "Rvc vcs vc 1k"]
     for k in range(3):
         lines += [f"Vrange{k} range{k}s 0 dc 0", f"Rrange{k} range{k}s range{k} 1k"]
     lines += ["Xbias vdd 0 ibias vbn vbnc vbp vbpc va vtb brivel_bias", "Ehold hold 0 va 0 1"]
 
     # drive: the pins' source for the V-I converter, a floating current for the others
     if stage == "vi":
-        lines += [drive or "Vd d 0 dc 0 ac 1", "Vcm cm 0 {vicm}", "Esp sp cm d 0 0.5", "Esn sn cm d 0 -0.5",
+        lines += [drive_source(stage), "Vcm cm 0 {vicm}", "Esp sp cm d 0 0.5", "Esn sn cm d 0 -0.5",
                   "Rsp sp ip 100", "Rsn sn in 100"]
     else:
-        lines += [drive or "Idrv in ip dc 0 ac 0.5"]
+        lines += [drive_source(stage)]
 
     # the stage, its output sense and its load
     if stage == "buf":
@@ -148,12 +152,20 @@ def stage_deck(paths, stage, title, body, drive=None):
         lines += [block_line(stage, "Xdut", "ip in", "op on"), "Vsensep op xp 0", "Vsensen on xn 0",
                   "Bout no 0 v = i(vsensep) - i(vsensen)"]
         lines += load_lines(stage)
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit"] + body
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option noinit", "save no"] + body
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def drive_source(stage):
+    """A unit AC drive for the responses and gains, and a ramp for the transfers; both sit at 0
+    in every operating point."""
+    top = RAMP_VI_V if stage == "vi" else RAMP_CURRENT
+    name, unit = ("Vd d 0", 1) if stage == "vi" else ("Idrv in ip", 0.5)
+    return f"{name} dc 0 ac {unit} pwl(0 0 {RAMP_START:g} {-top:g} {RAMP_START + RAMP_TIME:g} {top:g})"
+
+
 def ac_body(stage, grid, vdd):
-    body = ["save no"]
+    body = []
     for code in CODES:
         body += code_lines(code, vdd)
         for index, vc in enumerate(grid):
@@ -163,22 +175,16 @@ def ac_body(stage, grid, vdd):
 
 
 def fixed_ac_body(stage, code, vc, vdd):
-    return ["save no"] + code_lines(code, vdd) + [
+    return code_lines(code, vdd) + [
         f"alter @vvc[dc] = {vc:.6g}", SECTION_SWEEP, "let gain = v(no)", f"wrdata ac_{stage}.txt gain",
         "destroy $curplot"]
 
 
 def ramp_body(name, code, vc, vdd):
     """A slow rising ramp of the drive, for the quasi-static transfer."""
-    return ["save no"] + code_lines(code, vdd) + [
+    return code_lines(code, vdd) + [
         f"alter @vvc[dc] = {vc:.6g}", f"tran {RAMP_STEP:g} {RAMP_START + RAMP_TIME:g} 0 {RAMP_STEP:g}",
-        "let out = v(no)", f"wrdata {name}.txt out"]
-
-
-def ramp_source(stage):
-    top = RAMP_VI_V if stage == "vi" else RAMP_CURRENT
-    name = "Vd d 0" if stage == "vi" else "Idrv in ip"
-    return f"{name} dc 0 pwl(0 0 {RAMP_START:g} {-top:g} {RAMP_START + RAMP_TIME:g} {top:g})"
+        "let out = v(no)", f"wrdata {name}.txt out", "destroy $curplot"]
 
 
 def ramp_level(stage, moment):
@@ -188,7 +194,7 @@ def ramp_level(stage, moment):
 
 
 def gain_body(stage, points, vdd):
-    body = ["save no"]
+    body = []
     for tag, code, vc, _ in points:
         body += code_lines(code, vdd) + [
             f"alter @vvc[dc] = {vc:.6g}", f"ac {GAIN_SWEEP}", "let gain = v(no)",
@@ -196,22 +202,41 @@ def gain_body(stage, points, vdd):
     return body
 
 
+def stage_body(stage, grid, settings, noise_points, vdd):
+    """Every analysis of one stage: its responses, its transfers and, where the model adds
+    noise, its gains at the noise settings."""
+    if stage in SECTIONS:
+        body = ac_body(stage, grid, vdd)
+    else:
+        middle = settings[CURVE_MIDDLE]
+        body = fixed_ac_body(stage, int(middle["trim_code"]), middle["trim_vc_v"], vdd)
+    for name, setting in ramp_runs():
+        if name == stage:
+            figures = settings[setting]
+            body += ramp_body(f"ramp_{stage}_{setting}", int(figures["trim_code"]), figures["trim_vc_v"], vdd)
+    if stage in ENTRIES:
+        body += gain_body(stage, noise_points, vdd)
+    return body
+
+
 def filter_deck(paths):
     lines = ["Brivel at the model's settings", "", f".include {paths['header']}", f".include {paths['netlist']}",
-             "Vsp sp 0 dc {vicm} ac 0.5", "Vsn sn 0 dc {vicm} ac 0.5 180",
+             SOLVER_OPTIONS, "Vsp sp 0 dc {vicm} ac 0.5", "Vsn sn 0 dc {vicm} ac 0.5 180",
              f".include {os.path.join(BENCHES, 'filter.inc')}", ".control", f"save {OFFSET_NODES}"]
     for setting in SETTINGS:
-        fragment = "snr.inc" if setting in NOISE_SETTINGS else "trim.inc"
-        lines += ["setplot const", f"echo \"model_setting = {setting}\"", f"let target = {setting}e6",
-                  f".include {os.path.join(BENCHES, fragment)}", "setplot const"]
+        lines += ["setplot const", f"echo \"model_setting = {setting}\"", f"let target = {setting}e6"]
 
-        # The summary argument 1 gives every device's density in the spectral plot, the one
+        # Switch to Sparse for the noise settings, since ngspice's .noise refuses KLU. The
+        # summary argument 1 gives every device's density in the spectral plot, the one
         # before the integrated plot that the analysis leaves current.
         if setting in NOISE_SETTINGS:
-            lines += ["if trim_found", "let spectra_stop = 2 * trim_edge", "save all",
+            lines += ["option sparse", f".include {os.path.join(BENCHES, 'snr.inc')}", "setplot const",
+                      "if trim_found", "let spectra_stop = 2 * trim_edge", "save all",
                       f"noise v(outp,outn) vsp {SPECTRA_SWEEP} $&spectra_stop 1", "setplot previous",
                       "set filetype=binary", f"write spectra{setting}.raw", "destroy $curplot", "end",
-                      "setplot const"]
+                      "setplot const", "option klu"]
+        else:
+            lines += [f".include {os.path.join(BENCHES, 'trim.inc')}", "setplot const"]
         lines += [f"save {OFFSET_NODES}"]
 
         # output offset at both ends of the trim code and at its middle, for the trim step
@@ -719,27 +744,12 @@ def measure(paths, corner, vdd):
     log = run(folder, "filter", filter_deck(paths))
     settings = settings_from(log)
 
-    # section responses at every code and vc
-    for stage in SECTIONS:
-        run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} at every code and vc",
-                                              ac_body(stage, grid, vdd)))
-    middle = settings[CURVE_MIDDLE]
-    for stage in ("vi", "buf"):
-        run(folder, f"ac_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} response", fixed_ac_body(
-            stage, int(middle["trim_code"]), middle["trim_vc_v"], vdd)))
-
-    # quasi-static transfers, and the gains that refer the whole filter's noise
-    for stage, setting in ramp_runs():
-        figures = settings[setting]
-        name = f"ramp_{stage}_{setting}"
-        run(folder, name, stage_deck(paths, stage, f"{CELLS[stage]} transfer at the {setting} MHz setting",
-                                     ramp_body(name, int(figures["trim_code"]), figures["trim_vc_v"], vdd),
-                                     ramp_source(stage)))
+    # Run each stage's analyses in one deck, since every run reads the kit's models again.
     noise_points = [(str(setting), int(settings[setting]["trim_code"]), settings[setting]["trim_vc_v"],
                      1e6 * settings[setting]["trim_edge_mhz"]) for setting in NOISE_SETTINGS]
-    for stage in ENTRIES:
-        run(folder, f"gain_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} gain at the noise settings",
-                                                gain_body(stage, noise_points, vdd)))
+    for stage in STAGES:
+        run(folder, f"stage_{stage}", stage_deck(paths, stage, f"{CELLS[stage]} responses, transfers and gains",
+                                                 stage_body(stage, grid, settings, noise_points, vdd)))
     simulated = time.perf_counter() - started
 
     # fits
