@@ -4,6 +4,9 @@ Brivel PRBS7 through the whole filter at the 40 MHz setting
 .include prbs7.inc
 .include filter.inc
 
+* KLU solver
+.option klu
+
 * Gear's integration, because the trapezoidal rule stopped the record at an input edge
 * with a time step too small on the trim pins' source branch (near 2.18 us at tt), once
 * the trim DAC was in.
@@ -13,7 +16,7 @@ Brivel PRBS7 through the whole filter at the 40 MHz setting
 * Test branch currents to 100 pA in place of 1 pA. The static trim pins' sources feed
 * only gate capacitance, about 0.1 nA at the input edge near 2.21 us at ff_cold, and once
 * the step shrank there that current never settled to 1 pA, so the record stopped. The
-* tran line's 0.1 ns limit sets the step elsewhere.
+* tran line's 0.2 ns limit sets the step elsewhere.
 .option abstol=1e-10
 
 .control
@@ -22,8 +25,12 @@ let target = 40e6
 .include trim.inc
 
 if trim_found
-  * run 300 ns of settling and two whole patterns
-  tran 0.05n 2.85u 0 0.1n
+  * run 300 ns of settling and one whole pattern
+  * One pattern holds every run of bits that the eye reads, and the settled output
+  * repeats from pattern to pattern, so a second one adds nothing. At tt and ss_hot
+  * the eye of the second pattern alone was within 0.001 points of the first's. A
+  * step limit of 0.1 ns, on the Sparse solver, read 0.06 to 0.08 points more.
+  tran 0.05n 1.58u 0 0.2n
   let eye_out = v(outp) - v(outn)
   let eye_peak = vecmax(abs(eye_out))
   echo "eye_peak_v = $&eye_peak"

@@ -7,10 +7,9 @@
 
 if trim_found
   * run the tone
-  * The step is held to 0.2 ns for harmonics near -60 dB. Halving it at tt (25 MHz
-  * setting) moved thd_db by 0.001 dB and the fifth harmonic, at -67 dB, by 0.1 dB,
-  * and left the even harmonics, which cancel, below -119 dB.
-  tran 0.2n 1.2u 400n 0.2n
+  * The step is held to 0.4 ns. Halving it, on the Sparse solver, moved thd_db by
+  * at most 0.011 dB at tt and ss_hot at both settings.
+  tran 0.4n 1.2u 400n 0.4n
   linearize
 
   * drop the repeated end point so the record spans exactly four periods

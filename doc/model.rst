@@ -154,9 +154,9 @@ doc/model_records.md.
 Run time
 --------
 
-The func bench's record (2.85 us of 100 MBd PRBS7 at the tt 40 MHz setting,
-code 2, vc = 1.534 V) was run once on each, on one core of the same machine,
-with the tt parameters of ``make records``.
+A record of 2.85 us of 100 MBd PRBS7 at the tt 40 MHz setting (code 2,
+vc = 1.534 V) was run once on each, on one core of the same machine, with the tt
+parameters of ``make records``.
 
 =====================================  ==========
 Run                                    Wall time
