@@ -27,9 +27,9 @@ let target = 40e6
 if trim_found
   * run 300 ns of settling and one whole pattern
   * One pattern holds every run of bits that the eye reads, and the settled output
-  * repeats from pattern to pattern, so a second one adds nothing. At tt and ss_hot
-  * the eye of the second pattern alone was within 0.001 points of the first's. A
-  * step limit of 0.1 ns, on the Sparse solver, read 0.06 to 0.08 points more.
+  * repeats from pattern to pattern, so a second one adds nothing. At tt, ss_hot and
+  * ff_cold the eye of the second pattern alone was within 0.001 points of the
+  * first's. Halving the step limit raised the eye by 0.07 points at tt.
   tran 0.05n 1.58u 0 0.2n
   let eye_out = v(outp) - v(outn)
   let eye_peak = vecmax(abs(eye_out))

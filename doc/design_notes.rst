@@ -1286,28 +1286,34 @@ Bench run time
 
 The func, thd25 and thd50 benches solve with KLU in place of Sparse 1.3, and their
 transient step limits are doubled, to 0.2 ns for func and 0.4 ns for thd. The func
-bench's record holds one PRBS7 pattern after the 300 ns of settling in place of
-two. Once settled, the output repeats from pattern to pattern, so the eye of one
-pattern is that of both. On records of two patterns the first pattern alone read
-within 0.001 points of both at tt and ss_hot. The trim search and the figures' definitions
-are unchanged.
+bench's record holds one PRBS7 pattern after the 300 ns of settling in place of two.
+Once settled, the output repeats from pattern to pattern, so the eye of one pattern
+is that of both. On records of two patterns the first pattern alone read within
+0.001 points of both at tt, ss_hot and ff_cold. The trim search and the figures'
+definitions are unchanged.
 
 Each bench ran on a core of its own (``signoff sim signoff/brivel.toml BENCH
 --corner CORNER -j 1``, B1 extracted) on a shared machine, with another bench on a
 second core.
 
-=====  ======  =============  ============  ===========  ==========
-Bench  Corner  Figure before  Figure after  Time before  Time after
-=====  ======  =============  ============  ===========  ==========
-func   tt      69.819 %       69.737 %      956 s        295 s
-func   ss_hot  69.955 %       69.892 %      1007 s       305 s
-thd25  tt      -46.198 dB     -46.194 dB    272 s        139 s
-thd25  ss_hot  -41.424 dB     -41.421 dB    309 s        151 s
-thd50  tt      -46.525 dB     -46.535 dB    341 s        162 s
-thd50  ss_hot  -40.400 dB     -40.411 dB    361 s        177 s
-=====  ======  =============  ============  ===========  ==========
+=====  =======  =============  ============  ===========  ==========
+Bench  Corner   Figure before  Figure after  Time before  Time after
+=====  =======  =============  ============  ===========  ==========
+func   tt       69.819 %       69.737 %      956 s        295 s
+func   ss_hot   69.955 %       69.892 %      1007 s       305 s
+func   ff_cold  69.347 %       69.275 %      906 s        257 s
+thd25  tt       -46.198 dB     -46.194 dB    272 s        139 s
+thd25  ss_hot   -41.424 dB     -41.421 dB    309 s        151 s
+thd50  tt       -46.525 dB     -46.535 dB    341 s        162 s
+thd50  ss_hot   -40.400 dB     -40.411 dB    361 s        177 s
+=====  =======  =============  ============  ===========  ==========
 
-At ff_cold the func bench now reads 69.275 % in 257 s.
+With the code and vc held at tt, KLU alone left thd_25 unchanged to 0.0001 dB and
+took the transient from 181 to 136 s. The doubled step moved thd_25 by 0.002 dB and
+the eye by 0.07 points. The same runs read the eye 0.07 to 0.08 points and thd_25
+0.09 dB off the benches. Their operating point, found without the trim search's
+analyses before it, differs by up to 34 mV at weakly held nodes, such as the switch
+nodes of B2's and B3's capacitor units and nodes of the trim DAC.
 
 The snr benches stay on Sparse 1.3, because ngspice 45 runs no noise analysis
 with KLU.
