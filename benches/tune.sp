@@ -5,6 +5,11 @@ Vsp sp 0 dc {vicm} ac 0.5
 Vsn sn 0 dc {vicm} ac 0.5 180
 .include filter.inc
 
+* Go straight to gmin stepping. Every operating point of this filter needs it anyway,
+* and each of the bench's AC analyses starts with one. Keep the Sparse solver, because
+* KLU, though faster, moved the edge at vc = vdd by 0.06% at ff_hot.
+.option noopiter
+
 .control
 save outp outn xdut.va xdut.xvi.xp xdut.xvi.xn xdut.i1p xdut.i1n xdut.i2p xdut.i2n
 + xdut.i3p xdut.i3n xdut.i4p xdut.i4n xdut.i5p xdut.i5n xdut.xs1.zp xdut.xs1.zn
@@ -74,7 +79,14 @@ let floor_gain = tune_gain_40 - 3
 let vc_floor_v = floor_vc
 echo "vc_floor_v = $&vc_floor_v"
 
-* edges at the floor and at vc = vdd
+* tuning law and range of every code
+* Seven points from the floor to vdd. The edge must rise with vc at every code,
+* because a tuning loop steers by the sign of the error. The first and last points
+* give the code's edges at the floor and at vc = vdd.
+setplot const
+let law_points = 7
+let law_step_min = 1000
+let law_edge = 0
 let tune_low_prev = 0
 let tune_overlap = 1000
 let tune_edge_low = 1e12
@@ -84,20 +96,39 @@ let tune_low = 0
 let code = 0
 while code < 8
   .include code.inc
-  let vc_high = @vdd[dc]
-  alter @vvc[dc] = $&vc_high
-  ac dec 100 1k 1g
-  .include edge.inc
-  let const.tune_high = edge_cross
-  destroy $curplot
-  setplot const
-  alter @vvc[dc] = $&vc_floor_v
-  ac dec 100 1k 1g
-  .include edge.inc
-  let const.tune_low = edge_cross
-  destroy $curplot
-  setplot const
+  let law_prev = 0
+  let law_index = 0
+  while law_index < law_points
+    let law_vc = vc_floor_v + (@vdd[dc] - vc_floor_v) * law_index / (law_points - 1)
+    alter @vvc[dc] = $&law_vc
+    ac dec 100 1k 1g
+    .include edge.inc
+    let const.law_edge = edge_cross
+    destroy $curplot
+    setplot const
+    let law_mhz = law_edge / 1e6
+    echo "code{$&code}_vc{$&law_index}_v = $&law_vc"
+    echo "code{$&code}_vc{$&law_index}_mhz = $&law_mhz"
+    if law_index = 0
+      let tune_low = law_edge
+    end
+    if law_index = law_points - 1
+      let tune_high = law_edge
+    end
+    if law_index > 0
+      let law_step = -1000
+      if law_prev > 0
+        let law_step = 100 * (law_edge - law_prev) / law_prev
+      end
+      if law_step < law_step_min
+        let law_step_min = law_step
+      end
+    end
+    let law_prev = law_edge
+    let law_index = law_index + 1
+  end
 
+  * edges at the floor and at vc = vdd
   let low_mhz = tune_low / 1e6
   let high_mhz = tune_high / 1e6
   echo "code{$&code}_low_mhz = $&low_mhz"
@@ -122,44 +153,6 @@ while code < 8
   else
     echo "tune: code $&code has no working edge"
     let tune_overlap = -1000
-  end
-  let code = code + 1
-end
-
-* tuning law of every code
-* Seven points from the floor to vdd. The edge must rise with vc at every code,
-* because a tuning loop steers by the sign of the error.
-setplot const
-let law_points = 7
-let law_step_min = 1000
-let law_edge = 0
-let code = 0
-while code < 8
-  .include code.inc
-  let law_prev = 0
-  let law_index = 0
-  while law_index < law_points
-    let law_vc = vc_floor_v + (@vdd[dc] - vc_floor_v) * law_index / (law_points - 1)
-    alter @vvc[dc] = $&law_vc
-    ac dec 100 1k 1g
-    .include edge.inc
-    let const.law_edge = edge_cross
-    destroy $curplot
-    setplot const
-    let law_mhz = law_edge / 1e6
-    echo "code{$&code}_vc{$&law_index}_v = $&law_vc"
-    echo "code{$&code}_vc{$&law_index}_mhz = $&law_mhz"
-    if law_index > 0
-      let law_step = -1000
-      if law_prev > 0
-        let law_step = 100 * (law_edge - law_prev) / law_prev
-      end
-      if law_step < law_step_min
-        let law_step_min = law_step
-      end
-    end
-    let law_prev = law_edge
-    let law_index = law_index + 1
   end
   let code = code + 1
 end
