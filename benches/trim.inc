@@ -42,6 +42,7 @@ let trim_headroom = 1
 let trim_pick_low = 1
 let trim_pick_high = 7
 let trim_pick_stage = 0
+let code = 0
 if $?trim_code_fixed
   let const.trim_code = $trim_code_fixed
   let const.trim_limit = @vdd[dc]
