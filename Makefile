@@ -108,7 +108,7 @@ mismatch: gds
 	$(PYTHON) scripts/mismatch.py --edge build/mismatch/edge/spec/mc40 --nodes build/mismatch/nodes/spec/op \
 		--command "make mismatch MISMATCH_SAMPLES=$(MISMATCH_SAMPLES)" --output doc/mismatch.md
 
-# Outside CI: the func bench's PRBS7 record in each mismatch sample at tt, at the mid trim
+# Outside CI: a 2.85 us PRBS7 record in each mismatch sample at tt, at the mid trim
 # code and trimmed, with the eye about 0 V written to doc/eye_mismatch.md (about 70
 # CPU-minutes for 30 samples)
 eye-mismatch: gds

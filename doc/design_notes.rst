@@ -1281,39 +1281,73 @@ Each miss was then taken alone on that revision, with single benches
 The first three changes are in the circuits. Their whole sign-off together is the
 next run to make.
 
-Bench run time
---------------
+Sign-off run time
+-----------------
 
-The func, thd25 and thd50 benches solve with KLU in place of Sparse 1.3, and their
-transient step limits are doubled, to 0.2 ns for func and 0.4 ns for thd. The func
-bench's record holds one PRBS7 pattern after the 300 ns of settling in place of two.
-Once settled, the output repeats from pattern to pattern, so the eye of one pattern
-is that of both. On records of two patterns the first pattern alone read within
-0.001 points of both at tt, ss_hot and ff_cold. The trim search and the figures'
-definitions are unchanged.
+CI stopped at its limit of 120 minutes on the circuits before va was lowered. The
+spec part of ``signoff run signoff/brivel.toml`` took 6021 s there, and the model
+bench ran out of its 30 minutes at three corners. In the last whole run on 8 cores
+here the benches took 45,800 core-seconds, so the run would take over four hours
+on 2 cores. Two thirds of it went to five benches: model (9000 s over its five
+corners), offset (6700 s over 30 samples), tune (5700 s), func (5700 s) and
+trim_dac (3700 s).
 
-Each bench ran on a core of its own (``signoff sim signoff/brivel.toml BENCH
---corner CORNER -j 1``, B1 extracted) on a shared machine, with another bench on a
-second core.
+The held range code, the trim DAC and the trimmed offset are sweeps of 128 codes,
+two temperatures and 30 mismatch samples, so their rows moved to their own
+configuration, signoff/sweeps/brivel_sweeps.toml, which ``make sweeps`` runs
+outside CI. The other benches compute the same figures with less work:
 
-=====  =======  =============  ============  ===========  ==========
-Bench  Corner   Figure before  Figure after  Time before  Time after
-=====  =======  =============  ============  ===========  ==========
-func   tt       69.819 %       69.737 %      956 s        295 s
-func   ss_hot   69.955 %       69.892 %      1007 s       305 s
-func   ff_cold  69.347 %       69.275 %      906 s        257 s
-thd25  tt       -46.198 dB     -46.194 dB    272 s        139 s
-thd25  ss_hot   -41.424 dB     -41.421 dB    309 s        151 s
-thd50  tt       -46.525 dB     -46.535 dB    341 s        162 s
-thd50  ss_hot   -40.400 dB     -40.411 dB    361 s        177 s
-=====  =======  =============  ============  ===========  ==========
+- The range-code pick halves the codes from 1 to 7 and tries code 0 last, and the
+  vc search steps by interpolating the edge against vc, falling back to halving the
+  bracket. The stop rule stays at 0.1% of the target. A trim takes about 6 AC
+  analyses in place of 10 to 16. A first version of the search left the range code
+  undefined when a bench fixes the code, so gdcodes failed at tt with "no
+  assignment found". The code is now defined before the pick.
+- The tune bench reads each code's edges at the floor and at vdd from the first and
+  last points of its tuning law, which ran at the same vc, in place of 16 more AC
+  analyses.
+- Every operating point of the whole filter failed ngspice's plain Newton try and
+  was found by gmin stepping, so every bench now goes straight to it
+  (``.option noopiter``).
+- The model bench solves with KLU in place of Sparse 1.3, except for its noise
+  analyses, and runs each stage's analyses in one deck, 6 ngspice runs in place of 24.
+- The func, thd25 and thd50 benches solve with KLU, and their transient step limits
+  are doubled, to 0.2 ns for func and 0.4 ns for thd. The func bench's record holds
+  one PRBS7 pattern after the 300 ns of settling in place of two. Once settled, the
+  output repeats from pattern to pattern, so the eye of one pattern is that of both.
+  On records of two patterns the first pattern alone read within 0.001 points of
+  both at tt, ss_hot and ff_cold.
 
-With the code and vc held at tt, KLU alone left thd_25 unchanged to 0.0001 dB and
-took the transient from 181 to 136 s. The doubled step moved thd_25 by 0.002 dB and
-the eye by 0.07 points. The same runs read the eye 0.07 to 0.08 points and thd_25
-0.09 dB off the benches. Their operating point, found without the trim search's
-analyses before it, differs by up to 34 mV at weakly held nodes, such as the switch
-nodes of B2's and B3's capacitor units and nodes of the trim DAC.
+Each bench below ran alone on its own core (``signoff sim signoff/brivel.toml
+BENCH --corner CORNER -j 1``, B1 extracted) on a machine with every core busy.
 
-The snr benches stay on Sparse 1.3, because ngspice 45 runs no noise analysis
-with KLU.
+=====  =======  ==================  =============  ============  ===========  ==========
+Bench  Corner   Figure              Before         After         Time before  Time after
+=====  =======  ==================  =============  ============  ===========  ==========
+tune   tt       edge_high_mhz       81.9536        81.9536       989 s        620 s
+tune   ff_hot   edge_high_mhz       80.7159        80.7159       991 s        639 s
+gd40   tt       gd_dev_pct          3.6928 %       3.6816 %      154 s        99 s
+gd40   ff_hot   gd_dev_pct          6.8735 %       6.8871 %      173 s        98 s
+model  tt       edge_err_pct        0.5721 %       0.5721 %      2030 s       1377 s
+model  ff_hot   edge_err_pct        1.50 %         1.44 %        1958 s       1147 s
+func   tt       eye_pct             69.819 %       69.737 %      956 s        295 s
+func   ss_hot   eye_pct             69.955 %       69.892 %      1007 s       305 s
+func   ff_cold  eye_pct             69.347 %       69.275 %      906 s        257 s
+thd25  tt       thd_db              -46.198 dB     -46.194 dB    272 s        139 s
+thd25  ss_hot   thd_db              -41.424 dB     -41.421 dB    309 s        151 s
+thd50  tt       thd_db              -46.525 dB     -46.535 dB    341 s        162 s
+thd50  ss_hot   thd_db              -40.400 dB     -40.411 dB    361 s        177 s
+=====  =======  ==================  =============  ============  ===========  ==========
+
+The tune bench's edges, tuning law, overlaps and working floor read the same to
+every printed digit, and its gains moved by at most 0.002 dB. Its trims stop
+elsewhere within the 0.1% rule, so its trim readouts moved by up to 0.13%. The
+model bench at tt wrote the same figures and the same model tables. At ff_hot a few
+section analyses of B3 at codes 1 to 3 and one of S1 settled on an operating point
+that differs under KLU, and 22 of 1369 fitted numbers moved by more than 0.1%, the
+largest a zero term by 2.4%. Those nodes are held weakly, such as the switch nodes of
+the open capacitor units, so their operating point follows the solver. KLU moved the
+tune bench's edges at ff_hot by up to 0.062% for the same reason, so the tune bench
+keeps Sparse 1.3. With the code and vc held at tt, KLU alone left thd_25 unchanged
+to 0.0001 dB, and the doubled step moved it by 0.002 dB and the eye by 0.07 points.
+ngspice 45 runs no noise analysis with KLU, so the snr benches stay on Sparse 1.3.

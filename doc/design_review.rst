@@ -276,10 +276,15 @@ a cost with no row at stake.
    * - K5
      - The PRBS eye in each of 30 mismatch samples costs about 70 CPU-minutes.
      - risks CI time
-     - The trim and its residual come from DC operating points in CI, and the eye about 0 V under mismatch is a make target whose results are recorded.
+     - The trim, its residual and the eye about 0 V under mismatch are make targets whose results are recorded (``make sweeps``, ``make eye-mismatch``).
      - ``make eye-mismatch``, doc/eye_mismatch.md.
    * - L1
      - At vc = 0.9 V the triode devices were off, and no signal passed below 1.2 to 1.3 V.
      - blocks the vc range
      - va at 0.28 V, triode bodies on vtb in an isolated p-well.
      - gain_vc09 at every corner.
+   * - L2
+     - CI stopped at its 120-minute limit, and the whole sign-off took 45,800 core-seconds, over four hours on 2 cores.
+     - blocks every landing
+     - The held code, the trim DAC and the trimmed offset run in ``make sweeps``. The trim search interpolates, tune drops repeated analyses, and model, func and thd solve with KLU (design notes, "Sign-off run time").
+     - CI run time; ``make sweeps``.

@@ -143,7 +143,8 @@ eye62m5_pct, eye125_pct  PRBS7 eye over 40 patterns with noise, at the 25 and
 trim_step_mv             output step of one trim code; trim0_model_mv and
                          trim127_model_mv beside the transistors' at the ends
                          of the code, and trim_err_mv the larger difference
-func_record_model_s      the model's run time for the func bench's record
+func_record_model_s      the model's run time for a 2.85 us record of 100 MBd
+                         PRBS7
 =======================  =====================================================
 
 It also writes model_edges.txt, model_levels.txt and model_eyes.txt in its run

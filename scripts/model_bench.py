@@ -882,7 +882,7 @@ def measure(paths, corner, vdd):
     write_table(os.path.join(folder, "model_eyes.txt"), f"Model PRBS7 eye at {corner}",
                 ["setting_mhz", "rate_mbd", "patterns", "eye_pct", "eye_noiseless_pct"], eye_rows)
 
-    # the func bench's record (2.85 us of 100 MBd PRBS7) on the model, for its run time
+    # a 2.85 us record of 100 MBd PRBS7 on the model, for its run time
     record_started = time.perf_counter()
     figures = settings[40]
     model.record("func", int(figures["trim_code"]), figures["trim_vc_v"], "prbs", 2.85e-6,
