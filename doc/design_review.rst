@@ -277,7 +277,7 @@ a cost with no row at stake.
      - The PRBS eye in each of 30 mismatch samples costs about 70 CPU-minutes.
      - risks CI time
      - The trim, its residual and the eye about 0 V under mismatch are make targets whose results are recorded (``make sweeps``, ``make eye-mismatch``).
-     - ``make eye-mismatch``, doc/eye_mismatch.md.
+     - ``make sweeps``; ``make eye-mismatch``, doc/eye_mismatch.md.
    * - L1
      - At vc = 0.9 V the triode devices were off, and no signal passed below 1.2 to 1.3 V.
      - blocks the vc range
