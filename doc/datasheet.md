@@ -291,7 +291,7 @@ in signoff/pending, with their figures, and the others are limits of use.
 
 - B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
   -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
-  ss_hot and ff_hot. The drawn amplifier's devices and wiring add phase lag. B1's
+  tt, ss_hot and ff_hot. The drawn amplifier's devices and wiring add phase lag. B1's
   qp holds its band at every code and corner, and the whole filter meets every row.
 - B1 exceeds three allowances of the error budget in doc/error_budget.rst: the
   amplifier's excess phase at the top of the range, the output capacitance at

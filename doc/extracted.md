@@ -105,3 +105,4 @@ corners (qp band 0.886 to 1.040, fp band 83 to 101 MHz):
 | the same, attempt 3 (C2 base 10.81 um) | 0.858 to 0.954 | 93.7 to 107.8 |
 | the same, attempt 4: C1 21.49 um, C2 base 7.0 um (E2) | 0.951 to 0.992 | 95.0 to 105.4 |
 | va at 0.28 V, B1 at wo = 48, triode row on vtb in an isolated p-well, 200 kohm Z paths (drawn) | 0.912 to 1.005 | 97.95 to 107.97 |
+| the same, switched units C1 20.30 um and C2 15.05 um apart from the base units (signoff run signoff/brivel_bq1.toml in CI) | 0.912 to 0.958 | 99.05 to 107.91 |
