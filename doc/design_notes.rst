@@ -1278,8 +1278,15 @@ Each miss was then taken alone on that revision, with single benches
 - The model bench takes 23 minutes at tt on one core on that revision and 22 minutes
   on the present circuits, so its miss came from eight benches sharing eight cores.
 
-The first three changes are in the circuits. Their whole sign-off together is the
-next run to make.
+The first three changes are in the circuits, and with them the revision meets every
+row (``signoff run signoff/brivel.toml`` in CI, with the bench changes of "Sign-off
+run time", B1 extracted): gain_vc09 2.69 dB (ff_hot), group_delay 6.89% (ff_hot),
+bq1_qp_code7 0.981 and bq1_qp_code0 0.902 (tt), thd_25 -41.42 dB and thd_50
+-40.40 dB (ss_hot), snr_50 45.35 dB (ss_hot), function 67.5% (ff_hot), edge_high
+60.99 MHz (ss_hot), power 22.40 mW and output_cm 0.569 to 0.880 V. ``make sweeps``
+met its rows too: trim_range 168.7 mV (ss_cold), a trim step of 2.67 to 2.83 mV,
+offset_trimmed 2.79 mV and offset_drift 6.29 mV over 30 samples, and
+temperature_hold 0.081% (ss_cold) with no code step.
 
 Sign-off run time
 -----------------

@@ -226,7 +226,7 @@ a cost with no row at stake.
    * - J1
      - 30 mismatch samples at tt gave a differential output offset of 36 mV sigma and 72 mV largest at vc = vdd, against about 180 mV peak of output, while the slicer decides at 0 V and the eye was read about its own centre with no mismatch.
      - blocks the application, no row of the specification
-     - An offset-binary current DAC at the buffer's inputs (circuits/brivel_trim.spice) on the static pins trim0 to trim6, about 2.8 mV a code and at least 169 mV either way from the mid code at every corner. The integrator bisects it once on the slicer's decision.
+     - An offset-binary current DAC at the buffer's inputs (circuits/brivel_trim.spice) on the static pins trim0 to trim6, about 2.7 to 2.8 mV a code and at least 168 mV either way from the mid code at every corner. The integrator bisects it once on the slicer's decision.
      - offset_trimmed and offset_drift (offset bench, 30 samples at tt); trim_range, trim_step and trim_monotonic at every corner (trim_dac bench); both in ``make sweeps``, outside CI; the eye about 0 V of ``make eye-mismatch``, doc/eye_mismatch.md.
    * - J2
      - S1, B2, B3 and the V-I converter carry 20 fF estimated wire loads where the drawn B1 extracts about 265 fF of fixed wiring each on Z and A.
@@ -271,7 +271,7 @@ a cost with no row at stake.
    * - K4
      - Five magnitude bits of 5 mV reach only 155 mV, and the offset grows with vc, so a held code may drift by 10 to 15 mV.
      - blocks the trim's range and step
-     - Seven pins, offset binary, 2.7 to 2.9 mV a code. The drift is read at the vc that the held range code needs at -20 and 85 C.
+     - Seven pins, offset binary, 2.7 to 2.8 mV a code. The drift is read at the vc that the held range code needs at -20 and 85 C.
      - trim_range and trim_step at every corner; offset_drift.
    * - K5
      - The PRBS eye in each of 30 mismatch samples costs about 70 CPU-minutes.

@@ -238,16 +238,17 @@ code (row offset_drift below), so temperature alone needs no new trim.
 
 | Figure | Value | Run |
 |---|---|---|
-| Trim range from the mid code | at least 169.7 mV either way (ss_hot) | trim_dac bench, five corners |
-| Trim step | 2.68 to 2.88 mV, monotonic | trim_dac bench, five corners |
-| Output offset at the mid code | 26.1 mV sigma, 71.9 mV largest | offset bench, 30 mismatch samples at tt |
-| Residual after the trim (offset_trimmed, at most 5 mV) | 2.66 mV largest | offset bench |
-| Residual at -20 and 85 C with the code held (offset_drift, at most 15 mV) | 7.05 mV largest | offset bench |
+| Trim range from the mid code | at least 168.7 mV either way (ss_cold) | trim_dac bench, five corners |
+| Trim step | 2.67 to 2.83 mV, monotonic | trim_dac bench, five corners |
+| Output offset at the mid code | 29.5 mV sigma, 61.0 mV largest | offset bench, 30 mismatch samples at tt |
+| Residual after the trim (offset_trimmed, at most 5 mV) | 2.79 mV largest | offset bench |
+| Residual at -20 and 85 C with the code held (offset_drift, at most 15 mV) | 6.29 mV largest | offset bench |
 | Eye opening about 0 V, 100 MBd PRBS7, mid code | 25.0% smallest, 66.2% median, first 12 samples | `make eye-mismatch`, 30 samples at tt |
 | Eye opening about 0 V, trimmed | 67.5% smallest, 70.1% median, first 12 samples | `make eye-mismatch` |
 
-Every figure comes from the whole filter with B1 extracted and the other blocks
-as schematics, at the tt 40 MHz setting's range code and vc. doc/eye_mismatch.md
+The trim and offset figures come from the last `make sweeps`. Every figure comes
+from the whole filter with B1 extracted and the other blocks as schematics, at the
+tt 40 MHz setting's range code and vc. doc/eye_mismatch.md
 gives every sample. The trim adds under 1% of the output noise power (noise
 bench at tt, design notes, Output offset trim).
 
