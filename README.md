@@ -83,48 +83,38 @@ doc/datasheet.md gives the typical figures, the conditions and the curves.
 <!-- electrical table begin -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 11.52 MHz | ff_hot | extracted B1 | met |
-| edge_high | at least 50 MHz | 61.48 MHz | ss_hot | extracted B1 | met |
-| edge_high_60 | at least 60 MHz | 61.48 MHz | ss_hot | extracted B1 | met (stretch) |
-| group_delay | at most 10 % | 3.772 % | ff_hot | extracted B1 | met |
-| thd_25 | at most -40 dB | -45.08 dB | ff_cold | extracted B1 | met |
-| thd_50 | at most -40 dB | -46.44 dB | ss_cold | extracted B1 | met |
-| snr_25 | at least 42 dB | 46.64 dB | ss_cold | extracted B1 | met |
-| snr_50 | at least 42 dB | 44.74 dB | ss_cold | extracted B1 | met |
-| atten_25 | at least 30 dB | 43.01 dB | ss_cold | extracted B1 | met |
-| atten_50 | at least 30 dB | 43.27 dB | ss_cold | extracted B1 | met |
-| edge_sigma | at most 0.03 | 0.01849 | tt, sigma/mean of 30 samples | extracted B1 | met |
-| power | at most 40 mW | 22.01 mW | tt | extracted B1 | met |
-| function_tt | at least 60 % | 71.49 % | tt | extracted B1 | met |
-| function | at least 60 % | 69.69 % | ff_hot | extracted B1 | met |
-| stability | at most 10 % | 3.795 % | ff_cold | extracted B1 | met |
-| model_edge | at most 4 % | 0.835 % | ff_hot | model | met |
-| model_snr_48 | at least 48 dB | 49.24 dB | ss_hot | model | met (stretch) |
-| bq1_qp | 0.886 to 1.04 | 0.9922 | ff_hot | extracted B1 | met |
-| bq1_qp_code0 | 0.886 to 1.04 | 0.9493 | tt | extracted B1 | met |
-| bq1_qp_code7 | 0.886 to 1.04 | 1.001 | tt | extracted B1 | met |
-| stability_25 | at most 10 % | 1.137 % | ff_hot | extracted B1 | met |
-| output_cm | 0.55 to 0.9 V | 0.8852 V | ff_hot | extracted B1 | met |
-| output_cm_vc09 | 0.55 to 0.9 V | 0.5598 V | ss_cold | extracted B1 | met |
-| tuning_monotonic | at least 0 % | 5.17 % | ff_cold | extracted B1 | met |
-| gain_spread | at most 2 dB | 0.7165 dB | tt | extracted B1 | met |
-| code_overlap | at least 15 % | 35.86 % | ff_hot | extracted B1 | met |
-| group_delay_code0 | at most 10 % | 0.5996 % | tt | extracted B1 | met |
-| group_delay_code7 | at most 10 % | 3.64 % | tt | extracted B1 | met |
-| mc40_setting | at most 3 % | 0.2647 % | tt | extracted B1 | met |
-| startup | at most 3 % | 1.694 % | ss_hot | extracted B1 | met |
-| model_noise | at most 1 dB | 0.2007 dB | ss_cold | model | met |
-| temperature_hold | at most 0.5 % | 0.09922 % | ff_hot | extracted B1 | met |
-| temperature_hold_steps | at most 0 | 0 | tt | extracted B1 | met |
-| trim_range | at least 160 mV | 169.7 mV | ss_hot | extracted B1 | met |
-| trim_step | at most 5 mV | 2.88 mV | ff_cold | extracted B1 | met |
-| trim_monotonic | at least 0 mV | 2.684 mV | ss_hot | extracted B1 | met |
-| trim_output_cm_code0 | 0.55 to 0.9 V | 0.8842 V | ff_hot | extracted B1 | met |
-| trim_output_cm_code127 | 0.55 to 0.9 V | 0.8841 V | ff_hot | extracted B1 | met |
-| trim_output_cm_vc09_code0 | 0.55 to 0.9 V | 0.5591 V | ss_cold | extracted B1 | met |
-| trim_output_cm_vc09_code127 | 0.55 to 0.9 V | 0.5591 V | ss_cold | extracted B1 | met |
-| offset_trimmed | at most 5 mV | 2.662 mV | tt sample 10 | extracted B1 | met |
-| offset_drift | at most 15 mV | 7.054 mV | tt sample 12 | extracted B1 | met |
+| edge_low | at most 25 MHz | 9.857 MHz | ff_cold | extracted B1 | met |
+| edge_high | at least 50 MHz | 60.98 MHz | ss_hot | extracted B1 | met |
+| edge_high_60 | at least 60 MHz | 60.98 MHz | ss_hot | extracted B1 | met (stretch) |
+| group_delay | at most 10 % | 6.887 % | ff_hot | extracted B1 | met |
+| thd_25 | at most -40 dB | -41.42 dB | ss_hot | extracted B1 | met |
+| thd_50 | at most -40 dB | -40.39 dB | ss_hot | extracted B1 | met |
+| snr_25 | at least 42 dB | 47.88 dB | ss_hot | extracted B1 | met |
+| snr_50 | at least 42 dB | 45.35 dB | ss_hot | extracted B1 | met |
+| atten_25 | at least 30 dB | 48.37 dB | ss_cold | extracted B1 | met |
+| atten_50 | at least 30 dB | 48.55 dB | ss_cold | extracted B1 | met |
+| edge_sigma | at most 0.03 | 0.0133 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | at most 40 mW | 22.39 mW | tt | extracted B1 | met |
+| function_tt | at least 60 % | 69.67 % | tt | extracted B1 | met |
+| function | at least 60 % | 67.54 % | ff_hot | extracted B1 | met |
+| stability | at most 10 % | 4.062 % | ff_hot | extracted B1 | met |
+| model_edge | at most 4 % | 1.437 % | ff_hot | model | met |
+| model_snr_48 | at least 48 dB | 46.14 dB | ss_hot | model | unmet (stretch) |
+| bq1_qp | 0.886 to 1.04 | 0.9114 | ss_hot | extracted B1 | met |
+| bq1_qp_code0 | 0.886 to 1.04 | 0.9023 | tt | extracted B1 | met |
+| bq1_qp_code7 | 0.886 to 1.04 | 0.9809 | tt | extracted B1 | met |
+| stability_25 | at most 10 % | 2.37 % | ff_hot | extracted B1 | met |
+| gain_vc09 | at most 3 dB | 2.694 dB | ff_hot | extracted B1 | met |
+| output_cm | 0.55 to 0.9 V | 0.5689 V | ss_cold | extracted B1 | met |
+| output_cm_vc09 | 0.55 to 0.9 V | 0.5683 V | ss_cold | extracted B1 | met |
+| tuning_monotonic | at least 0 % | 3.099 % | ff_cold | extracted B1 | met |
+| gain_spread | at most 2 dB | 0.1938 dB | ss_cold | extracted B1 | met |
+| code_overlap | at least 15 % | 52.69 % | ss_hot | extracted B1 | met |
+| group_delay_code0 | at most 10 % | 3.905 % | tt | extracted B1 | met |
+| group_delay_code7 | at most 10 % | 2.422 % | tt | extracted B1 | met |
+| mc40_setting | at most 3 % | 0.08375 % | tt | extracted B1 | met |
+| startup | at most 3 % | 2.492 % | ss_hot | extracted B1 | met |
+| model_noise | at most 1 dB | 0.2975 dB | ss_hot | model | met |
 <!-- electrical table end -->
 
 The rows of the held range code, the trim DAC and the trimmed offset under
