@@ -288,3 +288,8 @@ a cost with no row at stake.
      - blocks every landing
      - The held code, the trim DAC and the trimmed offset run in ``make sweeps``. The trim search interpolates, tune drops repeated analyses, and model, func and thd solve with KLU (design notes, "Sign-off run time").
      - CI run time; ``make sweeps``.
+   * - L3
+     - The documents said a held code never steps, yet its headroom covers temperature only, and a code picked cold at 1.89 V can fail hot at 1.71 V.
+     - misleads a user
+     - Datasheet and README state the condition, with an operating-conditions row and a known limit.
+     - none; documents only.

@@ -56,11 +56,12 @@ straight from its pin.
 You pick the code, and vc tunes within it. The benches use one rule for every
 setting: the largest code whose edge at vc = vdd - 0.1 V reaches the target edge
 times a headroom set by the die temperature at the pick, 1.35 at -20 C falling
-linearly to 1 at 85 C, or code 0 with vc up to vdd, searched from code 7 down,
-then a bisection of vc. A code picked this way at any temperature from -20 to
-85 C holds its setting over that whole range with vc alone (rows
-temperature_hold and temperature_hold_steps), so a link sets the code once and
-never steps it in traffic. The pick needs a reading of the die temperature.
+linearly to 1 at 85 C, or code 0 with vc up to vdd, then a search of vc to 0.1%
+of the target. A code picked this way at any temperature from -20 to 85 C holds
+its setting over that whole range with vc alone at the supply of the pick (rows
+temperature_hold and temperature_hold_steps), so a link sets the code once while
+vdd stays there and picks again after vdd moves. The pick needs a reading of the
+die temperature.
 Adjacent codes overlap by more than 35% at every corner, so every edge from 25
 to 50 MHz is reached.
 

@@ -88,6 +88,7 @@ schematic meets.
 | range0 to range2 | 0 V or vdd, changed only while the filter may settle |
 | trim0 to trim6 | 0 V or vdd, through up to 1 kohm, changed only while the filter may settle |
 | Die temperature at the code pick | read by the integrator, for the headroom of the code rule |
+| vdd after the code pick | as at the pick, or pick again |
 
 The five corners of every figure below pair the transistors with the passives that
 hurt the same rows: tt at 1.8 V and 27 C, ss with high resistors and capacitors
@@ -206,9 +207,12 @@ Pick the code with the rule that every bench uses: the largest code whose edge a
 vc = vdd - 0.1 V reaches your target times a headroom h, or code 0 when none
 does, then set vc. The headroom follows the die temperature T at the pick,
 h = 1 + 0.35 (85 - T) / 105 with T in C, from 1.35 at -20 C to 1 at 85 C. A code
-picked this way holds its setting from -20 to 85 C with vc alone (rows
-temperature_hold and temperature_hold_steps), so you set it once at power-up and
-never step it in traffic. A fixed headroom with no temperature reading does not
+picked this way holds its setting from -20 to 85 C with vc alone, at the supply of
+the pick (rows temperature_hold and temperature_hold_steps), so you set it once at
+power-up and never step it in traffic while vdd stays there. After vdd moves, pick
+the code again, because the top of every code falls with vdd and the headroom covers
+temperature only. A code picked cold at 1.89 V can fail to reach its setting hot at
+1.71 V. A fixed headroom with no temperature reading does not
 work, because it picks too small a code when hot (thd25 fell to -37.1 dB at
 ss_hot). How far the temperature reading may be off before a held code runs out
 of vc was not measured. The edge rises with vc at every code and corner (row
@@ -307,6 +311,8 @@ in signoff/pending, with their figures, and the others are limits of use.
 - The model's SNR at 1% THD reads 46.14 dB at ss_hot against the stretch goal of
   48 dB (model_snr_48), because the distortion at ss_hot lies close to the thd_50
   limit. The stretch row gates nothing.
+- A held range code covers temperature at the supply of the pick, not a later change
+  of vdd (Range codes and tuning).
 - The range code rule needs the die temperature at the pick. The error that the
   reading may have before a held code runs out of vc was not measured.
 - The offset trim is found at one temperature and drifts with it (Output offset
