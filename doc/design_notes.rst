@@ -1361,3 +1361,9 @@ tune bench's edges at ff_hot by up to 0.062% for the same reason, so the tune be
 keeps Sparse 1.3. With the code and vc held at tt, KLU alone left thd_25 unchanged
 to 0.0001 dB, and the doubled step moved it by 0.002 dB and the eye by 0.07 points.
 ngspice 45 runs no noise analysis with KLU, so the snr benches stay on Sparse 1.3.
+
+CI on a clean copy took 3027 s on six cores of this machine (``taskset -c 2-7
+.ci/run``, spec part 2832 s, faults 114 s), while two more runs shared it. On two
+cores (``taskset -c 0,1``, the other six busy) the spec part alone took 7091 s, so
+CI there still takes about 130 minutes, against 90. The model and tune benches and
+the trim searches of the other benches take most of what is left.
