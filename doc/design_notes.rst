@@ -1283,10 +1283,10 @@ row (``signoff run signoff/brivel.toml`` in CI, with the bench changes of "Sign-
 run time", B1 extracted): gain_vc09 2.69 dB (ff_hot), group_delay 6.89% (ff_hot),
 bq1_qp_code7 0.981 and bq1_qp_code0 0.902 (tt), thd_25 -41.42 dB and thd_50
 -40.40 dB (ss_hot), snr_50 45.35 dB (ss_hot), function 67.5% (ff_hot), edge_high
-60.99 MHz (ss_hot), power 22.40 mW and output_cm 0.569 to 0.880 V. ``make sweeps``,
-run once before the trim search of "Sign-off run time" changed, met its rows too: trim_range 168.7 mV (ss_cold), a trim step of 2.67 to 2.83 mV,
+60.99 MHz (ss_hot), power 22.40 mW and output_cm 0.569 to 0.880 V. ``make sweeps``
+(SIGNOFF PASS on signoff/sweeps/brivel_sweeps.toml) met its rows too: trim_range 168.7 mV (ss_cold), a trim step of 2.67 to 2.83 mV,
 offset_trimmed 2.79 mV and offset_drift 6.29 mV over 30 samples, and
-temperature_hold 0.081% (ss_cold) with no code step. The stretch row model_snr_48,
+temperature_hold 0.087% (ff_hot) with no code step. The stretch row model_snr_48,
 SNR at 1% THD on the model, fell to 46.14 dB at ss_hot against 48 dB, because the
 model takes the transistors' distortion and thd_50 there now lies 0.4 dB inside its
 limit.

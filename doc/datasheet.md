@@ -156,7 +156,7 @@ codes and of the trimmed offset over 30 mismatch samples take too long for CI.
 <!-- sweeps table begin -->
 | Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |
 |---|---|---|---|---|---|---|---|
-| temperature_hold | The 25 and 50 MHz settings, code picked at the corner's temperature and held at the other end of -20 to 85 C (both ends from tt), edge reached with vc from the working floor to vdd against the target, worst of the ends | at most 0.5 % | 0.0655 % | 0.08056 % | ss_cold | extracted B1 | met |
+| temperature_hold | The 25 and 50 MHz settings, code picked at the corner's temperature and held at the other end of -20 to 85 C (both ends from tt), edge reached with vc from the working floor to vdd against the target, worst of the ends | at most 0.5 % | 0.04408 % | 0.0872 % | ff_hot | extracted B1 | met |
 | temperature_hold_steps | Code steps that the settings of temperature_hold need at the other end, so that a link never steps the code in traffic | at most 0 | 0 | 0 | tt | extracted B1 | met |
 | trim_range | Output offset trim at the tt 40 MHz setting's code and vc, the smaller of the two reaches from the mid code (64) to code 0 and to code 127, about 4.5 sigma of the untrimmed offset | at least 160 mV | 175.1 mV | 168.7 mV | ss_cold | extracted B1 | met |
 | trim_step | Largest output step between adjacent trim codes, which bounds the residual offset after the trim | at most 5 mV | 2.786 mV | 2.83 mV | ff_cold | extracted B1 | met |
