@@ -5,10 +5,8 @@ Vsp sp 0 dc {vicm} ac 0.5
 Vsn sn 0 dc {vicm} ac 0.5 180
 .include filter.inc
 
-* Go straight to gmin stepping. Every operating point of this filter needs it anyway,
-* and each of the bench's AC analyses starts with one. Keep the Sparse solver, because
-* KLU, though faster, moved the edge at vc = vdd by 0.06% at ff_hot.
-.option noopiter
+* Keep the Sparse solver, because KLU, though faster, moved the edge at vc = vdd by
+* 0.06% at ff_hot.
 
 .control
 save outp outn xdut.va xdut.xvi.xp xdut.xvi.xn xdut.i1p xdut.i1n xdut.i2p xdut.i2n

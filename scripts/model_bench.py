@@ -47,10 +47,11 @@ TRIM_FIGURES = tuple(f"trim{code}_mv" for code in TRIM_CODES)
 OFFSET_NODES = "outp outn xdut.i5p xdut.i5n xdut.va"
 
 SECTION_SWEEP = "ac dec 40 100k 2g"
-# Skip the plain Newton try, which fails at every operating point of these decks before
-# gmin stepping finds it. KLU solves the whole filter about twice as fast as Sparse, and
-# the two options move the responses by parts in 1e8. The noise settings go back to Sparse.
-SOLVER_OPTIONS = ".option klu noopiter"
+# KLU solves the whole filter about twice as fast as Sparse. Most responses agree to parts
+# in 1e8, but where a weakly held node (the switch node of an open capacitor unit) settles
+# elsewhere a section's response can move by a few percent (B3 at ff_hot). The noise
+# settings go back to Sparse.
+SOLVER_OPTIONS = ".option klu"
 GAIN_SWEEP = "dec 50 10k 1g"
 NOISE_START = 10e3
 # the whole filter's noise by device, one density for every device and part
