@@ -62,7 +62,7 @@ plots: $(PLOTS)/python gds
 test:
 	$(PYTHON) tests/run.py
 
-$(GDS): layout/brivel_bq1.tcl circuits/brivel_bq1.spice
+$(GDS): layout/brivel_bq1.tcl circuits/brivel_bq1.spice circuits/brivel_amp.spice circuits/brivel_sk.spice
 	@test -n "$(PDK_ROOT)" -a -f "$(MAGICRC)" || { echo "layout: PDK_ROOT does not hold sky130A's magicrc" >&2; exit 1; }
 	@mkdir -p build/gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/brivel_bq1.tcl > build/gds/brivel_bq1.log 2>&1 \
@@ -130,8 +130,9 @@ budget:
 	exit $$status
 
 # Outside CI: each block's shortest bench at the crossings, written to doc/crossings.md
+CROSSINGS_JOBS ?= 2
 crossings: gds
-	$(PYTHON) scripts/crossings.py --output doc/crossings.md
+	$(PYTHON) scripts/crossings.py --output doc/crossings.md --jobs $(CROSSINGS_JOBS)
 
 # Outside CI: the held range code, the trim DAC and the trimmed offset under mismatch,
 # judged by signoff on their own configuration (about 220 CPU-minutes); the datasheet's

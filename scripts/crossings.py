@@ -44,8 +44,19 @@ TITLES = {
 OP_BLOCKS = ("vi", "s1", "b1", "b2", "b3", "buf", "bias")
 OP_ENDS = (("vc09", "vc = 0.9 V"), ("vcdd", "vc = vdd"))
 VDS_MARGIN = 0.05
-VA_RANGE = (0.40, 0.50)
+VA_RANGE = (0.23, 0.33)
+VTB_OVER_VA_MAX = 0.38
 OUT_CM_RANGE = (0.55, 0.90)
+
+# Distortion at the ends of the input common-mode range: every corner and crossing
+# whose input common mode is not its own, and the typical corner at every end of the
+# supply and temperature ranges
+ENDS_BENCHES = ("thd25", "thd50")
+ENDS_STEP = "thd_ends"
+TT_STEP = "thd_tt"
+TT_CORNER = "tt"
+VICM_ENDS = (0.35, 0.55)
+VICM_ALL = (0.35, 0.45, 0.55)
 
 # The code bench picks the range code at these corners and holds it at the hot end.
 CODE_BENCH = "codetemp"
@@ -114,18 +125,54 @@ def limit_rows(config, root):
 
 # Runs
 
-def command(config, bench, corners, runs):
+def command(config, bench, corners, runs, jobs):
     # B1's device margins need the names of its schematic, which its extraction lacks
     netlists = ["--schematic"] if bench == "op" else []
     return ["signoff", "sim", config, bench, "--corner", ",".join(corners),
-            "-j", str(JOBS), *netlists, "--out", f"{runs}/{bench}"]
+            "-j", str(jobs), *netlists, "--out", f"{runs}/{bench}"]
 
 
-def plan(config, root, runs):
+def value_list(values):
+    return ",".join(f"{value:g}" for value in values)
+
+
+def ends_plan(config, root):
+    """The runs of the distortion benches at the input common-mode ends.
+
+    Returns, for each of the two steps, its corners, its --at options and the runs
+    that it makes as (corner, {parameter: value}).
+    """
+    tree = read_tree(config, root)
+    own = {entry["name"]: entry for entry in tree[0].get("corner", [])}
+    spec = [entry for table in tree[1:] for entry in table.get("corner", [])]
+    if TT_CORNER not in [entry["name"] for entry in spec]:
+        raise CrossingError(f"{config} reaches no corner {TT_CORNER}")
+    corners = [entry["name"] for entry in spec]
+    corners += [name for name, entry in own.items() if "vicm" not in entry.get("params", {})]
+    supplies = (min(entry["vdd"] for entry in spec), max(entry["vdd"] for entry in spec))
+    temperatures = (min(entry["temp"] for entry in spec), max(entry["temp"] for entry in spec))
+    ends = [(corner, {"vicm": vicm}) for corner in corners for vicm in VICM_ENDS]
+    typical = [(TT_CORNER, {"vdd": vdd, "temp": temp, "vicm": vicm})
+               for vdd in supplies for temp in temperatures for vicm in VICM_ALL]
+    return {
+        ENDS_STEP: (corners, [["--at", f"vicm={value_list(VICM_ENDS)}"]], ends),
+        TT_STEP: ([TT_CORNER], [["--at", f"vdd={value_list(supplies)}"],
+                                ["--at", f"temp={value_list(temperatures)}"],
+                                ["--at", f"vicm={value_list(VICM_ALL)}"]], typical),
+    }
+
+
+def plan(config, root, runs, jobs):
     crossings, _ = corner_table(config, root)
-    steps = [(bench, crossings) for bench in BENCHES]
-    steps.append((CODE_BENCH, list(CODE_CORNERS)))
-    return [(bench, corners, command(config, bench, corners, runs)) for bench, corners in steps]
+    steps = [(bench, crossings, command(config, bench, crossings, runs, jobs)) for bench in BENCHES]
+    steps.append((CODE_BENCH, list(CODE_CORNERS),
+                  command(config, CODE_BENCH, list(CODE_CORNERS), runs, jobs)))
+    for step, (corners, options, _) in ends_plan(config, root).items():
+        words = ["signoff", "sim", config, *ENDS_BENCHES, "--corner", ",".join(corners)]
+        words += [word for option in options for word in option]
+        words += ["-j", str(jobs), "--out", f"{runs}/{step}"]
+        steps.append((step, corners, words))
+    return steps
 
 
 def run_all(steps, root, runs):
@@ -204,7 +251,7 @@ def op_names():
     names = []
     for end, _ in OP_ENDS:
         names += [f"{block}_vds_margin_v_{end}" for block in OP_BLOCKS]
-        names += [f"va_v_{end}", f"out_cm_v_{end}"]
+        names += [f"va_v_{end}", f"vtb_over_va_v_{end}", f"out_cm_v_{end}"]
     return names
 
 
@@ -231,6 +278,69 @@ def read_runs(runs, crossings):
         path = log_path(runs, CODE_BENCH, corner)
         print(f"crossings: reading {path}")
         logs[CODE_BENCH, corner] = read_log(path, code_names())
+    return logs
+
+
+# Runs at the input common-mode ends
+
+ENDS_FIGURES = [("trim_code", "{:.0f}"), ("trim_vc_v", "{:.3f}"), ("thd_db", "{:.1f}")]
+AT_NAMES = ("temp", "vdd", "vicm")
+AT_PAIR = re.compile(r"(temp|vdd|vicm)_(-?[0-9]+(?:\.[0-9]+)?)")
+SUMMARY_AT = re.compile(r"^(\w+) (\S+)((?: (?:temp|vdd|vicm)=\S+)+): (.*)$")
+
+
+def at_key(values):
+    """A run's parameters as a key that ignores their order and the form of each number."""
+    return tuple(sorted((name, round(float(value), 6)) for name, value in values.items()))
+
+
+def run_folders(path, corners):
+    """The run folders of one bench, by (corner, parameters)."""
+    try:
+        names = os.listdir(path)
+    except OSError as error:
+        raise CrossingError(f"cannot read {path}: {error.strerror}")
+    found = {}
+    for name in names:
+        for corner in corners:
+            rest = name[len(corner) + 1:] if name.startswith(corner + "_") else ""
+            pairs = AT_PAIR.findall(rest)
+            if pairs and "_".join(f"{key}_{value}" for key, value in pairs) == rest:
+                found[corner, at_key(dict(pairs))] = os.path.join(path, name)
+    return found
+
+
+def read_ends(runs, step, expected):
+    """Every figure of the step's runs, keyed by (bench, corner, parameters)."""
+    path = os.path.join(runs, f"{step}.txt")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise CrossingError(f"cannot read {path}: {error.strerror}")
+    reported = {}
+    for line in lines:
+        match = SUMMARY_AT.match(line)
+        if match and match.group(1) in ENDS_BENCHES:
+            values = dict(pair.split("=", 1) for pair in match.group(3).split())
+            reported[match.group(1), match.group(2), at_key(values)] = match.group(4)
+    corners = sorted({corner for corner, _ in expected}, key=len, reverse=True)
+    logs = {}
+    for bench in ENDS_BENCHES:
+        folders = run_folders(os.path.join(runs, step, "spec", bench), corners)
+        for corner, values in expected:
+            key = at_key(values)
+            words = " ".join(f"{name}={values[name]:g}" for name in AT_NAMES if name in values)
+            summary = reported.get((bench, corner, key))
+            if summary is None:
+                raise CrossingError(f"{path} reports no run of {bench} at {corner} {words}")
+            if not re.match(r"\w+=", summary):
+                raise CrossingError(f"{bench} at {corner} {words} failed: {summary[:300]}")
+            if (corner, key) not in folders:
+                raise CrossingError(f"{runs}/{step} holds no run folder of {bench} at {corner} {words}")
+            log = os.path.join(folders[corner, key], "run.log")
+            print(f"crossings: reading {log}")
+            logs[bench, corner, key] = read_log(log, [name for name, _ in ENDS_FIGURES])
     return logs
 
 
@@ -295,9 +405,10 @@ def op_section(crossings, logs, misses):
     for _, words in OP_ENDS:
         header += [f"Least Vds - Vdsat, {words} (mV)", "Block"]
     for _, words in OP_ENDS:
-        header += [f"va, {words} (V)", f"Output common mode, {words} (V)"]
+        header += [f"va, {words} (V)", f"vtb - va, {words} (V)", f"Output common mode, {words} (V)"]
     limit_row = ["Limit"] + [f"at least {1000 * VDS_MARGIN:g}", ""] * len(OP_ENDS)
     limit_row += [limit_text(*VA_RANGE, form="{:.2f}"),
+                  limit_text(None, VTB_OVER_VA_MAX, form="{:.2f}"),
                   limit_text(*OUT_CM_RANGE, form="{:.2f}")] * len(OP_ENDS)
     lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|",
              "| " + " | ".join(limit_row) + " |"]
@@ -314,6 +425,7 @@ def op_section(crossings, logs, misses):
                                    f"{1000 * value:.1f} mV", f"at least {1000 * VDS_MARGIN:g} mV"))
         for end, words in OP_ENDS:
             for figure, bounds, title in ((f"va_v_{end}", VA_RANGE, "va"),
+                                          (f"vtb_over_va_v_{end}", (None, VTB_OVER_VA_MAX), "vtb - va"),
                                           (f"out_cm_v_{end}", OUT_CM_RANGE, "output common mode")):
                 value = figures[figure]
                 missed = margin(value, *bounds) < 0
@@ -390,6 +502,7 @@ def limited_figures(logs, rows):
     for end, words in OP_ENDS:
         judged.append((f"Least Vds - Vdsat, {words}", least_margin(end)))
         judged.append((f"va, {words}", level(f"va_v_{end}", VA_RANGE)))
+        judged.append((f"vtb - va, {words}", level(f"vtb_over_va_v_{end}", (None, VTB_OVER_VA_MAX))))
         judged.append((f"Output common mode, {words}", level(f"out_cm_v_{end}", OUT_CM_RANGE)))
     for bench, figures in BENCHES.items():
         limits = bench_limits(bench, rows)
@@ -456,7 +569,54 @@ def code_section(every, logs, misses):
     return lines
 
 
-def document(config, runs, steps, crossings, every, logs, rows):
+def ends_section(plans, every, ends_logs, rows, misses):
+    limits = {bench: bench_limits_of(bench, "thd_db", rows) for bench in ENDS_BENCHES}
+    header = ["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives", "Input common mode (V)"]
+    for bench in ENDS_BENCHES:
+        header += [f"{bench} code", f"{bench} vc (V)", f"{bench} THD (dB)"]
+    limit_row = ["Limit", "", "", "", "", ""]
+    for bench in ENDS_BENCHES:
+        low, high, _ = limits[bench]
+        limit_row += ["", "", limit_text(low, high)]
+    lines = ["| " + " | ".join(header) + " |", "|---" * len(header) + "|",
+             "| " + " | ".join(limit_row) + " |"]
+    for step in (ENDS_STEP, TT_STEP):
+        for corner, values in plans[step][2]:
+            entry = dict(every[corner])
+            entry.update({name: values[name] for name in ("vdd", "temp") if name in values})
+            entry["params"] = dict(entry.get("params", {}), vicm=values["vicm"])
+            described = describe(entry)
+            cells = [corner] + described
+            where = f"{corner}, {described[1]} V, {described[2]} C, vicm {described[4]} V"
+            for bench in ENDS_BENCHES:
+                figures, reason = ends_logs[bench, corner, at_key(values)]
+                low, high, row = limits[bench]
+                for name, form in ENDS_FIGURES:
+                    value = figures[name]
+                    missed = False
+                    if name == "thd_db":
+                        room = margin(value, low, high)
+                        missed = room is None or room < 0
+                        if missed:
+                            shown = "none" if value is None else form.format(value)
+                            misses.append((bench, f"thd_db ({row})", where,
+                                           shown + (f" ({reason})" if value is None else ""),
+                                           limit_text(low, high)))
+                    cells.append(cell(value, form, missed))
+            lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def bench_limits_of(bench, name, rows):
+    found = rows.get(f"{bench}.{name}", [])
+    if not found:
+        raise CrossingError(f"no row limits {bench}.{name}")
+    low = max((row[1] for row in found if row[1] is not None), default=None)
+    high = min((row[2] for row in found if row[2] is not None), default=None)
+    return low, high, ", ".join(row[0] for row in found)
+
+
+def document(config, runs, steps, crossings, every, logs, rows, plans, ends_logs):
     commands = {bench: " ".join(words) for bench, _, words in steps}
     misses = []
     text = [
@@ -490,7 +650,8 @@ def document(config, runs, steps, crossings, every, logs, rows):
         "",
         "## Running the crossings",
         "",
-        "`make crossings` runs every command below, two simulations at a time, and writes "
+        "`make crossings` runs every command below, two simulations at a time unless "
+        "CROSSINGS_JOBS says otherwise, and writes "
         f"this page from the logs under {runs}/. A figure that misses a limit is in bold, and "
         "every miss is listed at the end. To run one bench at one crossing while you work, "
         "give the crossing alone to `--corner` and use `-j 1`, for example "
@@ -500,7 +661,8 @@ def document(config, runs, steps, crossings, every, logs, rows):
         "signoff/brivel.toml. The power row is stated at tt alone, and it is applied here at "
         "every crossing as a guide. The operating point is judged as in the operating-point "
         f"table: every saturated device keeps {1000 * VDS_MARGIN:g} mV of Vds - Vdsat, va lies "
-        f"within {limit_text(*VA_RANGE, 'V', '{:.2f}')} and the output common mode within "
+        f"within {limit_text(*VA_RANGE, 'V', '{:.2f}')}, vtb at most "
+        f"{VTB_OVER_VA_MAX:.2f} V above va and the output common mode within "
         f"{limit_text(*OUT_CM_RANGE, 'V', '{:.2f}')}.",
         "",
     ]
@@ -539,6 +701,23 @@ def document(config, runs, steps, crossings, every, logs, rows):
     ]
     text += code_section(every, logs, misses) + [""]
 
+    text += [
+        "## Distortion at the input common-mode ends",
+        "",
+        f"`{commands[ENDS_STEP]}`",
+        "",
+        f"`{commands[TT_STEP]}`",
+        "",
+        "The thd25 and thd50 benches run at both ends of the input common-mode range, "
+        f"{VICM_ENDS[0]:.2f} and {VICM_ENDS[-1]:.2f} V, at every corner of the specification and at "
+        "every crossing above whose common mode is not its own, and with typical transistors "
+        "and passives at each end of the supply and temperature ranges, where the code rule's "
+        "headroom and the supply together set the code. Each bench picks the code and vc by "
+        "the code rule, as in the sign-off.",
+        "",
+    ]
+    text += ends_section(plans, every, ends_logs, rows, misses) + [""]
+
     text += ["## Misses", ""]
     if misses:
         text += ["No circuit was changed for these. Each stands until the circuits are revised "
@@ -557,10 +736,11 @@ def main(argv=None):
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--no-run", action="store_true", help="read the runs already in --runs")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time")
     options = parser.parse_args(argv)
 
     try:
-        steps = plan(options.config, options.root, options.runs)
+        steps = plan(options.config, options.root, options.runs, options.jobs)
         if not options.no_run:
             started = time.monotonic()
             run_all(steps, options.root, options.runs)
@@ -568,7 +748,12 @@ def main(argv=None):
         crossings, every = corner_table(options.config, options.root)
         rows = limit_rows(options.config, options.root)
         logs = read_runs(os.path.join(options.root, options.runs), crossings)
-        text, misses = document(options.config, options.runs, steps, crossings, every, logs, rows)
+        plans = ends_plan(options.config, options.root)
+        ends_logs = {}
+        for step, (_, _, expected) in plans.items():
+            ends_logs.update(read_ends(os.path.join(options.root, options.runs), step, expected))
+        text, misses = document(options.config, options.runs, steps, crossings, every, logs, rows,
+                                plans, ends_logs)
     except CrossingError as error:
         print(f"crossings: error: {error}", file=sys.stderr)
         return 2

@@ -23,7 +23,7 @@ def op_figures(**changes):
     figures = {}
     for end in ("vc09", "vcdd"):
         figures.update({f"{block}_vds_margin_v_{end}": 0.1 for block in BLOCKS})
-        figures.update({f"va_v_{end}": 0.45, f"out_cm_v_{end}": 0.7})
+        figures.update({f"va_v_{end}": 0.28, f"vtb_over_va_v_{end}": 0.33, f"out_cm_v_{end}": 0.7})
     figures.update(changes)
     return figures
 
@@ -43,8 +43,8 @@ RUNS = {
         "ss_hv": op_figures(b1_vds_margin_v_vc09=0.040, s1_vds_margin_v_vc09=0.060,
                             buf_vds_margin_v_vcdd=0.070),
         "ss_rclow_lv": op_figures(s1_vds_margin_v_vc09=0.045, b1_vds_margin_v_vc09=0.055,
-                                  va_v_vc09=0.39, out_cm_v_vcdd=0.55),
-        "ss_rclow_hv": op_figures(out_cm_v_vc09=0.91),
+                                  va_v_vc09=0.22, out_cm_v_vcdd=0.55),
+        "ss_rclow_hv": op_figures(out_cm_v_vc09=0.91, vtb_over_va_v_vcdd=0.39),
     },
     "tune": {
         "ss_hv": {"edge_low_mhz": 20, "edge_high_mhz": 55, "overlap_min_pct": 18, "gain_spread_db": 1},
@@ -77,6 +77,48 @@ RUNS = {
 }
 
 
+# Runs at the input common-mode ends: (step, bench, corner, parameters, THD in dB or None)
+ENDS_CORNERS = ["ss_cold", "ff_cold", "tt", "ss_hv", "ss_rclow_lv"]
+TT_RUNS = [{"vdd": vdd, "temp": temp, "vicm": vicm}
+           for vdd in (1.71, 1.89) for temp in (-20, 27) for vicm in (0.35, 0.45, 0.55)]
+
+
+def end_thd(step, bench, corner, values):
+    if (step, bench, corner, values.get("vicm")) == ("thd_ends", "thd25", "ff_cold", 0.55):
+        return -39.2
+    if (step, bench, corner, values.get("vicm")) == ("thd_ends", "thd50", "ss_hv", 0.35):
+        return None
+    if step == "thd_tt" and bench == "thd50" and values == {"vdd": 1.71, "temp": -20, "vicm": 0.55}:
+        return -39.9
+    return -45.0
+
+
+def end_runs():
+    runs = [("thd_ends", corner, {"vicm": vicm}) for corner in ENDS_CORNERS for vicm in (0.35, 0.55)]
+    runs += [("thd_tt", "tt", values) for values in TT_RUNS]
+    return runs
+
+
+def write_end_runs(folder):
+    summaries = {}
+    for step, corner, values in end_runs():
+        for bench in ("thd25", "thd50"):
+            pairs = sorted((name, float(value)) for name, value in values.items())
+            name = corner + "".join(f"_{key}_{value}" for key, value in pairs)
+            path = os.path.join(folder, step, "spec", bench, name)
+            os.makedirs(path)
+            thd = end_thd(step, bench, corner, values)
+            lines = ["trim_code = 1", "trim_vc_v = 1.3"]
+            lines += [f"thd_db = {thd}"] if thd is not None else [TRIM_FAILED]
+            with open(os.path.join(path, "run.log"), "w") as handle:
+                handle.write("\n".join(lines + [END]) + "\n")
+            words = " ".join(f"{key}={value}" for key, value in pairs)
+            summaries.setdefault(step, []).append(f"{bench} {corner} {words}: trim_code=1")
+    for step, lines in summaries.items():
+        with open(os.path.join(folder, f"{step}.txt"), "w") as handle:
+            handle.write("\n".join(lines + ["Not a sign-off."]) + "\n")
+
+
 def write_runs(folder):
     for bench, corners in RUNS.items():
         summary = []
@@ -100,6 +142,7 @@ def write_runs(folder):
             summary.append(f"{bench} {corner}: edge_ref=4.9, trim_code=2")
         with open(os.path.join(folder, f"{bench}.txt"), "w") as handle:
             handle.write("\n".join(summary + ["Not a sign-off."]) + "\n")
+    write_end_runs(folder)
 
 
 def run_main(folder):
@@ -162,8 +205,10 @@ class KnownPage(Fixture):
 
     def test_levels_against_both_limits(self):
         rows = self.tables["Operating point (op)"]
-        self.assertEqual(rows["ss_rclow_lv"][0][4:], ["**0.390**", "0.700", "0.450", "0.550"])
-        self.assertEqual(rows["ss_rclow_hv"][0][4:], ["0.450", "**0.910**", "0.450", "0.700"])
+        self.assertEqual(rows["ss_rclow_lv"][0][4:],
+                         ["**0.220**", "0.330", "0.700", "0.280", "0.330", "0.550"])
+        self.assertEqual(rows["ss_rclow_hv"][0][4:],
+                         ["0.280", "0.330", "**0.910**", "0.280", "**0.390**", "0.700"])
 
     def test_row_limits_both_ways(self):
         tune = self.tables["Tuning range (tune)"]
@@ -211,8 +256,38 @@ class KnownPage(Fixture):
     def test_every_miss_listed(self):
         misses = self.tables["Misses"]
         counts = {bench: len(rows) for bench, rows in misses.items() if bench not in ("Bench", "---")}
-        self.assertEqual(counts, {"op": 4, "tune": 2, "thd25": 2, "gd40": 1, "bq1": 2, "codetemp": 2})
-        self.assertIn("with 13 misses", self.printed)
+        self.assertEqual(counts, {"op": 5, "tune": 2, "thd25": 3, "thd50": 2, "gd40": 1, "bq1": 2,
+                                  "codetemp": 2})
+        self.assertIn("with 17 misses", self.printed)
+
+    def test_common_mode_ends(self):
+        rows = self.tables["Distortion at the input common-mode ends"]
+        self.assertEqual(rows["Limit"][0], ["", "", "", "", "", "", "", "at most -40", "", "",
+                                            "at most -40"])
+        self.assertEqual([row[:5] for row in rows["ff_cold"]],
+                         [["ff", "1.89", "-20", "low", "0.35"], ["ff", "1.89", "-20", "low", "0.55"]])
+        self.assertEqual(rows["ff_cold"][1][5:], ["1", "1.300", "**-39.2**", "1", "1.300", "-45.0"])
+        self.assertEqual(rows["ss_hv"][0][5:], ["1", "1.300", "-45.0", "1", "1.300", "**none**"])
+        # the typical corner at the supply and temperature ends: tt at 1.8 V and 27 C
+        # with two common modes, then the twelve end runs
+        tt = rows["tt"]
+        self.assertEqual(len(tt), 14)
+        self.assertEqual(tt[2][:5], ["tt", "1.71", "-20", "typical", "0.35"])
+        self.assertEqual(tt[4][:5] + tt[4][-1:], ["tt", "1.71", "-20", "typical", "0.55", "**-39.9**"])
+        misses = self.tables["Misses"]
+        self.assertIn(["thd_db (thd_25)", "ff_cold, 1.89 V, -20 C, vicm 0.55 V", "-39.2", "at most -40"],
+                      misses["thd25"])
+        self.assertIn(["thd_db (thd_50)", "tt, 1.71 V, -20 C, vicm 0.55 V", "-39.9", "at most -40"],
+                      misses["thd50"])
+        self.assertIn(["thd_db (thd_50)", "ss_hv, 1.89 V, 85 C, vicm 0.35 V",
+                       "none (trim: no vc from 0.9 V to vdd gives an edge of 2.5e+07 Hz)", "at most -40"],
+                      misses["thd50"])
+
+    def test_end_commands(self):
+        self.assertIn("`signoff sim crossings.toml thd25 thd50 --corner ss_cold,ff_cold,tt,ss_hv,ss_rclow_lv "
+                      "--at vicm=0.35,0.55 -j 2 --out runs/thd_ends`", self.text)
+        self.assertIn("`signoff sim crossings.toml thd25 thd50 --corner tt --at vdd=1.71,1.89 "
+                      "--at temp=-20,27 --at vicm=0.35,0.45,0.55 -j 2 --out runs/thd_tt`", self.text)
 
     def test_commands_name_every_crossing(self):
         self.assertIn("`signoff sim crossings.toml op --corner ss_hv,ss_rclow_lv,ss_rclow_hv "
@@ -271,6 +346,26 @@ class BadRuns(Fixture):
         self.edit(path, "codetemp ff_cold: edge_ref=4.9, trim_code=2",
                   "codetemp ff_cold: ngspice: Timestep too small; see run.log")
         self.assert_fails("codetemp at ff_cold failed")
+
+    def test_missing_end_run(self):
+        print("crossings: an end run without its folder")
+        shutil.rmtree(os.path.join(self.runs, "thd_tt", "spec", "thd50", "tt_temp_27.0_vdd_1.89_vicm_0.45"))
+        self.assert_fails("holds no run folder of thd50 at tt temp=27 vdd=1.89 vicm=0.45")
+
+    def test_end_run_not_reported(self):
+        path = os.path.join(self.runs, "thd_ends.txt")
+        self.edit(path, "thd25 ss_rclow_lv vicm=0.55: trim_code=1\n", "")
+        self.assert_fails("reports no run of thd25 at ss_rclow_lv vicm=0.55")
+
+    def test_failed_end_run(self):
+        path = os.path.join(self.runs, "thd_ends.txt")
+        self.edit(path, "thd50 tt vicm=0.35: trim_code=1", "thd50 tt vicm=0.35: ngspice: Timestep too small")
+        self.assert_fails("thd50 at tt vicm=0.35 failed")
+
+    def test_garbled_end_figure(self):
+        self.edit(os.path.join(self.runs, "thd_ends", "spec", "thd25", "ss_cold_vicm_0.35", "run.log"),
+                  "thd_db = -45.0", "thd_db = -45.0.1")
+        self.assert_fails("not a number")
 
     def test_missing_summary(self):
         os.remove(os.path.join(self.runs, "tune.txt"))

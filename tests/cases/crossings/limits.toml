@@ -16,6 +16,12 @@ temp = -20
 res = "low"
 cap = "low"
 
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
 [[spec]]
 name = "edge_low"
 figure = "tune.edge_low_mhz"
