@@ -50,9 +50,12 @@ XMnip ndp nip nsip vss sky130_fd_pr__nfet_01v8 w={36*wo/7} l=0.75 nf=8 ad={1.53*
 XMnin ndn nin nsin vss sky130_fd_pr__nfet_01v8 w={36*wo/7} l=0.75 nf=8 ad={1.53*wo} as={1.71*wo} pd={10.8*wo} ps={12.2*wo}
 XMnop zp nip nsop vss sky130_fd_pr__nfet_01v8 w={36*wo/7} l=0.75 nf=8 ad={1.53*wo} as={1.71*wo} pd={10.8*wo} ps={12.2*wo}
 XMnon zn nin nson vss sky130_fd_pr__nfet_01v8 w={36*wo/7} l=0.75 nf=8 ad={1.53*wo} as={1.71*wo} pd={10.8*wo} ps={12.2*wo}
-* light degeneration, about 0.04 V at alpha Ib, since more slows the mirror pole
-XRnip nsip vss vss sky130_fd_pr__res_high_po w=5.73 l={60/wo}
-XRnin nsin vss vss sky130_fd_pr__res_high_po w=5.73 l={60/wo}
-XRnop nsop vss vss sky130_fd_pr__res_high_po w=5.73 l={60/wo}
-XRnon nson vss vss sky130_fd_pr__res_high_po w=5.73 l={60/wo}
+* light degeneration, about 0.02 V at alpha Ib
+* Z swings about 60 mV on a Vds margin near 0.11 V at ss, 85 C and 1.71 V, so more
+* drop here runs the outputs out of saturation at the signal peaks. None at all lowers
+* the outputs' resistance, which costs gain at vc = 0.9 V.
+XRnip nsip vss vss sky130_fd_pr__res_high_po w=5.73 l={30/wo}
+XRnin nsin vss vss sky130_fd_pr__res_high_po w=5.73 l={30/wo}
+XRnop nsop vss vss sky130_fd_pr__res_high_po w=5.73 l={30/wo}
+XRnon nson vss vss sky130_fd_pr__res_high_po w=5.73 l={30/wo}
 .ends brivel_amp

@@ -4,18 +4,19 @@
 
 .subckt brivel_vi vdd vss inp inn op on vbn vbnc vbp vbpc va
 
-* input resistors, 1.2 kohm
-* 100 mV peak a side gives 83 uA, the current that keeps thd25 and thd50 more than
-* 3 dB inside their limits at the worst corner; Rin stays near 8% of the resistor
-XRp inp xp vss sky130_fd_pr__res_high_po w=1.41 l=4.8
-XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=4.8
+* input resistors, 1.34 kohm
+* 100 mV peak a side gives 75 uA. More current runs the NMOS mirror outputs at Z out
+* of headroom at the signal peaks at ss, hot and 1.71 V with low poly, and the third
+* harmonic grows. Rin stays near 7% of the resistor.
+XRp inp xp vss sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRn inn xn vss sky130_fd_pr__res_high_po w=1.41 l=5.5
 
-* poly sinks at X, 2.2 kohm
+* poly sinks at X, 2.4 kohm
 * X sits at va (0.28 V) below the input common mode, so each resistor carries about
-* 0.14 mA into X at 0.45 V in; these take it back out, so that the common-gate
+* 0.13 mA into X at 0.45 V in; these take it back out, so that the common-gate
 * inputs keep their current and X stays at va
-XRxp xp vss vss sky130_fd_pr__res_high_po w=1.41 l=8.64
-XRxn xn vss vss sky130_fd_pr__res_high_po w=1.41 l=8.64
+XRxp xp vss vss sky130_fd_pr__res_high_po w=1.41 l=9.615
+XRxn xn vss vss sky130_fd_pr__res_high_po w=1.41 l=9.615
 
 * amplifier
 * wo=39.6 makes up for the signal that the poly sinks take, for a passband gain near 0 dB

@@ -1367,3 +1367,100 @@ CI on a clean copy took 3027 s on six cores of this machine (``taskset -c 2-7
 cores (``taskset -c 0,1``, the other six busy) the spec part alone took 7091 s, so
 CI there still takes about 130 minutes, against 90. The model and tune benches and
 the trim searches of the other benches take most of what is left.
+
+Distortion hot at the low supply
+--------------------------------
+
+On the circuits before va was lowered, the code rule put the 50 MHz setting on
+code 0 at tt, 1.71 V and -20 C, because code 1 reached 66.2 MHz at vdd - 0.1 V
+against the 67.5 MHz that the headroom of 1.35 asks there. The setting then ran at
+vc = 1.273 V, 90 mV above code 0's working floor, and thd50 read -39.93 dB with the
+input common mode at 0.55 V. With va at 0.28 V code 1 reaches 69.7 MHz there, so
+the rule picks code 1 at vc = 1.165 V, and thd50 reads -47.23 dB (``signoff sim
+signoff/brivel.toml thd50 --corner tt --at vdd=1.71 --at temp=-20 --at
+vicm=0.45,0.55``, B1 extracted, circuits before the change below). Code 0 held at
+that corner (``trim_code_fixed``) sits at vc = 1.029 V and gives -40.15 dB, so the
+3.3% by which code 1 clears its headroom is what keeps the setting off code 0. The
+row thd_50_lv_cold holds the case in CI.
+
+The same runs at both ends of the input common mode, at every corner, at the four
+ends of supply and temperature with tt and at the crossings, found the distortion
+thinnest hot at 1.71 V, whatever the code. On the circuits before the change below
+(B1 extracted) thd50 at ss_hot read -40.76, -40.39 and -40.08 dB at 0.35, 0.45 and
+0.55 V, thd25 at tt, 85 C and 1.71 V -41.92, -41.37 and -40.91 dB, and thd25 at the
+crossing ss_rclow_lv_hot (ss transistors, low passives, 1.71 V, 85 C) -39.42, -38.96
+and -38.62 dB, a miss. thd50 there read -38.55 and -38.23 dB at 0.45 and 0.55 V on
+the schematics. At 1.89 V the same corners kept 3 to 5 dB more.
+
+The third harmonic grows in every section. At the crossing, with code 6 and vc =
+1.495 V held and every block from its schematic, the differential current of each
+amplifier gave these ratios of third harmonic to fundamental:
+
+=================  ========
+Current            HD3 (dB)
+=================  ========
+V-I output         -72.1
+S1 output          -64.8
+B1 output          -50.9
+B2 output          -45.5
+B3 output          -41.3
+Filter output      -40.1
+=================  ========
+
+The NMOS mirror outputs of the amplifiers drain into Z, which sits at va. At ss_hot
+they keep Vds 0.23 V against a Vdsat of 0.117 V, about 40 mV of it taken by their
+degeneration, while Z swings about 60 mV. va follows vdd, so the margin shrinks at
+1.71 V, and low poly raises the signal current that the V-I resistors set. With the
+same code and vc held, single levers moved the output's HD3 from -40.1 dB to -43.8 dB
+with the mirror degeneration removed, -41.4 dB with it halved, -43.2 dB with the
+mirrors twice as wide and the degeneration halved, -42.9 dB with va about 30 mV
+higher and -40.9 dB with the triode devices twice as wide and long. va was not
+raised, because the triode devices need it low at vc = 0.9 V (gain_vc09), and the
+wider mirrors would load Z and move every fitted capacitor.
+
+Three attempts were measured at the corners that bind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - thd25 at ss_rclow_lv_hot, 0.45 / 0.55 V (dB)
+     - thd50 at ss_rclow_lv_hot, 0.45 / 0.55 V (dB)
+     - Other rows
+   * - 1. V-I resistors 1.34 kohm and their poly sinks 2.4 kohm, schematics
+     - -40.68 / -40.35
+     - -40.24 / -39.92
+     - thd_50 -41.61 dB and snr_50 44.49 dB at ss_hot, against -39.83 and 45.31 dB
+       before on the schematics. Misses at 0.55 V.
+   * - 2. Mirror degeneration removed, B1 drawn again
+     - -42.75 / -42.41
+     - not run
+     - gain_vc09 3.67 dB at ff_hot against 3 dB, because the mirror outputs lose
+       resistance that shunts the signal at Z where the triode devices are several
+       kohm. snr_50 43.08 dB at ss_hot and group_delay 8.19% at ff_hot.
+   * - 3. Both, with the degeneration halved, B1 drawn again
+     - -41.94 / -41.61
+     - -42.19 / -41.86
+     - thd_50 -43.78 dB, snr_50 44.17 dB at ss_hot, gain_vc09 2.78 dB at ff_hot.
+
+Attempt 1 ran with ``signoff sim ... --schematic`` on a copy of the tree, attempts 2
+and 3 with B1 extracted from its layout built again. The third is in the circuits.
+
+With the third attempt in the circuits, the tt 40 MHz setting moved to code 2 at
+vc = 1.2598 V (gd40 at tt, B1 extracted), which benches/setting40.inc now holds.
+``signoff run signoff/brivel.toml`` (B1 extracted) met every row: thd_25 -44.88 dB
+and thd_50 -43.78 dB at ss_hot, thd_50_lv_cold -49.38 dB (code 1, vc = 1.157 V),
+snr_50 44.17 dB at ss_hot, gain_vc09 2.78 dB and group_delay 6.66% at ff_hot,
+function 67.93% at ff_hot, edge_high 62.64 MHz at ss_hot and power 22.41 mW. The
+stretch row model_snr_48 reads 46.51 dB at ss_hot. ``signoff run
+signoff/sweeps/brivel_sweeps.toml`` passed with trim_range 168.6 mV at ss_cold,
+offset_trimmed 2.51 mV and offset_drift 7.31 mV over 30 samples, and
+temperature_hold 0.093% at ss_cold. B1 alone (``signoff run
+signoff/brivel_bq1.toml``) reads bq1_fp_drawn 99.05 to 107.89 MHz, as before.
+
+Mismatch still spreads the distortion. thd25 at ss_hot over 10 mismatch samples
+(``signoff sim signoff/brivel.toml thd25 --corner ss_hot --samples 10``, B1
+extracted, trim at the mid code with no offset trim) reads -46.33 to -35.09 dB, and
+2 samples lie above -40 dB. On the circuits before the change, 5 of 10 samples did,
+the worst at -34.68 dB (schematics). The specification's THD rows are judged at the
+corners without mismatch, and this spread is listed as open.

@@ -204,92 +204,7 @@ a cost with no row at stake.
      - C1 and C2 are each an array of two rows of nine MIM units, the p and n units point-symmetric about the array's centre so that their centroids share x (and every switched group of two or four units shares its centroid too), ringed by dummy units whose plates are tied to vss. The switched units are equal; the two base units of each bank may be smaller and sit centred in their own sites at the array's middle. Each range switch sits in the column gap beside its unit, with a substrate tie beside it.
      - lvs of ``signoff run signoff/brivel_bq1.toml``; bq1_qp_code0 and bq1_qp_code7 on the extracted B1 at tt.
    * - L4
-     - The triode devices of the two halves under different gate lines or in different places see different thresholds.
-     - risks bq1_qp and thd_25
-     - R1 and R2 of both halves are one row of one-finger units, p and n interleaved, every gate on the one vc track, with dummies at the ends.
-     - lvs of ``signoff run signoff/brivel_bq1.toml``; thd25 on the extracted B1.
-   * - L5
-     - NMOS bodies far from a substrate tie debias under substrate current; two grounds that tap the substrate are shorted.
-     - minor
-     - A substrate tie runs above every NMOS row and beside every range switch, a tie ring surrounds the amplifier, and vss is the one ground: every tie reaches it.
-     - drc and lvs of ``signoff run signoff/brivel_bq1.toml``.
-   * - L6
-     - Z and A tracks that cross the whole layout load the high-impedance nodes (723 fF on A and 653 fF on Z in the first drawing).
-     - blocks bq1_qp
-     - Z and A run on metal5 trunks beside the axis, so that their tracks end at their own devices. The wiring that is left does not follow the code, so it comes out of the base units of the banks, which have a side of their own: C2's base units are 7.0 um, and every C1 unit 21.49 um (design notes, "Base units for the wiring of the drawn B1"). qp reads 0.949 and 1.001 at codes 0 and 7. The pole pair still sits higher against the -90 degree point than on the schematic, from the drawn amplifier's excess phase.
-     - bq1_fp_drawn (missed at ss_hot and ff_hot, pending) and bq1_qp_drawn of ``signoff run signoff/brivel_bq1.toml``; bq1_qp, bq1_qp_code0 and bq1_qp_code7 of ``signoff run signoff/brivel.toml``.
-   * - L7
-     - A dummy tied to a signal net is an extra device that simulates as a leak.
-     - minor
-     - The planted fault tests/faults/layout_dummy_on_op.patch ties the outer strips of the triode row's dummies to op and on.
-     - faults of ``signoff run signoff/brivel_bq1.toml``: LVS fails on the fault.
-   * - J1
-     - 30 mismatch samples at tt gave a differential output offset of 36 mV sigma and 72 mV largest at vc = vdd, against about 180 mV peak of output, while the slicer decides at 0 V and the eye was read about its own centre with no mismatch.
-     - blocks the application, no row of the specification
-     - An offset-binary current DAC at the buffer's inputs (circuits/brivel_trim.spice) on the static pins trim0 to trim6, about 2.7 to 2.8 mV a code and at least 168 mV either way from the mid code at every corner. The integrator bisects it once on the slicer's decision.
-     - offset_trimmed and offset_drift (offset bench, 30 samples at tt); trim_range, trim_step and trim_monotonic at every corner (trim_dac bench); both in ``make sweeps``, outside CI; the eye about 0 V of ``make eye-mismatch``, doc/eye_mismatch.md.
-   * - J2
-     - S1, B2, B3 and the V-I converter carry 20 fF estimated wire loads where the drawn B1 extracts about 265 fF of fixed wiring each on Z and A.
-     - risks every shape row once the rest is drawn
-     - Every block drawn and each section refitted to its own extraction. Not built yet.
-     - the next layout step, which extracts every block; not run yet.
-   * - J3
-     - B1 is 0.160 mm2 with 7% of it in active MIM plates, so the whole filter at that density would take 0.6 to 0.7 mm2.
-     - risks the product's area
-     - A compact redraw of every block and an area row on the whole macro. Not built yet.
-     - the next layout step; not run yet.
-   * - J4
-     - The edge falls 27 to 29% from -20 to 85 C at fixed vc, and the code rule left about 8% in hand, so a code picked cold had to step up to twice when hot.
-     - blocks a link that must not drop lock
-     - The code is picked with a headroom that follows the die temperature at the pick, 1.35 times the target at -20 C falling to 1 at 85 C (benches/trim.inc), so one code holds the setting from -20 to 85 C with vc alone.
-     - temperature_hold and temperature_hold_steps at every corner (hold bench, ``make sweeps``, outside CI); thd_25 and thd_50 at every corner.
-   * - J5
-     - The va divider drew about 2.2 mA (3.9 mW of 25.1 mW) to hold 150 ohm at va.
-     - minor
-     - A divider twenty times higher and an NMOS follower over a matched diode, with a sink for the level shifter's current; about 0.46 mW in all.
-     - power at tt; the supply bench at tt (no row); op at every corner.
-   * - J op table
-     - doc/op_table.md marked a 20 mV limit on the Z offsets that it missed at vc = 0.9 V at every corner (54 to 77 mV).
-     - minor
-     - The limit stands only at vc = vdd, where the triode devices are a few hundred ohms. At vc = 0.9 V they are several kohm, and those rows carry no limit and mark the largest, with the reason in the page.
-     - ``make op`` (scripts/op_table.py and its tests).
-   * - K1
-     - A sign-and-magnitude DAC sends all of its units to one input, so half of its current is common mode and moves the output common mode by about 55 to 65 mV, against 8 mV of margin at ss_cold.
-     - blocks output_cm and output_cm_vc09
-     - Offset binary. Every unit is always on and steered by a PMOS pair whose other gate sits at 2/7 of vdd, and the unit current is va over poly like the buffer's sinks, which take the DAC's constant share. The common-mode current moves by less than 0.05 uA over the code.
-     - trim_output_cm_code0, trim_output_cm_code127, trim_output_cm_vc09_code0 and trim_output_cm_vc09_code127 at every corner (trim_dac bench, ``make sweeps``, outside CI); output_cm and output_cm_vc09.
-   * - K2
-     - A va that follows vdd less would move the output common mode about 21 mV more at each supply end, and a va from ibias would add the poly corner.
-     - blocks output_cm
-     - va stays a ratio of vdd: the follower repeats the divider's level through a diode of the same type and density, so its VGS cancels.
-     - output_cm and output_cm_vc09 at every corner; the op bench at the crossings (``make crossings``); the supply bench.
-   * - K3
-     - A code that holds to 85 C is smaller at the cold end, so thd at the cold corners could fall by about 13 dB.
-     - risks thd_25 and thd_50
-     - Measured before the rule changed, with the code that 85 C needs: thd25 -45.9 dB at ss_cold and -45.6 dB at ff_cold, thd50 -46.9 and -43.9 dB (design notes, "Range code held over temperature"). A fixed headroom with no temperature read gave -37.1 dB at ss_hot and was not kept.
-     - thd25 and thd50 at every corner.
-   * - K4
-     - Five magnitude bits of 5 mV reach only 155 mV, and the offset grows with vc, so a held code may drift by 10 to 15 mV.
-     - blocks the trim's range and step
-     - Seven pins, offset binary, 2.7 to 2.8 mV a code. The drift is read at the vc that the held range code needs at -20 and 85 C.
-     - trim_range and trim_step at every corner; offset_drift.
-   * - K5
-     - The PRBS eye in each of 30 mismatch samples costs about 70 CPU-minutes.
-     - risks CI time
-     - The trim, its residual and the eye about 0 V under mismatch are make targets whose results are recorded (``make sweeps``, ``make eye-mismatch``).
-     - ``make sweeps``; ``make eye-mismatch``, doc/eye_mismatch.md.
-   * - L1
-     - At vc = 0.9 V the triode devices were off, and no signal passed below 1.2 to 1.3 V.
-     - blocks the vc range
-     - va at 0.28 V, triode bodies on vtb in an isolated p-well.
-     - gain_vc09 at every corner.
-   * - L2
-     - CI stopped at its 120-minute limit, and the whole sign-off took 45,800 core-seconds, over four hours on 2 cores.
-     - blocks every landing
-     - The held code, the trim DAC and the trimmed offset run in ``make sweeps``. The trim search interpolates, tune drops repeated analyses, and model, func and thd solve with KLU (design notes, "Sign-off run time").
-     - CI run time; ``make sweeps``.
-   * - L3
-     - The documents said a held code never steps, yet its headroom covers temperature only, and a code picked cold at 1.89 V can fail hot at 1.71 V.
-     - misleads a user
-     - Datasheet and README state the condition, with an operating-conditions row and a known limit.
-     - none; documents only.
+     - At 1.71 V the rule put 50 MHz on code 0 near its floor cold, and the mirrors at Z lacked Vds hot.
+     - risks thd_50, thd_25
+     - Code 1 reaches cold, V-I 1.34 kohm, mirror degeneration halved.
+     - thd_50_lv_cold, ``make crossings``.

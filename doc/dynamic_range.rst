@@ -10,7 +10,7 @@ gain. The range code keeps the overdrive high at every setting, so the signal
 current could be tripled over the first cut. Every figure below comes from the schematic netlists, from
 ``signoff run signoff/brivel.toml`` unless another bench is named, on the circuits with va
 near 0.45 V and the triode bodies on vss. The page has not been made again since va was
-lowered to 0.28 V and the bodies moved to vtb (signoff/pending, records_before_va).
+lowered to 0.28 V and the bodies moved to vtb (signoff/pending, records_not_remade).
 
 Overdrive at each setting
 -------------------------

@@ -21,7 +21,7 @@ signal is differential throughout.
                           --> vtb (bodies of the triode devices)
 ```
 
-The V-I converter drives the input through 1.2 kohm res_high_po resistors into its
+The V-I converter drives the input through 1.34 kohm res_high_po resistors into its
 own current amplifier. S1 is the real pole, B1 to B3 are the biquads (normalised
 pole frequency and qp against the edge), and the buffer ends B3 on a
 common-gate input held at va, converts the current on res_high_po loads and drives
@@ -84,38 +84,39 @@ doc/datasheet.md gives the typical figures, the conditions and the curves.
 <!-- electrical table begin -->
 | Row | Limit | Worst | Corner | From | Status |
 |---|---|---|---|---|---|
-| edge_low | at most 25 MHz | 9.857 MHz | ff_cold | extracted B1 | met |
-| edge_high | at least 50 MHz | 60.98 MHz | ss_hot | extracted B1 | met |
-| edge_high_60 | at least 60 MHz | 60.98 MHz | ss_hot | extracted B1 | met (stretch) |
-| group_delay | at most 10 % | 6.887 % | ff_hot | extracted B1 | met |
-| thd_25 | at most -40 dB | -41.42 dB | ss_hot | extracted B1 | met |
-| thd_50 | at most -40 dB | -40.39 dB | ss_hot | extracted B1 | met |
-| snr_25 | at least 42 dB | 47.88 dB | ss_hot | extracted B1 | met |
-| snr_50 | at least 42 dB | 45.35 dB | ss_hot | extracted B1 | met |
-| atten_25 | at least 30 dB | 48.37 dB | ss_cold | extracted B1 | met |
-| atten_50 | at least 30 dB | 48.55 dB | ss_cold | extracted B1 | met |
-| edge_sigma | at most 0.03 | 0.0133 | tt, sigma/mean of 30 samples | extracted B1 | met |
-| power | at most 40 mW | 22.39 mW | tt | extracted B1 | met |
-| function_tt | at least 60 % | 69.67 % | tt | extracted B1 | met |
-| function | at least 60 % | 67.54 % | ff_hot | extracted B1 | met |
-| stability | at most 10 % | 4.062 % | ff_hot | extracted B1 | met |
-| model_edge | at most 4 % | 1.437 % | ff_hot | model | met |
-| model_snr_48 | at least 48 dB | 46.14 dB | ss_hot | model | unmet (stretch) |
-| bq1_qp | 0.886 to 1.04 | 0.9114 | ss_hot | extracted B1 | met |
-| bq1_qp_code0 | 0.886 to 1.04 | 0.9023 | tt | extracted B1 | met |
-| bq1_qp_code7 | 0.886 to 1.04 | 0.9809 | tt | extracted B1 | met |
-| stability_25 | at most 10 % | 2.37 % | ff_hot | extracted B1 | met |
-| gain_vc09 | at most 3 dB | 2.694 dB | ff_hot | extracted B1 | met |
-| output_cm | 0.55 to 0.9 V | 0.5689 V | ss_cold | extracted B1 | met |
-| output_cm_vc09 | 0.55 to 0.9 V | 0.5683 V | ss_cold | extracted B1 | met |
-| tuning_monotonic | at least 0 % | 3.099 % | ff_cold | extracted B1 | met |
-| gain_spread | at most 2 dB | 0.1938 dB | ss_cold | extracted B1 | met |
-| code_overlap | at least 15 % | 52.69 % | ss_hot | extracted B1 | met |
-| group_delay_code0 | at most 10 % | 3.905 % | tt | extracted B1 | met |
-| group_delay_code7 | at most 10 % | 2.422 % | tt | extracted B1 | met |
-| mc40_setting | at most 3 % | 0.08375 % | tt | extracted B1 | met |
-| startup | at most 3 % | 2.492 % | ss_hot | extracted B1 | met |
-| model_noise | at most 1 dB | 0.2975 dB | ss_hot | model | met |
+| edge_low | at most 25 MHz | 9.947 MHz | ff_cold | extracted B1 | met |
+| edge_high | at least 50 MHz | 62.64 MHz | ss_hot | extracted B1 | met |
+| edge_high_60 | at least 60 MHz | 62.64 MHz | ss_hot | extracted B1 | met (stretch) |
+| group_delay | at most 10 % | 6.664 % | ff_hot | extracted B1 | met |
+| thd_25 | at most -40 dB | -44.88 dB | ss_hot | extracted B1 | met |
+| thd_50 | at most -40 dB | -43.78 dB | ss_hot | extracted B1 | met |
+| snr_25 | at least 42 dB | 46.69 dB | ss_hot | extracted B1 | met |
+| snr_50 | at least 42 dB | 44.17 dB | ss_hot | extracted B1 | met |
+| atten_25 | at least 30 dB | 47.96 dB | ss_cold | extracted B1 | met |
+| atten_50 | at least 30 dB | 48.03 dB | ss_cold | extracted B1 | met |
+| edge_sigma | at most 0.03 | 0.01401 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | at most 40 mW | 22.41 mW | tt | extracted B1 | met |
+| function_tt | at least 60 % | 70.06 % | tt | extracted B1 | met |
+| function | at least 60 % | 67.93 % | ff_hot | extracted B1 | met |
+| stability | at most 10 % | 4.186 % | ff_hot | extracted B1 | met |
+| model_edge | at most 4 % | 1.862 % | ff_hot | model | met |
+| model_snr_48 | at least 48 dB | 46.51 dB | ss_hot | model | unmet (stretch) |
+| bq1_qp | 0.886 to 1.04 | 0.9247 | ss_hot | extracted B1 | met |
+| bq1_qp_code0 | 0.886 to 1.04 | 0.9101 | tt | extracted B1 | met |
+| bq1_qp_code7 | 0.886 to 1.04 | 0.9819 | tt | extracted B1 | met |
+| thd_50_lv_cold | at most -40 dB | -49.38 dB | tt temp=-20 vdd=1.71 vicm=0.55 | extracted B1 | met |
+| stability_25 | at most 10 % | 2.324 % | ff_hot | extracted B1 | met |
+| gain_vc09 | at most 3 dB | 2.776 dB | ff_hot | extracted B1 | met |
+| output_cm | 0.55 to 0.9 V | 0.5685 V | ss_cold | extracted B1 | met |
+| output_cm_vc09 | 0.55 to 0.9 V | 0.5679 V | ss_cold | extracted B1 | met |
+| tuning_monotonic | at least 0 % | 3.186 % | ff_cold | extracted B1 | met |
+| gain_spread | at most 2 dB | 0.2247 dB | ss_cold | extracted B1 | met |
+| code_overlap | at least 15 % | 52.67 % | ss_hot | extracted B1 | met |
+| group_delay_code0 | at most 10 % | 3.685 % | tt | extracted B1 | met |
+| group_delay_code7 | at most 10 % | 2.533 % | tt | extracted B1 | met |
+| mc40_setting | at most 3 % | 0.0022 % | tt | extracted B1 | met |
+| startup | at most 3 % | 1.594 % | ss_hot | extracted B1 | met |
+| model_noise | at most 1 dB | 0.2944 dB | ss_hot | model | met |
 <!-- electrical table end -->
 
 The rows of the held range code, the trim DAC and the trimmed offset under

@@ -27,7 +27,7 @@ even-order error of the triode devices cancels.
 ```
 
 The figures under the sections are the normalised pole frequency and the pole
-Q. The V-I converter drives the input through 1.2 kohm res_high_po resistors into
+Q. The V-I converter drives the input through 1.34 kohm res_high_po resistors into
 its own current amplifier. The buffer converts B3's output current on
 res_high_po loads and drives the slicer through NMOS source followers. The offset
 trim is a current DAC at the buffer's inputs (Output offset trim below). The signal
@@ -55,9 +55,9 @@ schematic meets.
 | LVS | pass: 96 devices and 16 ports match |
 | Planted layout fault | pass: caught by lvs:brivel_bq1: nfet_01v8_lvt: 10 in the layout, 8 in the schematic (parallel ones as one); in the layout, port op also has 1 nfet_01v8_lvt source/drain; in the layout, port on also has 1 nfet_01v8_lvt source/drain; in the layout, port vtb also has 2 nfet_01v8_lvt body, 2 nfet_01v8_lvt gate, 2 nfet_01v8_lvt source/drain |
 | Area | 167465 um2 |
-| Wiring capacitance | 5949 fF |
-| bq1_fp_drawn | fail: 107.912 MHz (at least 83, at most 101) at ss_hot; 5 values from 99.045 to 107.91, 3 outside |
-| bq1_qp_drawn | pass: 0.912033 (at least 0.886, at most 1.04) at ss_hot; 5 values from 0.91203 to 0.95838 |
+| Wiring capacitance | 5950 fF |
+| bq1_fp_drawn | fail: 107.885 MHz (at least 83, at most 101) at ss_hot; 5 values from 99.054 to 107.89, 3 outside |
+| bq1_qp_drawn | pass: 0.924682 (at least 0.886, at most 1.04) at ss_hot; 5 values from 0.92468 to 0.96127 |
 <!-- layout table end -->
 
 ## Pins
@@ -111,38 +111,39 @@ A stretch row is printed and gates nothing.
 <!-- electrical table begin -->
 | Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |
 |---|---|---|---|---|---|---|---|
-| edge_low | Lowest edge of a working filter in the vc range: the lowest edge at which the passband gain is within 3 dB of its value at the 40 MHz setting | at most 25 MHz | 8.344 MHz | 9.857 MHz | ff_cold | extracted B1 | met |
-| edge_high | Edge at the highest tuning voltage, vc = vdd | at least 50 MHz | 81.95 MHz | 60.98 MHz | ss_hot | extracted B1 | met |
-| edge_high_60 | Edge at vc = vdd, stretch | at least 60 MHz | 81.95 MHz | 60.98 MHz | ss_hot | extracted B1 | met (stretch) |
-| group_delay | Group delay deviation from its low-frequency value up to 0.8 times the edge, 40 MHz setting | at most 10 % | 3.682 % | 6.887 % | ff_hot | extracted B1 | met |
-| thd_25 | THD, 400 mVppd at 5 MHz, 25 MHz setting | at most -40 dB | -46.19 dB | -41.42 dB | ss_hot | extracted B1 | met |
-| thd_50 | THD, 400 mVppd at 5 MHz, 50 MHz setting | at most -40 dB | -46.56 dB | -40.39 dB | ss_hot | extracted B1 | met |
-| snr_25 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 25 MHz setting | at least 42 dB | 48.82 dB | 47.88 dB | ss_hot | extracted B1 | met |
-| snr_50 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 50 MHz setting | at least 42 dB | 46.45 dB | 45.35 dB | ss_hot | extracted B1 | met |
-| atten_25 | Attenuation from four times the edge to 500 MHz, 25 MHz setting | at least 30 dB | 53.63 dB | 48.37 dB | ss_cold | extracted B1 | met |
-| atten_50 | Attenuation from four times the edge to 500 MHz, 50 MHz setting | at least 30 dB | 55.94 dB | 48.55 dB | ss_cold | extracted B1 | met |
-| edge_sigma | Edge sigma over mean under mismatch, fixed vc near the 40 MHz setting, before tuning | at most 0.03 | 0.0133 | 0.0133 | tt, sigma/mean of 30 samples | extracted B1 | met |
-| power | Power from every supply and the bias input | at most 40 mW | 22.39 mW | 22.39 mW | tt | extracted B1 | met |
-| function_tt | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting, typical corner | at least 60 % | 69.67 % | 69.67 % | tt | extracted B1 | met |
-| function | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting | at least 60 % | 69.67 % | 67.54 % | ff_hot | extracted B1 | met |
-| stability | Step-response overshoot at vc = vdd, where the sections run fastest; 10% is a uniform qp rise of about 20% | at most 10 % | 3.752 % | 4.062 % | ff_hot | extracted B1 | met |
-| model_edge | Model edge against the transistors' edge, worst over the tuning range | at most 4 % | 0.5717 % | 1.437 % | ff_hot | model | met |
-| model_snr_48 | SNR at 1% THD on the model, worst over the tuning range | at least 48 dB | 49.86 dB | 46.14 dB | ss_hot | model | unmet (stretch) |
-| bq1_qp | B1 alone, qp of its fitted pole pair within 8% of 0.963, its value at the tt 40 MHz setting (code 2, fp 100 MHz at the -90 degree point) | 0.886 to 1.04 | 0.9511 | 0.9114 | ss_hot | extracted B1 | met |
-| bq1_qp_code0 | B1 alone at code 0, fp at 112 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9023 | 0.9023 | tt | extracted B1 | met |
-| bq1_qp_code7 | B1 alone at code 7, fp at 34 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9809 | 0.9809 | tt | extracted B1 | met |
-| stability_25 | Step overshoot at the 25 MHz setting | at most 10 % | 1.667 % | 2.37 % | ff_hot | extracted B1 | met |
-| gain_vc09 | Passband gain at 200 kHz at vc = 0.9 V, every range code, largest drop below the gain at the 40 MHz setting, so that the whole vc range passes signal | at most 3 dB | 1.985 dB | 2.694 dB | ff_hot | extracted B1 | met |
-| output_cm | Output common mode at vc = vdd, within the port table's window | 0.55 to 0.9 V | 0.7137 V | 0.5689 V | ss_cold | extracted B1 | met |
-| output_cm_vc09 | Output common mode at vc = 0.9 V, within the port table's window | 0.55 to 0.9 V | 0.7131 V | 0.5683 V | ss_cold | extracted B1 | met |
-| tuning_monotonic | Smallest rise of the edge between adjacent vc points, seven points from the floor to vdd at every code, so that a tuning loop can steer by the sign of its error | at least 0 % | 4.373 % | 3.099 % | ff_cold | extracted B1 | met |
-| gain_spread | Passband gain at 1 kHz over the 25, 40 and 50 MHz settings, largest difference, so that the Z paths take no signal current from the later sections | at most 2 dB | 0.1432 dB | 0.1938 dB | ss_cold | extracted B1 | met |
-| code_overlap | Overlap of adjacent range codes, the top of the larger code over the lowest working edge of the smaller, as a share of that top | at least 15 % | 57.74 % | 52.69 % | ss_hot | extracted B1 | met |
-| group_delay_code0 | Group delay deviation up to 0.8 times the edge at code 0, 60 MHz edge | at most 10 % | 3.905 % | 3.905 % | tt | extracted B1 | met |
-| group_delay_code7 | Group delay deviation up to 0.8 times the edge at code 7, 15 MHz edge | at most 10 % | 2.422 % | 2.422 % | tt | extracted B1 | met |
-| mc40_setting | Nominal edge of the mismatch bench against 40 MHz | at most 3 % | 0.08375 % | 0.08375 % | tt | extracted B1 | met |
-| startup | Settled tone amplitude after the supply ramp, a code change and a vc step, against the AC amplitude at each setting, worst of the three | at most 3 % | 0.9204 % | 2.492 % | ss_hot | extracted B1 | met |
-| model_noise | Model output noise, from 10 kHz to twice the edge in the record that gives snr_db, against the whole filter's .noise at the 25 and 50 MHz settings, worst difference; the model's SNR at 1% THD moves with it dB for dB, so this holds that estimate within 1 dB | at most 1 dB | 0.2609 dB | 0.2975 dB | ss_hot | model | met |
+| edge_low | Lowest edge of a working filter in the vc range: the lowest edge at which the passband gain is within 3 dB of its value at the 40 MHz setting | at most 25 MHz | 8.419 MHz | 9.947 MHz | ff_cold | extracted B1 | met |
+| edge_high | Edge at the highest tuning voltage, vc = vdd | at least 50 MHz | 83.86 MHz | 62.64 MHz | ss_hot | extracted B1 | met |
+| edge_high_60 | Edge at vc = vdd, stretch | at least 60 MHz | 83.86 MHz | 62.64 MHz | ss_hot | extracted B1 | met (stretch) |
+| group_delay | Group delay deviation from its low-frequency value up to 0.8 times the edge, 40 MHz setting | at most 10 % | 3.435 % | 6.664 % | ff_hot | extracted B1 | met |
+| thd_25 | THD, 400 mVppd at 5 MHz, 25 MHz setting | at most -40 dB | -48.6 dB | -44.88 dB | ss_hot | extracted B1 | met |
+| thd_50 | THD, 400 mVppd at 5 MHz, 50 MHz setting | at most -40 dB | -49.06 dB | -43.78 dB | ss_hot | extracted B1 | met |
+| snr_25 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 25 MHz setting | at least 42 dB | 47.66 dB | 46.69 dB | ss_hot | extracted B1 | met |
+| snr_50 | SNR of a 400 mVppd tone, noise integrated to twice the edge, 50 MHz setting | at least 42 dB | 45.29 dB | 44.17 dB | ss_hot | extracted B1 | met |
+| atten_25 | Attenuation from four times the edge to 500 MHz, 25 MHz setting | at least 30 dB | 53.22 dB | 47.96 dB | ss_cold | extracted B1 | met |
+| atten_50 | Attenuation from four times the edge to 500 MHz, 50 MHz setting | at least 30 dB | 55.41 dB | 48.03 dB | ss_cold | extracted B1 | met |
+| edge_sigma | Edge sigma over mean under mismatch, fixed vc near the 40 MHz setting, before tuning | at most 0.03 | 0.01401 | 0.01401 | tt, sigma/mean of 30 samples | extracted B1 | met |
+| power | Power from every supply and the bias input | at most 40 mW | 22.41 mW | 22.41 mW | tt | extracted B1 | met |
+| function_tt | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting, typical corner | at least 60 % | 70.06 % | 70.06 % | tt | extracted B1 | met |
+| function | Vertical eye opening, 100 MBd PRBS7, 40 MHz setting | at least 60 % | 70.06 % | 67.93 % | ff_hot | extracted B1 | met |
+| stability | Step-response overshoot at vc = vdd, where the sections run fastest; 10% is a uniform qp rise of about 20% | at most 10 % | 3.868 % | 4.186 % | ff_hot | extracted B1 | met |
+| model_edge | Model edge against the transistors' edge, worst over the tuning range | at most 4 % | 0.5263 % | 1.862 % | ff_hot | model | met |
+| model_snr_48 | SNR at 1% THD on the model, worst over the tuning range | at least 48 dB | 49.76 dB | 46.51 dB | ss_hot | model | unmet (stretch) |
+| bq1_qp | B1 alone, qp of its fitted pole pair within 8% of 0.963, its value at the tt 40 MHz setting (code 2, fp 100 MHz at the -90 degree point) | 0.886 to 1.04 | 0.9569 | 0.9247 | ss_hot | extracted B1 | met |
+| bq1_qp_code0 | B1 alone at code 0, fp at 112 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9101 | 0.9101 | tt | extracted B1 | met |
+| bq1_qp_code7 | B1 alone at code 7, fp at 34 MHz by its -90 degree point, qp of its fitted pole pair within the band of bq1_qp | 0.886 to 1.04 | 0.9819 | 0.9819 | tt | extracted B1 | met |
+| thd_50_lv_cold | THD, 400 mVppd at 5 MHz, 50 MHz setting, at 1.71 V and -20 C with the input common mode at 0.55 V | at most -40 dB |  | -49.38 dB | tt temp=-20 vdd=1.71 vicm=0.55 | extracted B1 | met |
+| stability_25 | Step overshoot at the 25 MHz setting | at most 10 % | 1.61 % | 2.324 % | ff_hot | extracted B1 | met |
+| gain_vc09 | Passband gain at 200 kHz at vc = 0.9 V, every range code, largest drop below the gain at the 40 MHz setting, so that the whole vc range passes signal | at most 3 dB | 2.056 dB | 2.776 dB | ff_hot | extracted B1 | met |
+| output_cm | Output common mode at vc = vdd, within the port table's window | 0.55 to 0.9 V | 0.7133 V | 0.5685 V | ss_cold | extracted B1 | met |
+| output_cm_vc09 | Output common mode at vc = 0.9 V, within the port table's window | 0.55 to 0.9 V | 0.7127 V | 0.5679 V | ss_cold | extracted B1 | met |
+| tuning_monotonic | Smallest rise of the edge between adjacent vc points, seven points from the floor to vdd at every code, so that a tuning loop can steer by the sign of its error | at least 0 % | 4.472 % | 3.186 % | ff_cold | extracted B1 | met |
+| gain_spread | Passband gain at 1 kHz over the 25, 40 and 50 MHz settings, largest difference, so that the Z paths take no signal current from the later sections | at most 2 dB | 0.1583 dB | 0.2247 dB | ss_cold | extracted B1 | met |
+| code_overlap | Overlap of adjacent range codes, the top of the larger code over the lowest working edge of the smaller, as a share of that top | at least 15 % | 57.77 % | 52.67 % | ss_hot | extracted B1 | met |
+| group_delay_code0 | Group delay deviation up to 0.8 times the edge at code 0, 60 MHz edge | at most 10 % | 3.685 % | 3.685 % | tt | extracted B1 | met |
+| group_delay_code7 | Group delay deviation up to 0.8 times the edge at code 7, 15 MHz edge | at most 10 % | 2.533 % | 2.533 % | tt | extracted B1 | met |
+| mc40_setting | Nominal edge of the mismatch bench against 40 MHz | at most 3 % | 0.0022 % | 0.0022 % | tt | extracted B1 | met |
+| startup | Settled tone amplitude after the supply ramp, a code change and a vc step, against the AC amplitude at each setting, worst of the three | at most 3 % | 0.6757 % | 1.594 % | ss_hot | extracted B1 | met |
+| model_noise | Model output noise, from 10 kHz to twice the edge in the record that gives snr_db, against the whole filter's .noise at the 25 and 50 MHz settings, worst difference; the model's SNR at 1% THD moves with it dB for dB, so this holds that estimate within 1 dB | at most 1 dB | 0.2591 dB | 0.2944 dB | ss_hot | model | met |
 <!-- electrical table end -->
 
 A row marked unmet is listed in signoff/pending with the same reason, and CI
@@ -156,20 +157,20 @@ codes and of the trimmed offset over 30 mismatch samples take too long for CI.
 <!-- sweeps table begin -->
 | Row | Condition | Limit | Typical (tt) | Worst | Corner | From | Status |
 |---|---|---|---|---|---|---|---|
-| temperature_hold | The 25 and 50 MHz settings, code picked at the corner's temperature and held at the other end of -20 to 85 C (both ends from tt), edge reached with vc from the working floor to vdd against the target, worst of the ends | at most 0.5 % | 0.04408 % | 0.0872 % | ff_hot | extracted B1 | met |
+| temperature_hold | The 25 and 50 MHz settings, code picked at the corner's temperature and held at the other end of -20 to 85 C (both ends from tt), edge reached with vc from the working floor to vdd against the target, worst of the ends | at most 0.5 % | 0.04788 % | 0.0927 % | ss_cold | extracted B1 | met |
 | temperature_hold_steps | Code steps that the settings of temperature_hold need at the other end, so that a link never steps the code in traffic | at most 0 | 0 | 0 | tt | extracted B1 | met |
-| trim_range | Output offset trim at the tt 40 MHz setting's code and vc, the smaller of the two reaches from the mid code (64) to code 0 and to code 127, about 4.5 sigma of the untrimmed offset | at least 160 mV | 175.1 mV | 168.7 mV | ss_cold | extracted B1 | met |
-| trim_step | Largest output step between adjacent trim codes, which bounds the residual offset after the trim | at most 5 mV | 2.786 mV | 2.83 mV | ff_cold | extracted B1 | met |
-| trim_monotonic | Smallest output step between adjacent trim codes, so that a bisection on the slicer's sign finds the code | at least 0 mV | 2.768 mV | 2.666 mV | ss_cold | extracted B1 | met |
-| trim_output_cm_code0 | Output common mode at vc = vdd with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.7124 V | 0.5678 V | ss_cold | extracted B1 | met |
-| trim_output_cm_code127 | Output common mode at vc = vdd with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7123 V | 0.5677 V | ss_cold | extracted B1 | met |
-| trim_output_cm_vc09_code0 | Output common mode at vc = 0.9 V with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.7118 V | 0.5672 V | ss_cold | extracted B1 | met |
-| trim_output_cm_vc09_code127 | Output common mode at vc = 0.9 V with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7117 V | 0.5671 V | ss_cold | extracted B1 | met |
-| offset_trimmed | Differential output offset magnitude after a seven-bit bisection of the trim code on the sign of the output, inputs at one DC level, each mismatch sample | at most 5 mV |  | 2.788 mV | tt sample 27 | extracted B1 | met |
-| offset_drift | Largest output offset magnitude with the trim code found at 27 C held at -20 and 85 C, at the vc that the held range code needs for 40 MHz there, each mismatch sample | at most 15 mV |  | 6.288 mV | tt sample 28 | extracted B1 | met |
+| trim_range | Output offset trim at the tt 40 MHz setting's code and vc, the smaller of the two reaches from the mid code (64) to code 0 and to code 127, about 4.5 sigma of the untrimmed offset | at least 160 mV | 175.1 mV | 168.6 mV | ss_cold | extracted B1 | met |
+| trim_step | Largest output step between adjacent trim codes, which bounds the residual offset after the trim | at most 5 mV | 2.785 mV | 2.829 mV | ff_cold | extracted B1 | met |
+| trim_monotonic | Smallest output step between adjacent trim codes, so that a bisection on the slicer's sign finds the code | at least 0 mV | 2.767 mV | 2.664 mV | ss_cold | extracted B1 | met |
+| trim_output_cm_code0 | Output common mode at vc = vdd with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.712 V | 0.5674 V | ss_cold | extracted B1 | met |
+| trim_output_cm_code127 | Output common mode at vc = vdd with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7119 V | 0.5672 V | ss_cold | extracted B1 | met |
+| trim_output_cm_vc09_code0 | Output common mode at vc = 0.9 V with the trim at code 0, within the window of output_cm | 0.55 to 0.9 V | 0.7115 V | 0.5668 V | ss_cold | extracted B1 | met |
+| trim_output_cm_vc09_code127 | Output common mode at vc = 0.9 V with the trim at code 127, within the window of output_cm | 0.55 to 0.9 V | 0.7113 V | 0.5666 V | ss_cold | extracted B1 | met |
+| offset_trimmed | Differential output offset magnitude after a seven-bit bisection of the trim code on the sign of the output, inputs at one DC level, each mismatch sample | at most 5 mV |  | 2.51 mV | tt sample 27 | extracted B1 | met |
+| offset_drift | Largest output offset magnitude with the trim code found at 27 C held at -20 and 85 C, at the vc that the held range code needs for 40 MHz there, each mismatch sample | at most 15 mV |  | 7.305 mV | tt sample 28 | extracted B1 | met |
 <!-- sweeps table end -->
 
-The passband gain at 1 kHz lies between -0.5 and -2.5 dB at the 25, 40 and 50 MHz
+The passband gain at 1 kHz lies between -1.5 and +0.3 dB at the 25, 40 and 50 MHz
 settings over the five corners (tune bench of the same run), so the output swing
 is close to the input's. The power row counts the bias input too. At fixed vc
 and range code the edge falls by 5.1% for each 100 mV rise of vdd at the tt 40 MHz
@@ -188,14 +189,14 @@ the edge rises with vc.
 <!-- range table begin -->
 | Code | C / C0 | Edge at tt (MHz) | Edge at every corner (MHz) |
 |---|---|---|---|
-| 0 | 1 | 27.9 to 82.0 | 32.6 to 61.0 |
-| 1 | 1.5 | 21.0 to 66.0 | 24.8 to 48.1 |
-| 2 | 2 | 16.8 to 54.8 | 19.8 to 39.5 |
-| 3 | 2.5 | 14.0 to 46.6 | 16.5 to 33.4 |
-| 4 | 3 | 12.0 to 40.5 | 14.1 to 28.9 |
-| 5 | 3.5 | 10.5 to 35.8 | 12.4 to 25.4 |
-| 6 | 4 | 9.3 to 32.0 | 11.0 to 22.6 |
-| 7 | 4.5 | 8.3 to 28.9 | 9.9 to 20.4 |
+| 0 | 1 | 28.3 to 83.9 | 33.1 to 62.6 |
+| 1 | 1.5 | 21.3 to 67.0 | 25.0 to 49.0 |
+| 2 | 2 | 17.0 to 55.4 | 20.1 to 40.0 |
+| 3 | 2.5 | 14.2 to 47.1 | 16.7 to 33.7 |
+| 4 | 3 | 12.1 to 40.8 | 14.3 to 29.1 |
+| 5 | 3.5 | 10.6 to 36.0 | 12.5 to 25.6 |
+| 6 | 4 | 9.4 to 32.1 | 11.1 to 22.8 |
+| 7 | 4.5 | 8.4 to 29.0 | 9.9 to 20.5 |
 <!-- range table end -->
 
 The lowest edge of a code is its edge at vc = 0.9 V, where the passband gain stays
@@ -294,8 +295,9 @@ within the limit of row model_edge.
 
 ## Known limits
 
-Every binding row of the specification is met. The first two items below are open
-in signoff/pending, with their figures, and the others are limits of use.
+Every binding row of the specification is met. The first two items below and the
+distortion under mismatch are open in signoff/pending, with their figures, and the
+others are limits of use.
 
 - B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
   -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
@@ -308,9 +310,12 @@ in signoff/pending, with their figures, and the others are limits of use.
   kit's models give the source-body junction's diode current, about 0.1 uA a device
   at ss_hot, but not the vertical NPN that the isolated p-well forms with the deep
   n-well, whose collector is vdd. Its current was not measured.
-- The model's SNR at 1% THD reads 46.14 dB at ss_hot against the stretch goal of
-  48 dB (model_snr_48), because the distortion at ss_hot lies close to the thd_50
-  limit. The stretch row gates nothing.
+- The model's SNR at 1% THD reads 46.51 dB at ss_hot against the stretch goal of
+  48 dB (model_snr_48). The stretch row gates nothing.
+- Mismatch spreads the distortion. thd25 at ss_hot over 10 mismatch samples, at the
+  mid trim code with no offset trim, reads -46.33 to -35.09 dB, and 2 of the 10 lie
+  above -40 dB (`signoff sim signoff/brivel.toml thd25 --corner ss_hot --samples
+  10`, B1 extracted). The thd rows are judged without mismatch.
 - A held range code covers temperature at the supply of the pick, not a later change
   of vdd (Range codes and tuning).
 - The range code rule needs the die temperature at the pick. The error that the
@@ -318,8 +323,9 @@ in signoff/pending, with their figures, and the others are limits of use.
 - The offset trim is found at one temperature and drifts with it (Output offset
   trim). The trim current enters at the buffer's inputs, so the common-gate
   inputs part by up to 95 uA at the ends of the code, and thd25 at ss_hot falls from
-  -48.3 dB at the mid code to -44.4 dB at code 0 (design notes, Output offset
-  trim). Both are within the specification's limit.
+  -44.9 dB at the mid code to -41.4 dB at code 0 and -41.5 dB at code 127 (the
+  sign-off's thd25 deck at ss_hot run again with the trim pins set, B1 extracted).
+  Both are within the specification's limit.
 
 ## Making this datasheet
 

@@ -77,7 +77,7 @@ Runs:
 Every row of signoff/brivel.toml held with the extracted B1, the stretch row
 edge_high_60 included, and E2 ended in SIGNOFF PASS. These runs were made on the
 circuits before va was lowered to 0.28 V and the triode bodies moved to vtb, and the
-table above has not been made again since (signoff/pending, records_before_va). The
+table above has not been made again since (signoff/pending, records_not_remade). The
 datasheet gives every row on the present circuits with the extracted B1.
 
 **Largest shift.** Against the schematic, the largest moves left are B1's qp at code 0

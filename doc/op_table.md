@@ -13,50 +13,50 @@ vtb is the body bias of the triode devices. Above 0.38 V over va their source-bo
 | Figure | Unit | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
 | vc_v_vc09 | V | setting | 0.900 | 0.900 | 0.900 | 0.900 | 0.900 |
-| vi_vds_margin_v_vc09 | mV | at least 50 mV | 107.1 | 95.3 | **63.1** | 71.4 | 121.3 |
-| s1_vds_margin_v_vc09 | mV | at least 50 mV | 108.8 | 94.8 | **63.3** | 95.7 | 138.1 |
-| b1_vds_margin_v_vc09 | mV | at least 50 mV | 108.8 | 94.7 | **63.3** | 102.8 | 145.7 |
-| b2_vds_margin_v_vc09 | mV | at least 50 mV | 108.9 | 94.9 | **63.4** | 95.7 | 138.2 |
-| b3_vds_margin_v_vc09 | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 94.9 | 137.4 |
-| buf_vds_margin_v_vc09 | mV | at least 50 mV | 536.5 | 399.5 | **393.8** | 691.9 | 696.0 |
-| bias_vds_margin_v_vc09 | mV | at least 50 mV | 101.3 | 93.1 | **57.7** | 107.5 | 141.7 |
+| vi_vds_margin_v_vc09 | mV | at least 50 mV | 107.1 | 95.1 | **63.0** | 73.9 | 122.9 |
+| s1_vds_margin_v_vc09 | mV | at least 50 mV | 108.8 | 94.8 | **63.3** | 96.5 | 138.7 |
+| b1_vds_margin_v_vc09 | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 103.7 | 146.4 |
+| b2_vds_margin_v_vc09 | mV | at least 50 mV | 108.9 | 94.9 | **63.4** | 96.6 | 138.9 |
+| b3_vds_margin_v_vc09 | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 95.7 | 138.1 |
+| buf_vds_margin_v_vc09 | mV | at least 50 mV | 536.2 | 399.0 | **393.4** | 691.6 | 695.7 |
+| bias_vds_margin_v_vc09 | mV | at least 50 mV | 101.3 | 93.1 | **57.7** | 107.5 | 141.6 |
 | va_v_vc09 | V | 0.23 to 0.33 V | 0.275 | **0.259** | 0.264 | 0.292 | 0.287 |
 | vtb_over_va_v_vc09 | V | at most 0.38 V | 0.327 | 0.335 | **0.357** | 0.310 | 0.287 |
-| s1_z_offset_v_vc09 | mV | none, largest marked | 12.0 | 6.2 | 10.1 | **19.9** | 15.4 |
-| b1_z_offset_v_vc09 | mV | none, largest marked | 19.3 | 13.6 | 17.2 | **26.8** | 22.6 |
-| b2_z_offset_v_vc09 | mV | none, largest marked | 15.9 | 10.3 | 14.0 | **23.5** | 19.2 |
-| b3_z_offset_v_vc09 | mV | none, largest marked | 14.4 | 17.7 | **20.9** | 10.5 | 8.8 |
-| b1_a_offset_v_vc09 | mV | smallest | 13.5 | 7.7 | 11.6 | **21.4** | 16.9 |
-| b2_a_offset_v_vc09 | mV | smallest | 11.8 | 6.0 | 9.9 | **19.7** | 15.2 |
-| b3_a_offset_v_vc09 | mV | smallest | 10.2 | 13.5 | **17.1** | 6.3 | 4.6 |
-| vi_x_offset_v_vc09 | mV | smallest | 6.1 | 2.5 | 5.8 | **10.7** | 7.5 |
-| s1_x_offset_v_vc09 | mV | smallest | 7.9 | 2.0 | 6.0 | **16.2** | 11.4 |
+| s1_z_offset_v_vc09 | mV | none, largest marked | 11.7 | 6.0 | 9.8 | **19.6** | 15.1 |
+| b1_z_offset_v_vc09 | mV | none, largest marked | 18.6 | 13.0 | 16.5 | **26.0** | 22.0 |
+| b2_z_offset_v_vc09 | mV | none, largest marked | 15.4 | 9.8 | 13.4 | **22.8** | 18.8 |
+| b3_z_offset_v_vc09 | mV | none, largest marked | 13.9 | 17.2 | **20.2** | 9.9 | 8.4 |
+| b1_a_offset_v_vc09 | mV | smallest | 13.2 | 7.4 | 11.2 | **21.0** | 16.6 |
+| b2_a_offset_v_vc09 | mV | smallest | 11.5 | 5.8 | 9.6 | **19.4** | 14.9 |
+| b3_a_offset_v_vc09 | mV | smallest | 9.9 | 13.2 | **16.7** | 6.0 | 4.4 |
+| vi_x_offset_v_vc09 | mV | smallest | 6.1 | 2.4 | 5.6 | **10.9** | 7.7 |
+| s1_x_offset_v_vc09 | mV | smallest | 7.9 | 2.0 | 5.9 | **16.1** | 11.4 |
 | b1_x_offset_v_vc09 | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
-| b2_x_offset_v_vc09 | mV | smallest | 8.0 | 2.1 | 6.1 | **16.2** | 11.4 |
-| b3_x_offset_v_vc09 | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
-| buf_x_offset_v_vc09 | mV | smallest | 6.2 | 9.4 | **13.3** | 2.1 | 0.6 |
-| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.713 | **0.568** | 0.603 | 0.879 | 0.845 |
+| b2_x_offset_v_vc09 | mV | smallest | 7.9 | 2.1 | 6.0 | **16.2** | 11.4 |
+| b3_x_offset_v_vc09 | mV | smallest | 7.7 | 1.9 | 5.8 | **16.0** | 11.2 |
+| buf_x_offset_v_vc09 | mV | smallest | 6.1 | 9.4 | **13.2** | 2.0 | 0.5 |
+| out_cm_v_vc09 | V | 0.55 to 0.90 V | 0.713 | **0.568** | 0.602 | 0.879 | 0.844 |
 | vc_v_vcdd | V | setting | 1.800 | 1.710 | 1.710 | 1.890 | 1.890 |
-| vi_vds_margin_v_vcdd | mV | at least 50 mV | 107.0 | 95.3 | **63.1** | 71.5 | 121.3 |
-| s1_vds_margin_v_vcdd | mV | at least 50 mV | 108.8 | 94.7 | **63.3** | 95.7 | 138.1 |
-| b1_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 102.9 | 145.7 |
-| b2_vds_margin_v_vcdd | mV | at least 50 mV | 108.9 | 94.9 | **63.4** | 96.1 | 138.5 |
-| b3_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 95.1 | 137.6 |
-| buf_vds_margin_v_vcdd | mV | at least 50 mV | 537.1 | 400.1 | **394.5** | 692.5 | 696.5 |
+| vi_vds_margin_v_vcdd | mV | at least 50 mV | 107.0 | 95.1 | **62.9** | 73.9 | 123.0 |
+| s1_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 96.5 | 138.7 |
+| b1_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.7 | **63.2** | 103.8 | 146.5 |
+| b2_vds_margin_v_vcdd | mV | at least 50 mV | 108.9 | 94.8 | **63.4** | 96.9 | 139.2 |
+| b3_vds_margin_v_vcdd | mV | at least 50 mV | 108.7 | 94.6 | **63.2** | 95.9 | 138.3 |
+| buf_vds_margin_v_vcdd | mV | at least 50 mV | 536.7 | 399.6 | **394.0** | 692.2 | 696.2 |
 | bias_vds_margin_v_vcdd | mV | at least 50 mV | 101.2 | 93.1 | **57.6** | 107.4 | 141.6 |
 | va_v_vcdd | V | 0.23 to 0.33 V | 0.275 | **0.259** | 0.264 | 0.292 | 0.287 |
 | vtb_over_va_v_vcdd | V | at most 0.38 V | 0.327 | 0.335 | **0.356** | 0.310 | 0.287 |
-| s1_z_offset_v_vcdd | mV | within 20 mV | 8.7 | 2.8 | 7.0 | **16.9** | 12.0 |
-| b1_z_offset_v_vcdd | mV | within 20 mV | 10.5 | 4.5 | 9.2 | **18.8** | 13.4 |
-| b2_z_offset_v_vcdd | mV | within 20 mV | 9.6 | 3.6 | 8.1 | **17.8** | 12.6 |
-| b3_z_offset_v_vcdd | mV | within 20 mV | 8.0 | 11.1 | **15.4** | 4.3 | 2.1 |
-| b1_a_offset_v_vcdd | mV | smallest | 9.3 | 3.3 | 7.7 | **17.5** | 12.4 |
-| b2_a_offset_v_vcdd | mV | smallest | 8.7 | 2.8 | 7.0 | **16.9** | 12.0 |
-| b3_a_offset_v_vcdd | mV | smallest | 7.2 | 10.3 | **14.4** | 3.2 | 1.4 |
-| vi_x_offset_v_vcdd | mV | smallest | 6.1 | 2.5 | 5.8 | **10.7** | 7.6 |
-| s1_x_offset_v_vcdd | mV | smallest | 7.9 | 2.0 | 6.0 | **16.2** | 11.4 |
-| b1_x_offset_v_vcdd | mV | smallest | 7.8 | 2.0 | 5.9 | **16.1** | 11.3 |
-| b2_x_offset_v_vcdd | mV | smallest | 8.0 | 2.2 | 6.1 | **16.3** | 11.5 |
-| b3_x_offset_v_vcdd | mV | smallest | 7.8 | 2.0 | 5.9 | **16.1** | 11.3 |
-| buf_x_offset_v_vcdd | mV | smallest | 6.3 | 9.5 | **13.4** | 2.2 | 0.7 |
-| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.714 | **0.569** | 0.604 | 0.880 | 0.845 |
+| s1_z_offset_v_vcdd | mV | within 20 mV | 8.6 | 2.7 | 6.9 | **16.8** | 11.9 |
+| b1_z_offset_v_vcdd | mV | within 20 mV | 10.3 | 4.3 | 9.0 | **18.5** | 13.3 |
+| b2_z_offset_v_vcdd | mV | within 20 mV | 9.4 | 3.5 | 7.9 | **17.6** | 12.5 |
+| b3_z_offset_v_vcdd | mV | within 20 mV | 7.9 | 10.9 | **15.2** | 4.1 | 2.0 |
+| b1_a_offset_v_vcdd | mV | smallest | 9.2 | 3.2 | 7.5 | **17.4** | 12.4 |
+| b2_a_offset_v_vcdd | mV | smallest | 8.6 | 2.7 | 6.9 | **16.8** | 11.9 |
+| b3_a_offset_v_vcdd | mV | smallest | 7.1 | 10.2 | **14.3** | 3.1 | 1.3 |
+| vi_x_offset_v_vcdd | mV | smallest | 6.1 | 2.4 | 5.6 | **11.0** | 7.7 |
+| s1_x_offset_v_vcdd | mV | smallest | 7.9 | 2.0 | 5.9 | **16.1** | 11.4 |
+| b1_x_offset_v_vcdd | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
+| b2_x_offset_v_vcdd | mV | smallest | 8.0 | 2.1 | 6.1 | **16.2** | 11.5 |
+| b3_x_offset_v_vcdd | mV | smallest | 7.8 | 1.9 | 5.9 | **16.0** | 11.3 |
+| buf_x_offset_v_vcdd | mV | smallest | 6.2 | 9.5 | **13.3** | 2.1 | 0.6 |
+| out_cm_v_vcdd | V | 0.55 to 0.90 V | 0.713 | **0.569** | 0.603 | 0.880 | 0.845 |
