@@ -368,14 +368,8 @@ def margin(value, low, high):
 
 
 def bench_limits(bench, rows):
-    limits = {}
-    for name, _ in BENCHES[bench] or []:
-        found = rows.get(f"{bench}.{name}", [])
-        if found:
-            low = max((row[1] for row in found if row[1] is not None), default=None)
-            high = min((row[2] for row in found if row[2] is not None), default=None)
-            limits[name] = (low, high, ", ".join(row[0] for row in found))
-    return limits
+    return {name: bench_limits_of(bench, name, rows) for name, _ in BENCHES[bench] or []
+            if f"{bench}.{name}" in rows}
 
 
 # Document
@@ -450,19 +444,25 @@ def bench_section(bench, crossings, logs, rows, misses):
         cells = [corner]
         for name, form in figures:
             value = values[name]
-            missed = False
             if name in limits:
-                low, high, row = limits[name]
-                room = margin(value, low, high)
-                missed = room is None or room < 0
-                if missed:
-                    shown = "none" if value is None else form.format(value)
-                    misses.append((bench, f"{name} ({row})", corner,
-                                   shown + (f" ({reason})" if value is None else ""),
-                                   limit_text(low, high)))
-            cells.append(cell(value, form, missed))
+                cells.append(judge(value, form, limits[name], (bench, name, corner, reason), misses))
+            else:
+                cells.append(cell(value, form, False))
         lines.append("| " + " | ".join(cells) + " |")
     return lines
+
+
+def judge(value, form, limit, place, misses):
+    """The cell of a figure with a limit, bold and listed as a miss when outside it."""
+    low, high, row = limit
+    bench, name, where, reason = place
+    room = margin(value, low, high)
+    missed = room is None or room < 0
+    if missed:
+        shown = "none" if value is None else form.format(value)
+        misses.append((bench, f"{name} ({row})", where,
+                       shown + (f" ({reason})" if value is None else ""), limit_text(low, high)))
+    return cell(value, form, missed)
 
 
 def passive_pairs(crossings, every):
@@ -590,19 +590,12 @@ def ends_section(plans, every, ends_logs, rows, misses):
             where = f"{corner}, {described[1]} V, {described[2]} C, vicm {described[4]} V"
             for bench in ENDS_BENCHES:
                 figures, reason = ends_logs[bench, corner, at_key(values)]
-                low, high, row = limits[bench]
                 for name, form in ENDS_FIGURES:
                     value = figures[name]
-                    missed = False
                     if name == "thd_db":
-                        room = margin(value, low, high)
-                        missed = room is None or room < 0
-                        if missed:
-                            shown = "none" if value is None else form.format(value)
-                            misses.append((bench, f"thd_db ({row})", where,
-                                           shown + (f" ({reason})" if value is None else ""),
-                                           limit_text(low, high)))
-                    cells.append(cell(value, form, missed))
+                        cells.append(judge(value, form, limits[bench], (bench, name, where, reason), misses))
+                    else:
+                        cells.append(cell(value, form, False))
             lines.append("| " + " | ".join(cells) + " |")
     return lines
 
