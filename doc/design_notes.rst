@@ -1464,3 +1464,12 @@ extracted, trim at the mid code with no offset trim) reads -46.33 to -35.09 dB, 
 2 samples lie above -40 dB. On the circuits before the change, 5 of 10 samples did,
 the worst at -34.68 dB (schematics). The specification's THD rows are judged at the
 corners without mismatch, and this spread is listed as open.
+
+``make crossings`` on the present circuits (B1 extracted, 50 minutes with
+``CROSSINGS_JOBS=8``) holds thd25 and thd50 at every crossing and at both ends of the
+input common mode, the thinnest at -41.6 dB (thd25) and -41.9 dB (thd50) at
+ss_rclow_lv_hot with 0.55 V in. It also found two misses. vtb lies 0.383 to 0.400 V above va at
+the fast crossings with high passives. It comes from the bias generator, which the
+change left alone, and its rows in the operating-point table read as before at the
+five corners. B1's qp reads 0.866 at ss_rclow_lv_hot, and 0.859 on the circuits
+before the change. Both are listed as open.

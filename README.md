@@ -149,7 +149,7 @@ list.
 | `make mismatch` | 200 mismatch samples of mc40 and of the op bench at tt, summarised in doc/mismatch.md |
 | `make budget` | B1's error terms, each from a copy of B1 that lacks it, and the group delay, step overshoot and edge of the filter at tt, ss_hot and ff_cold, printed as the tables of doc/error_budget.rst |
 | `make eye-mismatch` | A 2.85 us record of 100 MBd PRBS7, two patterns after 300 ns of settling, in 30 mismatch samples at tt, at the mid trim code and trimmed, with the eye about 0 V written to doc/eye_mismatch.md (not run by CI, about 70 CPU-minutes) |
-| `make crossings` | Each block's shortest bench at the crossings outside the five corners and the range code picked cold and run hot, written to doc/crossings.md (not run by CI, about 10 minutes) |
+| `make crossings` | Each block's shortest bench at the crossings outside the five corners, the range code picked cold and run hot, and the distortion at both ends of the input common mode, written to doc/crossings.md (not run by CI, 50 minutes with `CROSSINGS_JOBS=8` on 8 cores) |
 | `make sweeps` | `signoff run` on signoff/sweeps/brivel_sweeps.toml, the held range code over temperature, the trim DAC and the trimmed offset in 30 mismatch samples, then `make datasheet` (not run by CI, about 220 CPU-minutes) |
 | `make datasheet` | After `make check` and `make sweeps`: writes the tables of doc/datasheet.md and of this page, and the datasheet's plots in doc/, from their last runs |
 | `make records` | The model bench at the five corners, then the model's long records over the tuning range (SNR at 1% THD, THD against level, eye), written to doc/model_records.md (not run by CI) |

@@ -27,165 +27,165 @@ The supply crossings keep the passives of their process, as the corners do. The 
 
 ## Running the crossings
 
-`make crossings` runs every command below, two simulations at a time, and writes this page from the logs under build/crossings/. A figure that misses a limit is in bold, and every miss is listed at the end. To run one bench at one crossing while you work, give the crossing alone to `--corner` and use `-j 1`, for example `signoff sim benches/crossings/brivel_crossings.toml tune --corner ss_hv_cold --out /tmp/tune -j 1`.
+`make crossings` runs every command below, two simulations at a time unless CROSSINGS_JOBS says otherwise, and writes this page from the logs under build/crossings/. A figure that misses a limit is in bold, and every miss is listed at the end. To run one bench at one crossing while you work, give the crossing alone to `--corner` and use `-j 1`, for example `signoff sim benches/crossings/brivel_crossings.toml tune --corner ss_hv_cold --out /tmp/tune -j 1`.
 
-The limits are the binding rows of the specification and the project's own rows in signoff/brivel.toml. The power row is stated at tt alone, and it is applied here at every crossing as a guide. The operating point is judged as in the operating-point table: every saturated device keeps 50 mV of Vds - Vdsat, va lies within 0.40 to 0.50 V and the output common mode within 0.55 to 0.90 V.
+The limits are the binding rows of the specification and the project's own rows in signoff/brivel.toml. The power row is stated at tt alone, and it is applied here at every crossing as a guide. The operating point is judged as in the operating-point table: every saturated device keeps 50 mV of Vds - Vdsat, va lies within 0.23 to 0.33 V, vtb at most 0.38 V above va and the output common mode within 0.55 to 0.90 V.
 
 ## Operating point (op)
 
-`signoff sim benches/crossings/brivel_crossings.toml op --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --schematic --out build/crossings/op`
+`signoff sim benches/crossings/brivel_crossings.toml op --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --schematic --out build/crossings/op`
 
 The table gives the smallest Vds - Vdsat over the saturated devices of every block, with the block that has it, at both ends of vc.
 
-| Crossing | Least Vds - Vdsat, vc = 0.9 V (mV) | Block | Least Vds - Vdsat, vc = vdd (mV) | Block | va, vc = 0.9 V (V) | Output common mode, vc = 0.9 V (V) | va, vc = vdd (V) | Output common mode, vc = vdd (V) |
-|---|---|---|---|---|---|---|---|---|
-| Limit | at least 50 |  | at least 50 |  | 0.40 to 0.50 | 0.55 to 0.90 | 0.40 to 0.50 | 0.55 to 0.90 |
-| ss_hv_cold | 163.0 | vi | 164.4 | vi | 0.482 | 0.692 | 0.476 | 0.703 |
-| ss_hv_hot | 124.4 | vi | 126.0 | vi | 0.486 | 0.734 | 0.481 | 0.744 |
-| ff_lv_hot | 62.9 | b3 | 66.0 | b3 | 0.441 | 0.740 | 0.434 | 0.752 |
-| ff_lv_cold | 109.4 | b3 | 112.4 | b3 | 0.437 | 0.699 | 0.429 | 0.713 |
-| ss_rclow_lv_cold | 157.6 | b3 | 160.1 | s1 | 0.432 | 0.574 | 0.425 | 0.587 |
-| ss_rclow_lv_hot | 101.5 | b3 | 102.6 | b3 | 0.436 | 0.619 | 0.429 | 0.631 |
-| ss_rclow_hv_cold | 163.6 | vi | 165.5 | vi | 0.476 | 0.707 | 0.470 | 0.717 |
-| ss_rclow_hv_hot | 125.0 | vi | 127.1 | vi | 0.479 | 0.752 | 0.474 | 0.761 |
-| ff_rchigh_lv_cold | 107.2 | b3 | 110.5 | b3 | 0.443 | 0.685 | 0.436 | 0.701 |
-| ff_rchigh_lv_hot | 57.5 | vi | 59.9 | vi | 0.448 | 0.724 | 0.441 | 0.738 |
-| ff_rchigh_hv_cold | 110.3 | vi | 111.9 | vi | 0.487 | 0.820 | 0.481 | 0.833 |
-| ff_rchigh_hv_hot | 61.0 | vi | 62.7 | vi | 0.491 | 0.858 | 0.486 | 0.869 |
-| tt_vicm035 | 86.8 | vi | 88.7 | vi | 0.461 | 0.706 | 0.455 | 0.718 |
-| tt_vicm055 | 122.5 | b3 | 124.8 | s1 | 0.461 | 0.706 | 0.455 | 0.718 |
+| Crossing | Least Vds - Vdsat, vc = 0.9 V (mV) | Block | Least Vds - Vdsat, vc = vdd (mV) | Block | va, vc = 0.9 V (V) | vtb - va, vc = 0.9 V (V) | Output common mode, vc = 0.9 V (V) | va, vc = vdd (V) | vtb - va, vc = vdd (V) | Output common mode, vc = vdd (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at least 50 |  | at least 50 |  | 0.23 to 0.33 | at most 0.38 | 0.55 to 0.90 | 0.23 to 0.33 | at most 0.38 | 0.55 to 0.90 |
+| ss_hv_cold | 120.2 | bias | 120.2 | bias | 0.287 | 0.346 | 0.699 | 0.287 | 0.346 | 0.699 |
+| ss_hv_hot | 84.4 | bias | 84.3 | bias | 0.291 | 0.367 | 0.734 | 0.291 | 0.367 | 0.735 |
+| ff_lv_hot | 76.6 | vi | 76.6 | vi | 0.265 | 0.303 | 0.744 | 0.265 | 0.303 | 0.745 |
+| ff_lv_cold | 114.5 | bias | 114.4 | bias | 0.260 | 0.280 | 0.710 | 0.260 | 0.280 | 0.711 |
+| ss_rclow_lv_cold | 108.7 | bias | 108.6 | bias | 0.256 | 0.251 | 0.586 | 0.256 | 0.251 | 0.587 |
+| ss_rclow_lv_hot | 73.9 | bias | 73.9 | bias | 0.261 | 0.273 | 0.625 | 0.261 | 0.273 | 0.625 |
+| ss_rclow_hv_cold | 135.9 | bias | 135.8 | bias | 0.284 | 0.257 | 0.718 | 0.283 | 0.257 | 0.719 |
+| ss_rclow_hv_hot | 100.8 | bias | 100.7 | bias | 0.288 | 0.279 | 0.757 | 0.288 | 0.279 | 0.758 |
+| ff_rchigh_lv_cold | 98.7 | bias | 98.6 | bias | 0.263 | 0.371 | 0.693 | 0.263 | 0.371 | 0.694 |
+| ff_rchigh_lv_hot | 64.1 | bias | 64.0 | bias | 0.269 | **0.388** | 0.724 | 0.269 | **0.387** | 0.725 |
+| ff_rchigh_hv_cold | 123.1 | vi | 123.2 | vi | 0.291 | **0.383** | 0.826 | 0.290 | **0.383** | 0.827 |
+| ff_rchigh_hv_hot | 74.9 | vi | 74.9 | vi | 0.295 | **0.400** | 0.858 | 0.295 | **0.400** | 0.858 |
+| tt_vicm035 | 101.2 | vi | 101.2 | vi | 0.275 | 0.327 | 0.713 | 0.275 | 0.327 | 0.713 |
+| tt_vicm055 | 101.3 | bias | 101.2 | bias | 0.275 | 0.327 | 0.713 | 0.275 | 0.327 | 0.713 |
 
 ## Tuning range (tune)
 
-`signoff sim benches/crossings/brivel_crossings.toml tune --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/tune`
+`signoff sim benches/crossings/brivel_crossings.toml tune --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/tune`
 
 | Crossing | edge_low_mhz | edge_high_mhz | overlap_min_pct | gain_spread_db |
 |---|---|---|---|---|
 | Limit | at most 25 | at least 50 | at least 15 | at most 2 |
-| ss_hv_cold | 8.4 | 92.9 | 53.3 | 0.11 |
-| ss_hv_hot | 7.3 | 68.7 | 45.4 | 0.72 |
-| ff_lv_hot | 10.6 | 79.5 | 34.8 | 0.15 |
-| ff_lv_cold | 12.1 | 110.7 | 46.3 | 0.39 |
-| ss_rclow_lv_cold | 11.0 | 102.0 | 48.3 | 0.16 |
-| ss_rclow_lv_hot | 10.5 | 74.6 | 33.3 | 0.09 |
-| ss_rclow_hv_cold | 11.7 | 111.2 | 50.2 | 0.39 |
-| ss_rclow_hv_hot | 10.3 | 82.3 | 41.3 | 0.47 |
-| ff_rchigh_lv_cold | 8.1 | 91.5 | 52.9 | 0.43 |
-| ff_rchigh_lv_hot | 7.5 | 65.5 | 38.4 | 0.41 |
-| ff_rchigh_hv_cold | 8.6 | 99.9 | 54.4 | 0.14 |
-| ff_rchigh_hv_hot | 7.4 | 72.9 | 46.2 | 0.83 |
-| tt_vicm035 | 9.1 | 87.9 | 47.9 | 0.46 |
-| tt_vicm055 | 9.1 | 87.9 | 47.9 | 0.46 |
+| ss_hv_cold | 6.6 | 88.0 | 67.2 | 0.01 |
+| ss_hv_hot | 6.3 | 68.1 | 60.1 | 0.05 |
+| ff_lv_hot | 9.8 | 76.3 | 48.8 | 0.33 |
+| ff_lv_cold | 11.5 | 100.7 | 54.3 | 0.31 |
+| ss_rclow_lv_cold | 8.9 | 93.2 | 62.8 | 0.14 |
+| ss_rclow_lv_hot | 8.2 | 70.7 | 55.5 | 0.14 |
+| ss_rclow_hv_cold | 7.4 | 99.1 | 70.7 | 0.24 |
+| ss_rclow_hv_hot | 8.1 | 76.7 | 59.3 | 0.11 |
+| ff_rchigh_lv_cold | 9.8 | 89.0 | 50.7 | 0.01 |
+| ff_rchigh_lv_hot | 8.1 | 67.2 | 46.0 | 0.04 |
+| ff_rchigh_hv_cold | 8.7 | 94.4 | 58.3 | 0.16 |
+| ff_rchigh_hv_hot | 7.5 | 72.8 | 53.3 | 0.18 |
+| tt_vicm035 | 8.4 | 84.0 | 57.8 | 0.16 |
+| tt_vicm055 | 8.4 | 83.7 | 57.7 | 0.16 |
 
 ## Distortion at the 25 MHz setting (thd25)
 
-`signoff sim benches/crossings/brivel_crossings.toml thd25 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/thd25`
+`signoff sim benches/crossings/brivel_crossings.toml thd25 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/thd25`
 
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 6 | 1.700 | -54.4 |
-| ss_hv_hot | 4 | 1.762 | -50.6 |
-| ff_lv_hot | 5 | 1.553 | -48.0 |
-| ff_lv_cold | 7 | 1.459 | -48.9 |
-| ss_rclow_lv_cold | 7 | 1.524 | -49.4 |
-| ss_rclow_lv_hot | 5 | 1.607 | -46.0 |
-| ss_rclow_hv_cold | 7 | 1.562 | -48.8 |
-| ss_rclow_hv_hot | 6 | 1.769 | -48.1 |
-| ff_rchigh_lv_cold | 6 | 1.588 | -54.9 |
-| ff_rchigh_lv_hot | 3 | 1.514 | -50.1 |
-| ff_rchigh_hv_cold | 7 | 1.745 | -55.9 |
-| ff_rchigh_hv_hot | 4 | 1.703 | -52.7 |
-| tt_vicm035 | 6 | 1.673 | -52.5 |
-| tt_vicm055 | 6 | 1.673 | -51.3 |
+| ss_hv_cold | 5 | 1.257 | -50.4 |
+| ss_hv_hot | 5 | 1.630 | -48.3 |
+| ff_lv_hot | 7 | 1.548 | -45.6 |
+| ff_lv_cold | 7 | 1.180 | -45.8 |
+| ss_rclow_lv_cold | 6 | 1.186 | -44.5 |
+| ss_rclow_lv_hot | 6 | 1.486 | -41.9 |
+| ss_rclow_hv_cold | 7 | 1.269 | -46.7 |
+| ss_rclow_hv_hot | 7 | 1.633 | -45.3 |
+| ff_rchigh_lv_cold | 5 | 1.169 | -49.7 |
+| ff_rchigh_lv_hot | 5 | 1.551 | -48.8 |
+| ff_rchigh_hv_cold | 6 | 1.271 | -51.9 |
+| ff_rchigh_hv_hot | 6 | 1.768 | -51.5 |
+| tt_vicm035 | 6 | 1.360 | -49.0 |
+| tt_vicm055 | 6 | 1.360 | -48.2 |
 
 ## Distortion at the 50 MHz setting (thd50)
 
-`signoff sim benches/crossings/brivel_crossings.toml thd50 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/thd50`
+`signoff sim benches/crossings/brivel_crossings.toml thd50 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/thd50`
 
 | Crossing | trim_code | trim_vc_v | thd_db |
 |---|---|---|---|
 | Limit |  |  | at most -40 |
-| ss_hv_cold | 2 | 1.780 | -58.2 |
-| ss_hv_hot | 0 | 1.532 | -48.5 |
-| ff_lv_hot | 1 | 1.517 | -49.6 |
-| ff_lv_cold | 3 | 1.593 | -55.4 |
-| ss_rclow_lv_cold | 2 | 1.505 | -51.8 |
-| ss_rclow_lv_hot | 1 | 1.582 | -47.7 |
-| ss_rclow_hv_cold | 3 | 1.719 | -55.0 |
-| ss_rclow_hv_hot | 1 | 1.614 | -47.8 |
-| ff_rchigh_lv_cold | 1 | 1.433 | -54.5 |
-| ff_rchigh_lv_hot | 0 | 1.438 | -50.3 |
-| ff_rchigh_hv_cold | 2 | 1.677 | -58.6 |
-| ff_rchigh_hv_hot | 0 | 1.472 | -49.5 |
-| tt_vicm035 | 1 | 1.514 | -52.1 |
-| tt_vicm055 | 1 | 1.514 | -50.9 |
+| ss_hv_cold | 1 | 1.264 | -53.7 |
+| ss_hv_hot | 1 | 1.696 | -49.9 |
+| ff_lv_hot | 1 | 1.328 | -43.5 |
+| ff_lv_cold | 1 | 1.073 | -44.2 |
+| ss_rclow_lv_cold | 1 | 1.149 | -46.1 |
+| ss_rclow_lv_hot | 1 | 1.445 | -42.2 |
+| ss_rclow_hv_cold | 1 | 1.163 | -45.9 |
+| ss_rclow_hv_hot | 2 | 1.771 | -47.5 |
+| ff_rchigh_lv_cold | 1 | 1.167 | -52.5 |
+| ff_rchigh_lv_hot | 1 | 1.595 | -50.0 |
+| ff_rchigh_hv_cold | 1 | 1.174 | -52.4 |
+| ff_rchigh_hv_hot | 1 | 1.550 | -51.1 |
+| tt_vicm035 | 1 | 1.274 | -49.5 |
+| tt_vicm055 | 1 | 1.275 | -48.7 |
 
 ## Group delay at the 40 MHz setting (gd40)
 
-`signoff sim benches/crossings/brivel_crossings.toml gd40 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/gd40`
+`signoff sim benches/crossings/brivel_crossings.toml gd40 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/gd40`
 
 | Crossing | trim_code | trim_vc_v | gd_dev_pct |
 |---|---|---|---|
 | Limit |  |  | at most 10 |
-| ss_hv_cold | 3 | 1.745 | 2.76 |
-| ss_hv_hot | 1 | 1.614 | 1.15 |
-| ff_lv_hot | 2 | 1.530 | 1.33 |
-| ff_lv_cold | 4 | 1.534 | 2.00 |
-| ss_rclow_lv_cold | 3 | 1.481 | 0.28 |
-| ss_rclow_lv_hot | 2 | 1.589 | 1.71 |
-| ss_rclow_hv_cold | 4 | 1.647 | 2.02 |
-| ss_rclow_hv_hot | 2 | 1.620 | 1.85 |
-| ff_rchigh_lv_cold | 2 | 1.452 | 0.39 |
-| ff_rchigh_lv_hot | 1 | 1.528 | 0.71 |
-| ff_rchigh_hv_cold | 3 | 1.651 | 2.84 |
-| ff_rchigh_hv_hot | 1 | 1.555 | 0.85 |
-| tt_vicm035 | 2 | 1.530 | 0.89 |
-| tt_vicm055 | 2 | 1.530 | 0.88 |
+| ss_hv_cold | 2 | 1.258 | 2.92 |
+| ss_hv_hot | 2 | 1.659 | 6.92 |
+| ff_lv_hot | 3 | 1.525 | 6.22 |
+| ff_lv_cold | 3 | 1.161 | 2.79 |
+| ss_rclow_lv_cold | 2 | 1.135 | 0.92 |
+| ss_rclow_lv_hot | 2 | 1.395 | 4.14 |
+| ss_rclow_hv_cold | 3 | 1.254 | 2.73 |
+| ss_rclow_hv_hot | 3 | 1.624 | 6.76 |
+| ff_rchigh_lv_cold | 2 | 1.165 | 2.96 |
+| ff_rchigh_lv_hot | 2 | 1.567 | 6.37 |
+| ff_rchigh_hv_cold | 2 | 1.173 | 3.09 |
+| ff_rchigh_hv_hot | 2 | 1.532 | 6.75 |
+| tt_vicm035 | 2 | 1.259 | 3.44 |
+| tt_vicm055 | 2 | 1.260 | 3.43 |
 
 ## B1 alone (bq1)
 
-`signoff sim benches/crossings/brivel_crossings.toml bq1 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/bq1`
+`signoff sim benches/crossings/brivel_crossings.toml bq1 --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/bq1`
 
 | Crossing | vc_v | fp_mhz | pole_qp |
 |---|---|---|---|
 | Limit |  |  | 0.886 to 1.04 |
-| ss_hv_cold | 1.776 | 100.1 | 0.961 |
-| ss_hv_hot | 1.515 | 99.9 | 1.010 |
-| ff_lv_hot | 1.502 | 100.0 | 0.963 |
-| ff_lv_cold | 1.595 | 100.0 | 0.954 |
-| ss_rclow_lv_cold | 1.532 | 99.9 | 0.936 |
-| ss_rclow_lv_hot | 1.586 | 100.1 | 0.962 |
-| ss_rclow_hv_cold | 1.726 | 100.0 | 0.953 |
-| ss_rclow_hv_hot | 1.641 | 100.0 | 0.985 |
-| ff_rchigh_lv_cold | 1.480 | 100.1 | 0.974 |
-| ff_rchigh_lv_hot | 1.390 | 100.0 | 0.984 |
-| ff_rchigh_hv_cold | 1.700 | 100.0 | 0.984 |
-| ff_rchigh_hv_hot | 1.745 | 100.0 | 1.032 |
-| tt_vicm035 | 1.653 | 100.0 | 0.990 |
-| tt_vicm055 | 1.653 | 100.0 | 0.990 |
+| ss_hv_cold | 1.776 | 100.0 | 0.941 |
+| ss_hv_hot | 1.430 | 100.1 | 0.952 |
+| ff_lv_hot | 1.496 | 100.0 | 0.930 |
+| ff_lv_cold | 1.582 | 100.1 | 0.941 |
+| ss_rclow_lv_cold | 1.471 | 100.0 | 0.913 |
+| ss_rclow_lv_hot | 1.302 | 100.0 | **0.866** |
+| ss_rclow_hv_cold | 1.727 | 99.9 | 0.932 |
+| ss_rclow_hv_hot | 1.658 | 99.9 | 0.936 |
+| ff_rchigh_lv_cold | 1.355 | 100.1 | 0.956 |
+| ff_rchigh_lv_hot | 1.292 | 99.9 | 0.946 |
+| ff_rchigh_hv_cold | 1.637 | 99.9 | 0.971 |
+| ff_rchigh_hv_hot | 1.776 | 100.1 | 0.992 |
+| tt_vicm035 | 1.637 | 100.0 | 0.957 |
+| tt_vicm055 | 1.637 | 100.0 | 0.957 |
 
 ## Power at the 40 MHz setting (power)
 
-`signoff sim benches/crossings/brivel_crossings.toml power --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 2 --out build/crossings/power`
+`signoff sim benches/crossings/brivel_crossings.toml power --corner ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot,tt_vicm035,tt_vicm055 -j 8 --out build/crossings/power`
 
 | Crossing | idd_ma | power_mw |
 |---|---|---|
 | Limit |  | at most 40 |
-| ss_hv_cold | 11.47 | 21.7 |
-| ss_hv_hot | 12.19 | 23.1 |
-| ff_lv_hot | 12.66 | 21.7 |
-| ff_lv_cold | 11.91 | 20.4 |
-| ss_rclow_lv_cold | 11.33 | 19.4 |
-| ss_rclow_lv_hot | 12.04 | 20.6 |
-| ss_rclow_hv_cold | 11.65 | 22.1 |
-| ss_rclow_hv_hot | 12.38 | 23.4 |
-| ff_rchigh_lv_cold | 11.79 | 20.2 |
-| ff_rchigh_lv_hot | 12.52 | 21.4 |
-| ff_rchigh_hv_cold | 12.08 | 22.9 |
-| ff_rchigh_hv_hot | 12.84 | 24.3 |
-| tt_vicm035 | 12.26 | 22.1 |
-| tt_vicm055 | 11.78 | 21.2 |
+| ss_hv_cold | 11.88 | 22.5 |
+| ss_hv_hot | 12.70 | 24.0 |
+| ff_lv_hot | 13.11 | 22.5 |
+| ff_lv_cold | 12.23 | 20.9 |
+| ss_rclow_lv_cold | 11.68 | 20.0 |
+| ss_rclow_lv_hot | 12.51 | 21.4 |
+| ss_rclow_hv_cold | 12.03 | 22.8 |
+| ss_rclow_hv_hot | 12.86 | 24.4 |
+| ff_rchigh_lv_cold | 12.12 | 20.8 |
+| ff_rchigh_lv_hot | 12.99 | 22.2 |
+| ff_rchigh_hv_cold | 12.43 | 23.5 |
+| ff_rchigh_hv_hot | 13.31 | 25.2 |
+| tt_vicm035 | 12.65 | 22.8 |
+| tt_vicm055 | 12.20 | 22.0 |
 
 ## Worst ends of the passive crossings
 
@@ -193,34 +193,94 @@ For every figure with a limit, the table names the supply and temperature of the
 
 | Figure | ss, low passives | ff, high passives |
 |---|---|---|
-| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (101.5 mV (b3)) | 1.71 V, 85 C (57.5 mV (vi)) |
-| va, vc = 0.9 V | 1.89 V, 85 C (0.479 V) | 1.89 V, 85 C (0.491 V) |
-| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.574 V) | 1.89 V, 85 C (0.858 V) |
-| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (102.6 mV (b3)) | 1.71 V, 85 C (59.9 mV (vi)) |
-| va, vc = vdd | 1.71 V, -20 C (0.425 V) | 1.89 V, 85 C (0.486 V) |
-| Output common mode, vc = vdd | 1.71 V, -20 C (0.587 V) | 1.89 V, 85 C (0.869 V) |
-| tune edge_low_mhz | 1.89 V, -20 C (11.7) | 1.89 V, -20 C (8.6) |
-| tune edge_high_mhz | 1.71 V, 85 C (74.6) | 1.71 V, 85 C (65.5) |
-| tune overlap_min_pct | 1.71 V, 85 C (33.3) | 1.71 V, 85 C (38.4) |
-| tune gain_spread_db | 1.89 V, 85 C (0.47) | 1.89 V, 85 C (0.83) |
-| thd25 thd_db | 1.71 V, 85 C (-46.0) | 1.71 V, 85 C (-50.1) |
-| thd50 thd_db | 1.71 V, 85 C (-47.7) | 1.89 V, 85 C (-49.5) |
-| gd40 gd_dev_pct | 1.89 V, -20 C (2.02) | 1.89 V, -20 C (2.84) |
-| bq1 pole_qp | 1.71 V, -20 C (0.936) | 1.89 V, 85 C (1.032) |
-| power power_mw | 1.89 V, 85 C (23.4) | 1.89 V, 85 C (24.3) |
+| Least Vds - Vdsat, vc = 0.9 V | 1.71 V, 85 C (73.9 mV (bias)) | 1.71 V, 85 C (64.1 mV (bias)) |
+| va, vc = 0.9 V | 1.71 V, -20 C (0.256 V) | 1.71 V, -20 C (0.263 V) |
+| vtb - va, vc = 0.9 V | 1.89 V, 85 C (0.279 V) | 1.89 V, 85 C (0.400 V) |
+| Output common mode, vc = 0.9 V | 1.71 V, -20 C (0.586 V) | 1.89 V, 85 C (0.858 V) |
+| Least Vds - Vdsat, vc = vdd | 1.71 V, 85 C (73.9 mV (bias)) | 1.71 V, 85 C (64.0 mV (bias)) |
+| va, vc = vdd | 1.71 V, -20 C (0.256 V) | 1.71 V, -20 C (0.263 V) |
+| vtb - va, vc = vdd | 1.89 V, 85 C (0.279 V) | 1.89 V, 85 C (0.400 V) |
+| Output common mode, vc = vdd | 1.71 V, -20 C (0.587 V) | 1.89 V, 85 C (0.858 V) |
+| tune edge_low_mhz | 1.71 V, -20 C (8.9) | 1.71 V, -20 C (9.8) |
+| tune edge_high_mhz | 1.71 V, 85 C (70.7) | 1.71 V, 85 C (67.2) |
+| tune overlap_min_pct | 1.71 V, 85 C (55.5) | 1.71 V, 85 C (46.0) |
+| tune gain_spread_db | 1.89 V, -20 C (0.24) | 1.89 V, 85 C (0.18) |
+| thd25 thd_db | 1.71 V, 85 C (-41.9) | 1.71 V, 85 C (-48.8) |
+| thd50 thd_db | 1.71 V, 85 C (-42.2) | 1.71 V, 85 C (-50.0) |
+| gd40 gd_dev_pct | 1.89 V, 85 C (6.76) | 1.89 V, 85 C (6.75) |
+| bq1 pole_qp | 1.71 V, 85 C (0.866) | 1.89 V, 85 C (0.992) |
+| power power_mw | 1.89 V, 85 C (24.4) | 1.89 V, 85 C (25.2) |
 
 ## Range code picked cold and run hot
 
-`signoff sim benches/crossings/brivel_crossings.toml codetemp --corner ss_cold,ff_cold -j 2 --out build/crossings/codetemp`
+`signoff sim benches/crossings/brivel_crossings.toml codetemp --corner ss_cold,ff_cold -j 8 --out build/crossings/codetemp`
 
-In use the code, like vc, follows temperature. This bench picks the code and vc by the code rule at the cold corner of each process, for the 25 and 50 MHz settings, then runs the filter at 85 C on the same process, supply and passives. The shift is the hot edge at the cold code and vc against the cold edge. The adjacent code is the next one in the direction that the edge moved, and its top is its hot edge at vdd - 0.1 V (vdd for code 0). The setting is covered when the code rule, applied hot, keeps the code or takes the adjacent one.
+The code rule leaves headroom for temperature, so that one code holds the setting from -20 to 85 C with vc alone. This bench picks the code and vc by the code rule at the cold corner of each process, for the 25 and 50 MHz settings, then runs the filter at 85 C on the same process, supply and passives. The shift is the hot edge at the cold code and vc against the cold edge. vc is then bisected hot with the cold code, from the working floor at that temperature to vdd. The setting is held when the edge comes within 0.5% of the target with no code step. The code steps are the fewest that would reach the target otherwise.
 
-| Corner | Setting (MHz) | Code cold | vc cold (V) | Edge hot (MHz) | Shift (%) | Adjacent code | Its top hot (MHz) | Code hot | vc hot (V) | Covered |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | 25 | 5 | 1.549 | 18.0 | -28.0 | 4 | **22.2** | **3** | 1.566 | **no** |
-| ss_cold | 50 | 1 | 1.502 | 36.1 | -27.8 | 0 | 61.5 | 0 | 1.501 | yes |
-| ff_cold | 25 | 7 | 1.498 | 17.8 | -28.8 | 6 | 26.6 | 6 | 1.708 | yes |
-| ff_cold | 50 | 3 | 1.625 | 35.4 | -29.2 | 2 | **49.1** | **1** | 1.547 | **no** |
+| Corner | Setting (MHz) | Code cold | vc cold (V) | Edge hot (MHz) | Shift (%) | vc hot (V) | Error hot (%) | Code steps | Held |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 25 | 4 | 1.156 | 18.5 | -26.1 | 1.442 | 0.01 | 0 | yes |
+| ss_cold | 50 | 0 | 1.081 | 37.5 | -25.0 | 1.312 | 0.09 | 0 | yes |
+| ff_cold | 25 | 7 | 1.194 | 18.1 | -27.4 | 1.531 | 0.07 | 0 | yes |
+| ff_cold | 50 | 2 | 1.209 | 36.4 | -27.3 | 1.611 | 0.02 | 0 | yes |
+
+## Distortion at the input common-mode ends
+
+`signoff sim benches/crossings/brivel_crossings.toml thd25 thd50 --corner tt,ss_cold,ss_hot,ff_hot,ff_cold,ss_hv_cold,ss_hv_hot,ff_lv_hot,ff_lv_cold,ss_rclow_lv_cold,ss_rclow_lv_hot,ss_rclow_hv_cold,ss_rclow_hv_hot,ff_rchigh_lv_cold,ff_rchigh_lv_hot,ff_rchigh_hv_cold,ff_rchigh_hv_hot --at vicm=0.35,0.55 -j 8 --out build/crossings/thd_ends`
+
+`signoff sim benches/crossings/brivel_crossings.toml thd25 thd50 --corner tt --at vdd=1.71,1.89 --at temp=-20,85 --at vicm=0.35,0.45,0.55 -j 8 --out build/crossings/thd_tt`
+
+The thd25 and thd50 benches run at both ends of the input common-mode range, 0.35 and 0.55 V, at every corner of the specification and at every crossing above whose common mode is not its own, and with typical transistors and passives at each end of the supply and temperature ranges, where the code rule's headroom and the supply together set the code. Each bench picks the code and vc by the code rule, as in the sign-off.
+
+| Corner | Process | vdd (V) | Temperature (C) | Passives | Input common mode (V) | thd25 code | thd25 vc (V) | thd25 THD (dB) | thd50 code | thd50 vc (V) | thd50 THD (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit |  |  |  |  |  |  |  | at most -40 |  |  | at most -40 |
+| tt | tt | 1.80 | 27 | typical | 0.35 | 6 | 1.360 | -49.0 | 1 | 1.274 | -49.5 |
+| tt | tt | 1.80 | 27 | typical | 0.55 | 6 | 1.360 | -48.2 | 1 | 1.275 | -48.7 |
+| ss_cold | ss | 1.71 | -20 | high | 0.35 | 4 | 1.156 | -47.7 | 0 | 1.081 | -47.4 |
+| ss_cold | ss | 1.71 | -20 | high | 0.55 | 4 | 1.156 | -47.3 | 0 | 1.082 | -47.0 |
+| ss_hot | ss | 1.71 | 85 | high | 0.35 | 4 | 1.441 | -45.2 | 0 | 1.311 | -44.1 |
+| ss_hot | ss | 1.71 | 85 | high | 0.55 | 4 | 1.441 | -44.6 | 0 | 1.313 | -43.5 |
+| ff_hot | ff | 1.89 | 85 | low | 0.35 | 7 | 1.531 | -47.4 | 2 | 1.609 | -49.8 |
+| ff_hot | ff | 1.89 | 85 | low | 0.55 | 7 | 1.531 | -46.0 | 2 | 1.613 | -48.4 |
+| ff_cold | ff | 1.89 | -20 | low | 0.35 | 7 | 1.194 | -45.7 | 2 | 1.208 | -50.0 |
+| ff_cold | ff | 1.89 | -20 | low | 0.55 | 7 | 1.194 | -44.8 | 2 | 1.209 | -49.1 |
+| ss_hv_cold | ss | 1.89 | -20 | high | 0.35 | 5 | 1.257 | -50.6 | 1 | 1.263 | -53.9 |
+| ss_hv_cold | ss | 1.89 | -20 | high | 0.55 | 5 | 1.258 | -50.2 | 1 | 1.264 | -53.5 |
+| ss_hv_hot | ss | 1.89 | 85 | high | 0.35 | 5 | 1.630 | -48.7 | 1 | 1.695 | -50.2 |
+| ss_hv_hot | ss | 1.89 | 85 | high | 0.55 | 5 | 1.630 | -48.0 | 1 | 1.697 | -49.5 |
+| ff_lv_hot | ff | 1.71 | 85 | low | 0.35 | 7 | 1.548 | -46.3 | 1 | 1.327 | -44.2 |
+| ff_lv_hot | ff | 1.71 | 85 | low | 0.55 | 7 | 1.548 | -45.0 | 1 | 1.328 | -42.9 |
+| ff_lv_cold | ff | 1.71 | -20 | low | 0.35 | 7 | 1.180 | -46.3 | 1 | 1.073 | -44.7 |
+| ff_lv_cold | ff | 1.71 | -20 | low | 0.55 | 7 | 1.180 | -45.4 | 1 | 1.074 | -43.8 |
+| ss_rclow_lv_cold | ss | 1.71 | -20 | low | 0.35 | 6 | 1.186 | -44.7 | 1 | 1.149 | -46.4 |
+| ss_rclow_lv_cold | ss | 1.71 | -20 | low | 0.55 | 6 | 1.186 | -44.3 | 1 | 1.150 | -45.9 |
+| ss_rclow_lv_hot | ss | 1.71 | 85 | low | 0.35 | 6 | 1.486 | -42.4 | 1 | 1.443 | -42.6 |
+| ss_rclow_lv_hot | ss | 1.71 | 85 | low | 0.55 | 6 | 1.487 | -41.6 | 1 | 1.446 | -41.9 |
+| ss_rclow_hv_cold | ss | 1.89 | -20 | low | 0.35 | 7 | 1.269 | -47.0 | 1 | 1.163 | -46.2 |
+| ss_rclow_hv_cold | ss | 1.89 | -20 | low | 0.55 | 7 | 1.269 | -46.5 | 1 | 1.163 | -45.7 |
+| ss_rclow_hv_hot | ss | 1.89 | 85 | low | 0.35 | 7 | 1.632 | -45.7 | 2 | 1.766 | -47.9 |
+| ss_rclow_hv_hot | ss | 1.89 | 85 | low | 0.55 | 7 | 1.633 | -44.9 | 2 | 1.773 | -47.1 |
+| ff_rchigh_lv_cold | ff | 1.71 | -20 | high | 0.35 | 5 | 1.169 | -50.1 | 1 | 1.167 | -53.0 |
+| ff_rchigh_lv_cold | ff | 1.71 | -20 | high | 0.55 | 5 | 1.170 | -49.3 | 1 | 1.167 | -52.1 |
+| ff_rchigh_lv_hot | ff | 1.71 | 85 | high | 0.35 | 5 | 1.551 | -49.4 | 1 | 1.596 | -50.6 |
+| ff_rchigh_lv_hot | ff | 1.71 | 85 | high | 0.55 | 5 | 1.551 | -48.3 | 1 | 1.598 | -49.5 |
+| ff_rchigh_hv_cold | ff | 1.89 | -20 | high | 0.35 | 6 | 1.271 | -52.3 | 1 | 1.173 | -52.9 |
+| ff_rchigh_hv_cold | ff | 1.89 | -20 | high | 0.55 | 6 | 1.271 | -51.5 | 1 | 1.174 | -52.1 |
+| ff_rchigh_hv_hot | ff | 1.89 | 85 | high | 0.35 | 6 | 1.767 | -52.1 | 1 | 1.549 | -51.6 |
+| ff_rchigh_hv_hot | ff | 1.89 | 85 | high | 0.55 | 6 | 1.768 | -51.0 | 1 | 1.551 | -50.6 |
+| tt | tt | 1.71 | -20 | typical | 0.35 | 6 | 1.221 | -49.2 | 1 | 1.156 | -50.1 |
+| tt | tt | 1.71 | -20 | typical | 0.45 | 6 | 1.221 | -48.8 | 1 | 1.156 | -49.7 |
+| tt | tt | 1.71 | -20 | typical | 0.55 | 6 | 1.221 | -48.5 | 1 | 1.157 | -49.4 |
+| tt | tt | 1.71 | 85 | typical | 0.35 | 5 | 1.431 | -45.1 | 1 | 1.504 | -46.9 |
+| tt | tt | 1.71 | 85 | typical | 0.45 | 5 | 1.433 | -44.6 | 1 | 1.503 | -46.3 |
+| tt | tt | 1.71 | 85 | typical | 0.55 | 5 | 1.433 | -44.2 | 1 | 1.505 | -45.9 |
+| tt | tt | 1.89 | -20 | typical | 0.35 | 6 | 1.232 | -48.8 | 1 | 1.166 | -49.9 |
+| tt | tt | 1.89 | -20 | typical | 0.45 | 6 | 1.232 | -48.5 | 1 | 1.167 | -49.6 |
+| tt | tt | 1.89 | -20 | typical | 0.55 | 6 | 1.232 | -48.2 | 1 | 1.167 | -49.3 |
+| tt | tt | 1.89 | 85 | typical | 0.35 | 6 | 1.593 | -48.4 | 1 | 1.474 | -48.3 |
+| tt | tt | 1.89 | 85 | typical | 0.45 | 6 | 1.593 | -47.8 | 1 | 1.474 | -47.8 |
+| tt | tt | 1.89 | 85 | typical | 0.55 | 6 | 1.593 | -47.4 | 1 | 1.476 | -47.4 |
 
 ## Misses
 
@@ -228,5 +288,10 @@ No circuit was changed for these. Each stands until the circuits are revised and
 
 | Bench | Figure | Crossing | Value | Limit |
 |---|---|---|---|---|
-| codetemp | top of the adjacent code at 85 C, 25 MHz setting | ss_cold picked, run at 85 C | 22.2 MHz | at least 25 MHz |
-| codetemp | top of the adjacent code at 85 C, 50 MHz setting | ff_cold picked, run at 85 C | 49.1 MHz | at least 50 MHz |
+| op | vtb - va, vc = 0.9 V | ff_rchigh_lv_hot | 0.388 V | at most 0.38 V |
+| op | vtb - va, vc = vdd | ff_rchigh_lv_hot | 0.387 V | at most 0.38 V |
+| op | vtb - va, vc = 0.9 V | ff_rchigh_hv_cold | 0.383 V | at most 0.38 V |
+| op | vtb - va, vc = vdd | ff_rchigh_hv_cold | 0.383 V | at most 0.38 V |
+| op | vtb - va, vc = 0.9 V | ff_rchigh_hv_hot | 0.400 V | at most 0.38 V |
+| op | vtb - va, vc = vdd | ff_rchigh_hv_hot | 0.400 V | at most 0.38 V |
+| bq1 | pole_qp (bq1_qp) | ss_rclow_lv_hot | 0.866 | 0.886 to 1.04 |

@@ -295,9 +295,9 @@ within the limit of row model_edge.
 
 ## Known limits
 
-Every binding row of the specification is met. The first two items below and the
-distortion under mismatch are open in signoff/pending, with their figures, and the
-others are limits of use.
+Every binding row of the specification is met. The first two items below, the
+distortion under mismatch and the two crossing misses are open in signoff/pending,
+with their figures, and the others are limits of use.
 
 - B1 alone, drawn and extracted, places its fitted pole 2 to 5% higher against its
   -90 degree point than the schematic does, so bq1_fp_drawn misses its band at
@@ -316,6 +316,12 @@ others are limits of use.
   mid trim code with no offset trim, reads -46.33 to -35.09 dB, and 2 of the 10 lie
   above -40 dB (`signoff sim signoff/brivel.toml thd25 --corner ss_hot --samples
   10`, B1 extracted). The thd rows are judged without mismatch.
+- At the crossings outside the five corners (doc/crossings.md, `make crossings`)
+  thd25 and thd50 hold -40 dB at both ends of the input common mode, the thinnest
+  at -41.6 dB (thd25, ss transistors with low passives, 1.71 V, 85 C, 0.55 V in).
+  There vtb rises 0.383 to 0.400 V above va at the fast crossings with high
+  passives, past the 0.38 V at which the triode bodies begin to conduct, and B1
+  alone reads qp 0.866 at ss with low passives, 1.71 V and 85 C. Both are open.
 - A held range code covers temperature at the supply of the pick, not a later change
   of vdd (Range codes and tuning).
 - The range code rule needs the die temperature at the pick. The error that the
